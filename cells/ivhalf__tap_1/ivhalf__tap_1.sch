@@ -1,0 +1,10 @@
+v {xschem version=3.4.5 file_version=1.2
+}
+G {}
+K {}
+V {}
+S {}
+T {n-tap to VPWR and p-tap to VGND, no devices} 40 -160 0 0 0.3 0.3 {}
+E {}
+C {devices/iopin.sym} 60 -60 2 0 {name=p1 lab=VGND}
+C {devices/iopin.sym} 60 -100 2 0 {name=p2 lab=VPWR}

@@ -1,0 +1,29 @@
+source tech/template.tcl
+
+ivh::begin ivhalf__tap_1 1
+ivh::ports {VGND VPWR}
+
+# the n-well overhangs both sides by 0.215 um so that the n-tap keeps its
+# 0.33 um enclosure at a row end, where tap_1 is the endcap
+ivh::rect nwell -0.215 $ivh::nwell_y 0.695 $ivh::height
+ivh::bands NSDM
+ivh::rails
+
+# p-tap across the whole site, so that neighbouring taps merge, and 0.135 um
+# above the edge, so that it keeps 0.27 um from the taps of the flipped row
+ivh::rect mvpsubdiff 0 0.135 $ivh::width 0.425
+ivh::contacts mvpsubdiffcont 0.24 {0.28}
+ivh::rect locali 0.155 0 0.325 0.445
+
+# the p-tap's PSDM overhangs the sides; the hint carries it down to the edge
+# so that it meets the flipped row's at a row end
+ivh::hint PSDM -0.125 0 0.605 0.57
+
+# n-tap beside the neighbours' pfets, 0.33 um inside the n-well
+ivh::rect mvnsubdiff 0.135 [expr {$ivh::pfet_y}] 0.345 [expr {$ivh::pfet_y + $ivh::wp}]
+set ys {2.445 2.785 3.125 3.465}
+ivh::contacts mvnsubdiffcont 0.24 $ys
+ivh::rect locali 0.155 [expr {[lindex $ys 0] - 0.165}] 0.325 $ivh::height
+
+ivh::finish build/mag "CORE WELLTAP"
+quit -noprompt

@@ -1,0 +1,12 @@
+`timescale 1ns / 1ps
+
+module ivhalf__inv_1 (
+    input  A,
+    inout  VGND,
+    inout  VNB,
+    inout  VPB,
+    inout  VPWR,
+    output Y
+);
+    assign Y = !A;
+endmodule
