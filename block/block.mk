@@ -1,0 +1,1 @@
+# placed and routed block

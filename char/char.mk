@@ -1,0 +1,1 @@
+# characterisation: Liberty and Verilog views
