@@ -4,6 +4,8 @@ magscale 1 2
 timestamp 1
 << nwell >>
 rect -43 382 139 814
+<< pwell >>
+rect 0 0 96 382
 << mvpsubdiff >>
 rect 0 73 96 85
 rect 0 39 31 73
@@ -60,10 +62,14 @@ rect 0 -17 31 17
 rect 65 -17 96 17
 rect 0 -51 96 -17
 << labels >>
+flabel nwell 20 754 40 774 0 FreeSans 320 0 0 0 VPB
+port 3 nsew power bidirectional
+flabel pwell 20 120 40 140 0 FreeSans 320 0 0 0 VNB
+port 2 nsew ground bidirectional
 flabel metal1 0 -51 96 51 0 FreeSans 320 0 0 0 VGND
 port 1 nsew ground bidirectional abutment
 flabel metal1 0 763 96 865 0 FreeSans 320 0 0 0 VPWR
-port 2 nsew power bidirectional abutment
+port 4 nsew power bidirectional abutment
 << properties >>
 string FIXED_BBOX 0 0 96 814
 string LEFclass CORE WELLTAP

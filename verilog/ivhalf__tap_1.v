@@ -2,6 +2,8 @@
 
 module ivhalf__tap_1 (
     inout VGND,
+    inout VNB,
+    inout VPB,
     inout VPWR
 );
 endmodule

@@ -1,12 +1,15 @@
 source tech/template.tcl
 
 ivh::begin ivhalf__tap_1 1
-ivh::ports {VGND VPWR}
+ivh::ports {VGND VNB VPB VPWR}
 
 # the n-well overhangs both sides by 0.215 um so that the n-tap keeps its
 # 0.33 um enclosure at a row end, where tap_1 is the endcap
 ivh::rect nwell -0.215 $ivh::nwell_y 0.695 $ivh::height
 ivh::bands NSDM
+ivh::rect pwell 0 0 $ivh::width $ivh::nwell_y
+ivh::tag VPB nwell 0.1 3.77 0.2 3.87 inout power
+ivh::tag VNB pwell 0.1 0.6 0.2 0.7 inout ground
 ivh::rails
 
 # p-tap across the whole site, so that neighbouring taps merge, and 0.135 um
