@@ -2,8 +2,9 @@
 
 CELLS := ivhalf__inv_1 ivhalf__tap_1
 
-PDK_ROOT ?= /opt/pdk
-export PDK_ROOT
+ifndef PDK_ROOT
+$(error PDK_ROOT must name the folder that holds sky130A)
+endif
 TECH := $(PDK_ROOT)/sky130A/libs.tech
 MAGIC := magic -dnull -noconsole -rcfile $(TECH)/magic/sky130A.magicrc
 RUNHOME := $(CURDIR)/build/home
@@ -61,8 +62,10 @@ views: all $(VIEW_TARGETS)
 	cp $(LEFS) lef/
 
 test: all
-	tests/run
-	signoff run signoff/ivhalf.toml
+	@start=$$(date +%s); tests/run; status=$$?; \
+	echo "== stage own tests: $$(( $$(date +%s) - start )) s"; exit $$status
+	@start=$$(date +%s); signoff run signoff/ivhalf.toml; status=$$?; \
+	echo "== stage signoff run: $$(( $$(date +%s) - start )) s"; exit $$status
 
 clean:
 	rm -rf build

@@ -1,0 +1,89 @@
+Design review
+=============
+
+The plan of the library was reviewed before any layout was drawn, and again later by reading the plan and the specification. Each finding below has its failing case, its fix, and the test or run that covers it. A finding whose test comes with a later part stays open in signoff/pending under that part's key.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - With rails centred on the edges, the GDS box of inv_1 is 6.55 um\ :sup:`2` against a LEF area of 5.86, and MV diffusion 0.15 from a side edge grows markers past the box.
+     - serious
+     - The area check compares the LEF size with the boundary shape (235/4) from FIXED_BBOX, and no layer but the rails (and tap_1's markers) passes the box. MV diffusion keeps 0.185 from every side edge.
+     - tests/test_cell_geometry.py: the area check on every cell, and a case with MV diffusion 0.18 from an edge that must fail.
+   * - R2
+     - Magic 8.3.629 saves a MASKHINTS property set in a session without its value, so the streamed markers fall short of the side edges.
+     - serious
+     - tech/template.tcl writes the hint lines into the saved .mag text.
+     - tests/test_cell_geometry.py: HVI, HVNTM, NSDM and PSDM reach both side edges in each cell's GDS; signoff abutment.
+   * - R3
+     - HVNTM left to Magic leaves 0.23 um between abutted cells against the 0.7 of hvntm.2.
+     - serious
+     - A full-width HVNTM band from 0.635 to 1.755 in every cell (doc/template.rst).
+     - signoff abutment in every pair and flip, and the marker test of R2.
+   * - R4
+     - The first block routes before fill_1 exists, and row gaps of one to four sites break nwell.2a or the HV n-well spacing.
+     - serious
+     - tap_1 is one site wide and fills every gap until fill_1 exists.
+     - Open until the first routed block: the row-gap test (unbuilt:check:rows).
+   * - R5
+     - The final block places no inv_1, so signoff's routed check fails once it replaces the first block.
+     - serious
+     - inv_1 gives the not-equal output of the final block.
+     - Open until the final block (unbuilt:block:incrementer); the routed-cell test covers the first block.
+   * - R6
+     - The planted faults cannot be caught by an ordinary build: the cut fault stops characterisation, and the swap fault fails inside extraction.
+     - serious
+     - Each fault's build remakes only what it needs and exits 0.
+     - Open until ha16_1 (unbuilt:fault:ha16_cut_a_bar, unbuilt:fault:ha16_swap_s_co).
+   * - R7
+     - Pin capacitance depends on the side state by up to 1.6 times, so a value from one state lies outside 1.35 of the other.
+     - serious
+     - Every side state on both edges; Liberty holds the geometric mean of the extremes and the ranges.
+     - Open until the characteriser and its pin-capacitance bench (unbuilt:check:pin_capacitance).
+   * - R8
+     - signoff checks only the sum of rise and fall energy within 1.35, so swapped edges or a wrong supply in the 1.8 V rows pass.
+     - serious
+     - One-point comparisons within 10 % against hand-built decks and a hand calculation.
+     - Open (unbuilt:check:hand_decks, unbuilt:report:second_sources, unbuilt:report:kit_ha_1).
+   * - R9
+     - Rows under project keys excuse no failing signoff check.
+     - minor
+     - A failing check is listed under its own key (ivhalf:routed and so on).
+     - signoff/pending; the run ends in SIGNOFF OPEN with those rows.
+   * - R10
+     - Subtracting the load's CV\ :sup:`2` on every edge makes fall energy negative.
+     - minor
+     - Subtract it on rising outputs only.
+     - Open until the characteriser (unbuilt:check:hand_decks).
+   * - R11
+     - A fixed 1.7 ps step took 37 minutes for the library on 2 cores, and ngspice 45 runs two threads without a .spiceinit.
+     - minor
+     - Windows sized per point with a step of 10 ps or less, and a .spiceinit beside every deck.
+     - Open until the characteriser; CI prints its time.
+   * - R12
+     - ha18_1 and haxs_1 have equal device counts and gate widths, so equal areas fall to list order.
+     - minor
+     - An unbroken tie is reported as a tie.
+     - Open until the comparison report (unbuilt:report:smallest_pick).
+   * - R13
+     - ``property FIXED_BBOX [box values]`` doubles the LEF size, because ``box values`` is in internal units.
+     - minor
+     - The template builds FIXED_BBOX and hint strings from um through one conversion.
+     - signoff lef (size and site) on every cell.
+   * - R14
+     - A one-site tap_1 grows HVI past its sides.
+     - minor
+     - Accepted for tap_1 alone. Its n-well and PSDM overhang too (doc/template.rst).
+     - tests/test_cell_geometry.py: the exception holds for tap_1 and fails for inv_1; signoff abutment.
+   * - S1
+     - When A rises with B high, S and CO of a half adder both switch in one event, and Liberty that takes each arc's energy from the whole VPWR charge counts the event twice.
+     - serious
+     - For an input edge that switches both outputs, the event's energy less every rising load's CV\ :sup:`2` goes in the S table and zero in CO's. The hand-built energy comparison of ha16_1 is made with B high.
+     - Open until ha16_1 (unbuilt:report:second_sources).

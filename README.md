@@ -1,0 +1,46 @@
+# ivhalf
+
+ivhalf is a standard-cell library of thick-oxide cells for SKY130 at 3.3 V, and a study of three half-adder topologies drawn in it (ha16_1, ha18_1 and haxs_1), so that the smallest can be chosen for counter and incrementer logic. Every device is a sky130_fd_pr__nfet_g5v0d10v5 or sky130_fd_pr__pfet_g5v0d10v5 with L of at least 0.5 um. The cells sit on their own 4.07 um template (doc/template.rst) and do not abut sky130_fd_sc_hd, so the library carries its own tap cell.
+
+## Cells
+
+| cell | function | transistors | width (um) |
+|---|---|---|---|
+| ivhalf__inv_1 | Y = !A | 2 | 1.44 |
+| ivhalf__tap_1 | n-tap to VPWR, p-tap to VGND; also the endcap and, until fill_1 exists, the filler | 0 | 0.48 |
+
+Ports follow the kit's order: inputs, then VGND VNB VPB VPWR, then outputs. The cells still to come, and every other open item, are listed in signoff/pending.
+
+## Commands
+
+Build the library and the study from source into build/:
+
+    make
+
+Run the project's tests and the sign-off:
+
+    make test
+
+`make views` copies the rebuilt views (mag/, lef/) back into the repository, where `signoff run` compares them with build/.
+
+## Sign-off
+
+`signoff` is a required tool: `make test` ends with `signoff run signoff/ivhalf.toml`. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list of open items in signoff/pending, which CI prints. No release is cut while that list holds a row. signoff/ivhalf.limits.toml is the locked specification (kind, kit and corners) and is never edited here.
+
+## Tools
+
+The build needs PDK_ROOT set to the folder that holds sky130A, and these tools on PATH:
+
+| tool | version used | for |
+|---|---|---|
+| signoff | 1.6c | sign-off and `signoff extract` |
+| Magic | 8.3.629 | layout, GDS, LEF |
+| xschem | 3.4.7 | schematics and LVS netlists |
+| netgen | 1.5.321 | LVS, through signoff |
+| KLayout | 0.30.8, and the klayout Python module in $PYTHON_EXE | geometry checks, DRC through signoff |
+| ngspice | 45 | characterisation and benches |
+| OpenROAD and OpenSTA | 26Q2, 3.1.0 | the routed block |
+| Tcl | 8.6 with tcllib and tcltest | layout scripts and tests |
+| GNU Make | 4.4 | the build |
+
+.ci/run installs the Debian packages that the build uses (make, tcl8.6, tcllib, rsync, git), checks that the EDA tools are present, and runs `make test`. It needs no HOME: xschem runs with a home folder under build/.
