@@ -88,7 +88,7 @@ A gate is a vertical poly stripe 0.5 wide (poly.13) that overhangs both diffusio
 Wells, implants and markers
 ---------------------------
 
-Magic derives HVI, HVNTM and the implants from the MV diffusion when it writes GDS. Left alone, two abutted cells leave marker gaps under the 0.7 spacing of hvi.2a and hvntm.2, so every cell draws these layers as full-width mask-hint bands. Magic 8.3.629 saves a MASKHINTS property that was set in a session without its value, so the template writes the hint lines, in internal units, into the saved .mag text. A later Magic session that loads the .mag streams the hints.
+Magic derives HVI, HVNTM and the implants from the MV diffusion when it writes GDS. Left alone, two abutted cells leave marker gaps under the 0.7 spacing of hvi.2a and hvntm.2, so every cell draws these layers as full-width mask-hint bands. Magic 8.3.629 saves a MASKHINTS property that was set in a session without its value, so the template writes the hint lines, in internal units, into the saved .mag text. A later Magic session that loads the .mag streams the hints. On loading such a .mag, Magic 8.3.629 prints 'Mask-hint property number of values is not divisible by four' once for each hint rectangle, although every value is kept, as the marker test of tests/test_cell_geometry.py shows.
 
 .. list-table::
    :header-rows: 1

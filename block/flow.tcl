@@ -1,0 +1,76 @@
+set out build/block
+set tech_lef $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef
+set liberty build/lib/ivhalf__tt_025C_3v30.lib
+set tap ivhalf__tap_1
+
+set_thread_count 2
+
+read_lef $tech_lef
+read_lef lef/ivhalf_site.lef
+foreach lef [lsort [glob build/lef/ivhalf__*.lef]] {
+    read_lef $lef
+}
+read_liberty $liberty
+read_verilog block/ivhalf_block.v
+link_design ivhalf_block
+
+# floorplan
+# the core starts on the 0.48 um site grid and one row above the die edge
+# (11 met1 pitches), so track offsets taken from the die origin hold in every row
+initialize_floorplan -site ivhalf_site \
+    -die_area {0 0 32.64 24.42} \
+    -core_area {1.92 4.07 30.72 20.35}
+
+make_tracks li1  -x_offset 0.24 -x_pitch 0.48 -y_offset 0.185 -y_pitch 0.37
+make_tracks met1 -x_offset 0.24 -x_pitch 0.48 -y_offset 0.185 -y_pitch 0.37
+make_tracks met2 -x_offset 0.24 -x_pitch 0.48 -y_offset 0.185 -y_pitch 0.37
+make_tracks met3 -x_offset 0.24 -x_pitch 0.96 -y_offset 0.185 -y_pitch 0.74
+make_tracks met4 -x_offset 0.48 -x_pitch 0.96 -y_offset 0.555 -y_pitch 1.11
+make_tracks met5 -x_offset 1.68 -x_pitch 3.36 -y_offset 1.665 -y_pitch 3.33
+
+# taps and end caps
+# taps land 14 um apart in inner rows and 7 um apart in the outer ones, so no
+# cell is more than about 7 um from a tap in its own row, half the 15 um rule
+tapcell -tapcell_master $tap -endcap_master $tap -distance 7
+
+# power grid
+add_global_connection -net VPWR -inst_pattern .* -pin_pattern {^VPWR$} -power
+add_global_connection -net VPWR -inst_pattern .* -pin_pattern {^VPB$}
+add_global_connection -net VGND -inst_pattern .* -pin_pattern {^VGND$} -ground
+add_global_connection -net VGND -inst_pattern .* -pin_pattern {^VNB$}
+global_connect
+set_voltage_domain -name Core -power VPWR -ground VGND
+define_pdn_grid -name grid -voltage_domains Core -pins met4
+add_pdn_stripe -grid grid -layer met1 -width 0.51 -followpins
+add_pdn_stripe -grid grid -layer met4 -width 1.6 -pitch 13.44 -offset 5.76
+add_pdn_connect -grid grid -layers {met1 met4}
+pdngen
+
+# pins, west and east
+set west {a z ya zb}
+set east {b y yb za}
+set_io_pin_constraint -pin_names $west -region left:*
+set_io_pin_constraint -pin_names $east -region right:*
+place_pins -hor_layers met3 -ver_layers met2 -min_distance 2
+
+# placement
+global_placement -density 0.6
+detailed_placement
+# tap_1 fills every gap until fill_1 exists, because a gap of one to four sites
+# breaks nwell.2a or the HV n-well spacing
+filler_placement $tap
+check_placement -verbose
+
+# routing
+set_routing_layers -signal met1-met3
+set_global_routing_random -seed 1
+global_route
+detailed_route -or_seed 1 \
+    -output_drc $out/route_drc.rpt
+if {[file size $out/route_drc.rpt] > 0} {
+    error "detailed routing left violations, listed in $out/route_drc.rpt"
+}
+check_antennas
+
+write_db $out/final.odb
+write_def $out/final.def

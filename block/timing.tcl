@@ -1,0 +1,40 @@
+set out build/block
+set liberty build/lib/ivhalf__ss_100C_3v00.lib
+set rules $::env(FLOW_HOME)/platforms/sky130hd/rcx_patterns.rules
+
+if {![file exists $liberty]} {
+    error "no slow-corner Liberty at $liberty, so the block cannot be timed"
+}
+
+set_thread_count 2
+read_db $out/final.odb
+read_liberty $liberty
+
+# parasitics of the routed wires
+define_process_corner -ext_model_index 0 X
+extract_parasitics -ext_model_file $rules
+write_spef $out/final.spef
+read_spef $out/final.spef
+
+# one bound from every input to every output, since the block has no clock
+# the slew and load are about those of an inv_1 driving four inv_1 inputs
+set bound 5.0
+set_cmd_units -time ns -capacitance pF
+set_input_transition 0.2 [all_inputs]
+set_load 0.016 [all_outputs]
+set_max_delay $bound -from [all_inputs] -to [all_outputs]
+
+report_checks -path_delay max -fields {slew cap input_pins} -digits 3
+
+set worst [lindex [find_timing_paths -path_delay max -sort_by_slack] 0]
+if {$worst eq ""} {
+    error "no constrained path from an input to an output"
+}
+set delay [get_property [lindex [get_property $worst points] end] arrival]
+set slack [get_property $worst slack]
+puts [format "worst path: %s to %s, %.3f ns at %s, slack %.3f ns" \
+    [get_full_name [get_property $worst startpoint]] \
+    [get_full_name [get_property $worst endpoint]] $delay [file rootname [file tail $liberty]] $slack]
+if {$slack < 0} {
+    error "the worst path misses its $bound ns bound"
+}

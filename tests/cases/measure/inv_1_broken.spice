@@ -1,0 +1,5 @@
+* ivhalf__inv_1 with a device model that the kit does not have
+.subckt ivhalf__inv_1 A VGND VNB VPB VPWR Y
+X0 Y A VGND VNB sky130_fd_pr__nfet_g5v0d10v5_missing w=0.75 l=0.5
+X1 Y A VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5
+.ends ivhalf__inv_1
