@@ -1,1 +1,34 @@
 # characterisation: Liberty and Verilog views
+
+CHAR_CORNERS := $(shell tclsh char/corners.tcl signoff/ivhalf.limits.toml)
+CHAR_TYPICAL := $(shell tclsh char/corners.tcl -typical signoff/ivhalf.limits.toml)
+LIBERTY := $(CHAR_CORNERS:%=build/lib/ivhalf__%.lib)
+VERILOG := $(CELLS:%=build/verilog/%.v)
+CHAR_SOURCES := $(wildcard char/*.tcl)
+CHAR_FUNCTIONS := $(foreach cell,$(CELLS),cells/$(cell)/$(cell).func)
+
+TARGETS += $(LIBERTY) $(VERILOG)
+VIEW_TARGETS += char-views
+
+ifeq ($(CHAR_CORNERS),)
+$(error cannot read the corners of signoff/ivhalf.limits.toml)
+endif
+
+# this file is read before the Makefile names its first goal
+ifeq ($(.DEFAULT_GOAL),)
+.DEFAULT_GOAL := all
+endif
+
+.PHONY: char-views
+
+# one run for every cell and corner, one ngspice process each, in parallel up to the core count
+$(LIBERTY) &: $(EXTRACTED) $(CHAR_FUNCTIONS) $(CELLS:%=lef/%.lef) $(CHAR_SOURCES) signoff/ivhalf.limits.toml
+	tclsh char/char.tcl $(CELLS)
+
+$(VERILOG) &: build/lib/ivhalf__$(CHAR_TYPICAL).lib $(EXTRACTED) $(CHAR_FUNCTIONS) $(CHAR_SOURCES)
+	tclsh char/verilog.tcl build/lib/ivhalf__$(CHAR_TYPICAL).lib build/verilog $(CELLS)
+
+char-views: $(LIBERTY) $(VERILOG)
+	mkdir -p lib verilog
+	cp $(LIBERTY) lib/
+	cp $(VERILOG) verilog/

@@ -207,6 +207,19 @@ def pincap_failed_ngspice_run_fails():
 
 
 @case
+def pincap_bench_covers_every_side_state():
+    netlist = f"{CASES}/nand2.spice"
+    results = pincap.measure("case__nand2", "tt_025C_3v30", netlist, netlist, f"{WORK}/nand2")
+    for pin, other in (("A", "B"), ("B", "A")):
+        seen = sorted((s["state"][other], s["edge"]) for s in results[pin])
+        expect(seen == [(0, "fall"), (0, "rise"), (1, "fall"), (1, "rise")], seen)
+    low = [s["value"] for s in results["A"] if s["state"]["B"] == 0]
+    high = [s["value"] for s in results["A"] if s["state"]["B"] == 1]
+    print(f"    A of the NAND: {min(low) / FF:.2f} fF with B low, {min(high) / FF:.2f} fF with B high")
+    expect(max(low) * 1.2 < min(high))
+
+
+@case
 def pincap_case_liberty_passes():
     ok, lines = pincap.check([INV], "tt_025C_3v30", INV_LIB, NETLIST, SCHEMATIC, f"{WORK}/pincap_case")
     expect(ok, lines)
@@ -267,14 +280,14 @@ def energy_swapped_rise_and_fall_fails():
 
 @case
 def energy_doubled_rise_fails():
-    text = edited(case_text(), "0.0451351, 0.0443140, 0.0449031", "0.0451351, 0.0886280, 0.0449031")
+    text = edited(case_text(), "0.0414382, 0.0406169, 0.0412258", "0.0414382, 0.0812338, 0.0412258")
     ok, lines, _ = case_energy(write("doubled.lib", text))
     expect(not ok, lines)
 
 
 @case
 def energy_doubled_fall_fails():
-    text = edited(case_text(), "-0.0118655, -0.0117777, -0.0109232", "-0.0118655, -0.0235554, -0.0109232")
+    text = edited(case_text(), "-0.0080672, -0.0080183, -0.0071496", "-0.0080672, -0.0160366, -0.0071496")
     ok, lines, _ = case_energy(write("doubled_fall.lib", text))
     expect(not ok, lines)
 

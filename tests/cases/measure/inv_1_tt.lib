@@ -48,14 +48,14 @@ library ("ivhalf__tt_025C_3v30") {
             internal_power () {
                 related_pin : "A";
                 rise_power ("energy_3x3") {
-                    values ("0.0421720, 0.0441127, 0.0453255", \
-                            "0.0451351, 0.0443140, 0.0449031", \
-                            "0.0729204, 0.0643002, 0.0541101");
+                    values ("0.0384153, 0.0403312, 0.0415374", \
+                            "0.0414382, 0.0406169, 0.0412258", \
+                            "0.0693081, 0.0607315, 0.0506312");
                 }
                 fall_power ("energy_3x3") {
-                    values ("-0.0134882, -0.0116133, -0.0106276", \
-                            "-0.0118655, -0.0117777, -0.0109232", \
-                            "0.0143697, 0.0055402, -0.0031090");
+                    values ("-0.0097124, -0.0078433, -0.0068501", \
+                            "-0.0080672, -0.0080183, -0.0071496", \
+                            "0.0181630, 0.0093190, 0.0006714");
                 }
             }
         }

@@ -1,0 +1,230 @@
+package require tcltest 2
+namespace import tcltest::*
+configure {*}$argv
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+cd $root
+foreach part {logic config deck results liberty} {
+    source char/$part.tcl
+}
+set cases tests/cases/char
+set work build/tests/char
+file mkdir $work
+
+proc read_text {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc typical {} {
+    return [char::find_corner [char::read_corners signoff/ivhalf.limits.toml] tt_025C_3v30]
+}
+
+# the plan of the small runs in tests/cases/char: two slews by two loads
+proc small_plan {} {
+    global cases
+    set cell [char::describe_cell ivhalf__inv_1 $cases/inv_1.spice cells/ivhalf__inv_1/ivhalf__inv_1.func]
+    return [char::plan $cell [typical] slews {0.1 0.5} loads {0.004 0.016}]
+}
+
+proc parse_case {stdout {stderr ""}} {
+    set plan [small_plan]
+    return [char::tables $plan [char::parse_output $plan $stdout $stderr]]
+}
+
+proc close_to {value expected share} {
+    return [expr {abs($value - $expected) <= $share * abs($expected)}]
+}
+
+# parser
+
+test parser-reads-a-whole-run {a complete run gives its tables} -body {
+    set result [parse_case [read_text $cases/inv_1_small.out]]
+    set group [lindex [dict get $result groups] 0]
+    list [dict get $group sense] [format %.4f [dict get $group table 1 1 fall delay]]
+} -result {negative_unate 0.2441}
+
+test parser-garbled-output {a garbled number stops the run and names the point} -body {
+    parse_case [read_text $cases/garbled.out]
+} -returnCodes error -match glob \
+    -result {ivhalf__inv_1 tt_025C_3v30: arc A to Y (no side input), slew 0.5 ns, load 0.004 pF: '5.1605#E-09' is not a finite number*}
+
+test parser-failed-measure {a measure that ngspice reports as failed stops the run and names the point} -body {
+    parse_case [read_text $cases/failed_measure.out] [read_text $cases/failed_measure.err]
+} -returnCodes error -match glob \
+    -result {ivhalf__inv_1 tt_025C_3v30: arc A to Y (no side input), slew 0.5 ns, load 0.016 pF: a measure failed*}
+
+test parser-missing-value {a record short of one value stops the run and names the point} -body {
+    set text [read_text $cases/failed_measure.out]
+    set text [string map {" meas tran delay_second" " measure of delay_second"} $text]
+    parse_case [regsub -line {^.*failed!$} $text ""]
+} -returnCodes error -match glob \
+    -result {ivhalf__inv_1 tt_025C_3v30: arc A to Y (no side input), slew 0.5 ns, load 0.016 pF: expected 14 values, found 13*}
+
+test parser-truncated-output {an output that ends early stops the run} -body {
+    parse_case [read_text $cases/truncated.out]
+} -returnCodes error -match glob \
+    -result {ivhalf__inv_1 tt_025C_3v30: the ngspice output ends early, after arc A to Y (no side input), slew 0.1 ns, load 0.016 pF}
+
+test parser-missing-output {an empty output stops the run} -body {
+    parse_case ""
+} -returnCodes error -result {ivhalf__inv_1 tt_025C_3v30: the ngspice output ends early, after the start of the run}
+
+test parser-ngspice-error {an error line from ngspice stops the run} -body {
+    parse_case [read_text $cases/inv_1_small.out] "Error: singular matrix\n"
+} -returnCodes error -match glob -result {ivhalf__inv_1 tt_025C_3v30: *ngspice reported 'Error: singular matrix'}
+
+test parser-stop-at-window-end {a transient that ngspice ends one rounding step short of its window is complete} -body {
+    set stderr "doAnalyses: TRAN:  Timestep too small; time = 7.23652e-09, timestep = 0: trouble with node \"vpin_a#branch\"\n\ntran simulation(s) aborted\n"
+    set result [parse_case [read_text $cases/inv_1_small.out] $stderr]
+    format %.4f [dict get [lindex [dict get $result groups] 0] table 1 1 fall delay]
+} -result 0.2441
+
+test parser-stop-inside-window {a transient that ngspice stops inside a window stops the run} -body {
+    set stderr "doAnalyses: TRAN:  Timestep too small; time = 3.5e-09, timestep = 0: trouble with node \"y\"\n\ntran simulation(s) aborted\n"
+    parse_case [read_text $cases/inv_1_small.out] $stderr
+} -returnCodes error -match glob -result {ivhalf__inv_1 tt_025C_3v30: *stopped a transient at 3.5e-09 s, which is no window's end}
+
+test settle-just-inside {an output 0.97 % of the supply from its rail at the end of an edge passes} -body {
+    set text [read_text $cases/inv_1_small.out]
+    set text [string map {"1.3411E-10 -1.11599E-15 -4.71176E-09" "1.3411E-10 -1.11599E-15 0.032"} $text]
+    set result [parse_case $text]
+    format %.4f [dict get [lindex [dict get $result groups] 0] table 1 0 fall delay]
+} -result 0.1096
+
+test settle-just-past {an output 1.03 % of the supply from its rail at the end of an edge stops the run} -body {
+    set text [read_text $cases/inv_1_small.out]
+    set text [string map {"1.3411E-10 -1.11599E-15 -4.71176E-09" "1.3411E-10 -1.11599E-15 0.034"} $text]
+    parse_case $text
+} -returnCodes error -result {ivhalf__inv_1 tt_025C_3v30: arc A to Y (no side input), slew 0.5 ns, load 0.004 pF: Y ends the first edge at 0.034 V, not settled}
+
+test step-just-past {a time step longer than 10 ps stops the run} -body {
+    set text [read_text $cases/inv_1_small.out]
+    set text [string map {"5.16052E-09 5.16052E-09 1E-11" "5.16052E-09 5.16052E-09 1.001E-11"} $text]
+    parse_case $text
+} -returnCodes error -match glob -result {ivhalf__inv_1 tt_025C_3v30: arc A to Y (no side input), slew 0.5 ns, load 0.004 pF: a time step of 1.001E-11 s is longer than*}
+
+test missing-netlist {a cell without its netlist stops the run} -body {
+    exec tclsh char/char.tcl -netlist $cases/absent/{cell}.spice -work $work/run -out $work/lib ivhalf__inv_1
+} -returnCodes error -match glob -result {char: ivhalf__inv_1 tt_025C_3v30: no netlist tests/cases/char/absent/ivhalf__inv_1.spice*}
+
+test function-file-garbled {a function file with a line that cannot be read fails} -body {
+    char::read_function $cases/bad.func
+} -returnCodes error -match glob -result {tests/cases/char/bad.func:1: unexpected ')'*}
+
+test limits-garbled {a limits file with a line that cannot be read fails} -body {
+    char::read_corners $cases/bad_limits.toml
+} -returnCodes error -match glob -result {tests/cases/char/bad_limits.toml:7: cannot read*}
+
+# pin capacitance: the geometric mean of the extremes, and no state further than 1.35 from it
+
+test capacitance-just-inside {states 1.8224 apart pass} -body {
+    set summary [char::capacitance_summary {5.0} [list [expr {5.0 * 1.8224}]]]
+    format %.4f [dict get $summary capacitance]
+} -result [format %.4f [expr {sqrt(5.0 * 5.0 * 1.8224)}]]
+
+test capacitance-just-past {states 1.8226 apart fail} -body {
+    char::capacitance_summary [list [expr {5.0 * 1.8226}]] {5.0}
+} -returnCodes error -match glob -result {*more than 1.35 squared}
+
+test capacitance-rise-low-first {the smallest and largest rise states, smallest listed first} -body {
+    set summary [char::capacitance_summary {5.0 8.0} {6.0 6.5}]
+    list [dict get $summary rise_range] [format %.4f [dict get $summary rise]] [dict get $summary fall_range]
+} -result [list {5.0 8.0} [format %.4f [expr {sqrt(40.0)}]] {6.0 6.5}]
+
+test capacitance-rise-high-first {the smallest and largest rise states, largest listed first} -body {
+    set summary [char::capacitance_summary {8.0 5.0} {6.5 6.0}]
+    list [dict get $summary rise_range] [format %.4f [dict get $summary rise]] [dict get $summary fall_range]
+} -result [list {5.0 8.0} [format %.4f [expr {sqrt(40.0)}]] {6.0 6.5}]
+
+test capacitance-overall-across-edges {the pin's capacitance spans both edges} -body {
+    set summary [char::capacitance_summary {8.0 7.0} {5.0 6.0}]
+    format %.4f [dict get $summary capacitance]
+} -result [format %.4f [expr {sqrt(40.0)}]]
+
+# internal energy: the load's CV^2 comes off rising outputs only
+
+test energy-falling-output {a falling output keeps the whole supply energy} -body {
+    format %.4e [char::event_energy 10e-15 0.0 {{output Y rising 0}} {Y 16e-15} 3.3]
+} -result 1.0000e-14
+
+test energy-rising-output {a rising output loses its load's CV^2} -body {
+    format %.4e [char::event_energy 210e-15 1e-17 {{output Y rising 1}} {Y 16e-15} 3.3]
+} -result [format %.4e [expr {210e-15 - 1e-17 - 16e-15 * 3.3 * 3.3}]]
+
+test energy-two-outputs {of two outputs on one edge, only the rising one loses its CV^2} -body {
+    format %.4e [char::event_energy 200e-15 0.0 {{output S rising 0} {output CO rising 1}} {S 8e-15 CO 4e-15} 3.3]
+} -result [format %.4e [expr {200e-15 - 4e-15 * 3.3 * 3.3}]]
+
+# arcs from the function
+
+test half-adder-arcs {an XOR output has an arc for each side state, an AND output one} -body {
+    set cell [char::describe_cell half_adder $cases/half_adder.spice $cases/half_adder.func]
+    lmap arc [char::arcs $cell] {
+        list [dict get $arc input] [dict get $arc output] [dict get $arc sense] \
+            [lmap state [dict get $arc states] {char::condition [dict get $state side]}]
+    }
+} -result {{A S non_unate {!B B}} {B S non_unate {!A A}} {A CO positive_unate B} {B CO positive_unate A}}
+
+test half-adder-event-order {the outputs that one edge switches come in function order} -body {
+    set cell [char::describe_cell half_adder $cases/half_adder.spice $cases/half_adder.func]
+    char::switching_outputs $cell A {B 1} 1
+} -result {{output S rising 0} {output CO rising 1}}
+
+# a unate arc switched in several side states keeps the slowest at each point
+
+proc one_point {delay slew} {
+    set entry [dict create delay $delay slew $slew energy 0.0]
+    return [dict create table [dict create 0 [dict create 0 [dict create rise $entry fall $entry]]]]
+}
+
+test slowest-state-last {the slower state wins when it comes last} -body {
+    set table [char::slowest [list [one_point 0.2 0.05] [one_point 0.3 0.04]] 1 1]
+    dict get $table 0 0 rise
+} -result {delay 0.3 slew 0.04 energy 0.0}
+
+test slowest-state-first {the slower state wins when it comes first} -body {
+    set table [char::slowest [list [one_point 0.3 0.04] [one_point 0.2 0.05]] 1 1]
+    dict get $table 0 0 fall
+} -result {delay 0.3 slew 0.04 energy 0.0}
+
+# one table entry against a plain ngspice deck
+
+proc hand_deck_delay {} {
+    global cases
+    set here [pwd]
+    cd $cases
+    set status [catch {exec ngspice -b inv_1_delay.sp 2>@1} output]
+    cd $here
+    if {![regexp -line {^fall_delay\s*=\s*(\S+)} $output -> delay]} {
+        error "the hand-built deck gave no fall_delay: [string range $output end-400 end]"
+    }
+    return [expr {$delay * 1e9}]
+}
+
+proc liberty_inv_delay {kind} {
+    set library [char::read_liberty build/lib/ivhalf__tt_025C_3v30.lib]
+    set pin [char::liberty_find [char::liberty_find $library cell ivhalf__inv_1] pin Y]
+    set timing [lindex [char::liberty_groups $pin timing] 0]
+    set table [char::liberty_table [lindex [char::liberty_groups $timing $kind] 0]]
+    return [char::interpolate $table 0.1 0.016]
+}
+
+test hand-deck-fall-delay {inv_1 A to Y fall delay at 0.1 ns and 16 fF agrees with a plain deck within 10 %} -body {
+    set hand [hand_deck_delay]
+    set table [liberty_inv_delay cell_fall]
+    if {![close_to $table $hand 0.10]} {
+        error "table $table ns, hand-built deck $hand ns"
+    }
+    return ok
+} -result ok
+
+test hand-deck-swapped-edge {the rise delay at the same point lies outside 10 % of the plain deck's fall delay} -body {
+    close_to [liberty_inv_delay cell_rise] [hand_deck_delay] 0.10
+} -result 0
+
+set failed $tcltest::numTests(Failed)
+cleanupTests
+exit [expr {$failed > 0}]
