@@ -18,6 +18,7 @@ GDS := $(CELLS:%=build/gds/%.gds)
 LEFS := $(CELLS:%=build/lef/%.lef)
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 
+.DEFAULT_GOAL := all
 .PHONY: all views test clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
@@ -42,14 +43,14 @@ build/mag/%.mag: cells/$$*/$$*.tcl tech/template.tcl
 	mkdir -p $(@D)
 	rm -f $@
 	$(MAGIC) $< > build/mag/$*.log 2>&1
-	! grep -B2 -A8 'Error parsing' build/mag/$*.log
+	@! grep -B2 -A8 'Error parsing' build/mag/$*.log
 	test -s $@
 
 build/gds/%.gds build/lef/%.lef &: build/mag/%.mag tech/stream.tcl
 	mkdir -p build/gds build/lef
 	rm -f build/gds/$*.gds build/lef/$*.lef
 	$(MAGIC) tech/stream.tcl $* > build/gds/$*.log 2>&1
-	! grep -B2 -A8 'Error parsing' build/gds/$*.log
+	@! grep -B2 -A8 'Error parsing' build/gds/$*.log
 	test -s build/gds/$*.gds
 	test -s build/lef/$*.lef
 

@@ -22,7 +22,7 @@ $(BLOCK)/final.odb $(BLOCK)/final.def &: block/flow.tcl block/ivhalf_block.v lef
 $(BLOCK)/final.gds: $(BLOCK)/final.def block/stream.tcl $(MAGS)
 	rm -f $@
 	$(MAGIC) block/stream.tcl > $(BLOCK)/stream.log 2>&1
-	! grep -B2 -A8 'Error\|error' $(BLOCK)/stream.log
+	@! grep -B2 -A8 'Error\|error' $(BLOCK)/stream.log
 	test -s $@
 
 block-timing: $(BLOCK)/timing.rpt

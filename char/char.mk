@@ -14,15 +14,10 @@ ifeq ($(CHAR_CORNERS),)
 $(error cannot read the corners of signoff/ivhalf.limits.toml)
 endif
 
-# this file is read before the Makefile names its first goal
-ifeq ($(.DEFAULT_GOAL),)
-.DEFAULT_GOAL := all
-endif
-
 .PHONY: char-views
 
 # one run for every cell and corner, one ngspice process each, in parallel up to the core count
-$(LIBERTY) &: $(EXTRACTED) $(CHAR_FUNCTIONS) $(CELLS:%=lef/%.lef) $(CHAR_SOURCES) signoff/ivhalf.limits.toml
+$(LIBERTY) &: $(EXTRACTED) $(CHAR_FUNCTIONS) $(LEFS) $(CHAR_SOURCES) signoff/ivhalf.limits.toml
 	tclsh char/char.tcl $(CELLS)
 
 $(VERILOG) &: build/lib/ivhalf__$(CHAR_TYPICAL).lib $(EXTRACTED) $(CHAR_FUNCTIONS) $(CHAR_SOURCES)

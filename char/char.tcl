@@ -14,7 +14,7 @@ namespace eval char {
         library ivhalf \
         netlist build/extracted/{cell}.spice \
         function cells/{cell}/{cell}.func \
-        lef lef/{cell}.lef \
+        lef build/lef/{cell}.lef \
         work build/char \
         out build/lib \
         jobs 0]

@@ -31,12 +31,12 @@ The plan of the library was reviewed before any layout was drawn, and again late
      - The first block routes before fill_1 exists, and row gaps of one to four sites break nwell.2a or the HV n-well spacing.
      - serious
      - tap_1 is one site wide and fills every gap until fill_1 exists.
-     - Open until the first routed block: the row-gap test (unbuilt:check:rows).
+     - tests/test_rows.py: no row of the routed block has a gap, and a DEF with a one-site gap must fail; signoff routed (DRC of the block).
    * - R5
      - The final block places no inv_1, so signoff's routed check fails once it replaces the first block.
      - serious
      - inv_1 gives the not-equal output of the final block.
-     - Open until the final block (unbuilt:block:incrementer); the routed-cell test covers the first block.
+     - tests/test_rows.py: the block uses every row cell, and a DEF without inv_1 must fail. The final block is open (unbuilt:block:incrementer).
    * - R6
      - The planted faults cannot be caught by an ordinary build: the cut fault stops characterisation, and the swap fault fails inside extraction.
      - serious
@@ -46,12 +46,12 @@ The plan of the library was reviewed before any layout was drawn, and again late
      - Pin capacitance depends on the side state by up to 1.6 times, so a value from one state lies outside 1.35 of the other.
      - serious
      - Every side state on both edges; Liberty holds the geometric mean of the extremes and the ranges.
-     - Open until the characteriser and its pin-capacitance bench (unbuilt:check:pin_capacitance).
+     - measure/pincap.py against the Liberty at both corners, within 10 % and every state within 1.35; tests/test_measure.py has a ratio just past 1.8225 that must fail, and char.test the same rule in the characteriser.
    * - R8
      - signoff checks only the sum of rise and fall energy within 1.35, so swapped edges or a wrong supply in the 1.8 V rows pass.
      - serious
      - One-point comparisons within 10 % against hand-built decks and a hand calculation.
-     - Open (unbuilt:check:hand_decks, unbuilt:report:second_sources, unbuilt:report:kit_ha_1).
+     - For inv_1 at tt_025C_3v30: one delay against a hand-built deck (tests/char.test, with a swapped edge that must fail) and rise and fall energy against measure/energy.py (tests/test_measure.py, with swapped edges, a doubled energy and a unit slip that must fail). The gate-width calculation, the ha16_1 energy at B high and the ha_1 deck are open (unbuilt:report:second_sources, unbuilt:report:kit_ha_1).
    * - R9
      - Rows under project keys excuse no failing signoff check.
      - minor
@@ -61,12 +61,12 @@ The plan of the library was reviewed before any layout was drawn, and again late
      - Subtracting the load's CV\ :sup:`2` on every edge makes fall energy negative.
      - minor
      - Subtract it on rising outputs only.
-     - Open until the characteriser (unbuilt:check:hand_decks).
+     - tests/char.test (energy-falling-output, energy-rising-output) and measure/energy.py, which subtracts CV\ :sup:`2` on rising outputs only and agrees with the Liberty within 10 %.
    * - R11
      - A fixed 1.7 ps step took 37 minutes for the library on 2 cores, and ngspice 45 runs two threads without a .spiceinit.
      - minor
      - Windows sized per point with a step of 10 ps or less, and a .spiceinit beside every deck.
-     - Open until the characteriser; CI prints its time.
+     - char/ sizes each window from the point before, with a step of 10 ps or less, and writes a .spiceinit beside every deck; tests/char.test has a step just past 10 ps that must fail. CI prints the characterisation time.
    * - R12
      - ha18_1 and haxs_1 have equal device counts and gate widths, so equal areas fall to list order.
      - minor
@@ -86,4 +86,4 @@ The plan of the library was reviewed before any layout was drawn, and again late
      - When A rises with B high, S and CO of a half adder both switch in one event, and Liberty that takes each arc's energy from the whole VPWR charge counts the event twice.
      - serious
      - For an input edge that switches both outputs, the event's energy less every rising load's CV\ :sup:`2` goes in the S table and zero in CO's. The hand-built energy comparison of ha16_1 is made with B high.
-     - Open until ha16_1 (unbuilt:report:second_sources).
+     - The characteriser writes the event once, in S (tests/char.test, energy-two-outputs and half-adder-event-order, on a test netlist). signoff's arcs check charges the same event to CO as well, so ha16_1's CO energy will stand under a 'tool:' row when the cell is built; measure/energy.py takes the side state B=1 for the comparison. Open until ha16_1 (unbuilt:report:second_sources).

@@ -21,7 +21,7 @@ Run the project's tests and the sign-off:
 
     make test
 
-`make views` copies the rebuilt views (mag/, lef/) back into the repository, where `signoff run` compares them with build/.
+`make views` copies the rebuilt views (mag/, lef/, lib/, verilog/) back into the repository, where `signoff run` compares them with build/.
 
 ## Sign-off
 

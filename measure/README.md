@@ -53,6 +53,8 @@ The models carry temperature coefficients, and the kit has a high-resistance set
 
 The figure runs from the rail's metal to the tap diffusion. It leaves out the met1 rail itself (about 0.1 ohm), the spreading resistance of the well beneath the tap, and the width bias of the li1 model (0.017 um), which would lower the li1 share by up to 10%.
 
+The figures below were printed by `$PYTHON_EXE measure/tap_resistance.py --corner CORNER` on the tap_1 layout of this revision, the same command that signoff's `tap` bench runs.
+
 | figure | tt_025C_3v30 | ss_100C_3v00 | limit |
 |---|---|---|---|
 | vpwr_vpb_ohm | 91.2 | 93.8 | 1000 |
