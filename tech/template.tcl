@@ -130,9 +130,10 @@ proc ivh::contacts {type x ys} {
     }
 }
 
-# a device row: gates at the given left edges, contacts on every diffusion
-# between and outside them; returns the x centres of the contact columns
-proc ivh::row {kind gates} {
+# a device row: gates at the given left edges, contacts on the diffusion
+# columns listed in contacted (0 is left of the first gate, n right of gate n),
+# or on every column; returns the x centres of all columns and the contact ys
+proc ivh::row {kind gates {contacted all}} {
     variable nfet_y
     variable pfet_y
     variable wn
@@ -166,8 +167,11 @@ proc ivh::row {kind gates} {
     foreach gate $gates {
         lappend columns [expr {$gate + $gate_l + $contact_gate + $licon / 2.0}]
     }
-    foreach x $columns {
-        ivh::contacts $cont $x $ys
+    if {$contacted eq "all"} {
+        set contacted [lsearch -all $columns *]
+    }
+    foreach index $contacted {
+        ivh::contacts $cont [lindex $columns $index] $ys
     }
     return [list $columns $ys]
 }
