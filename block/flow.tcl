@@ -48,7 +48,7 @@ pdngen
 
 # pins, west and east
 set west {a z ya zb}
-set east {b y yb za}
+set east {b y yb za w}
 set_io_pin_constraint -pin_names $west -region left:*
 set_io_pin_constraint -pin_names $east -region right:*
 place_pins -hor_layers met3 -ver_layers met2 -min_distance 2
@@ -56,9 +56,9 @@ place_pins -hor_layers met3 -ver_layers met2 -min_distance 2
 # placement
 global_placement -density 0.6
 detailed_placement
-# tap_1 fills every gap until fill_1 exists, because a gap of one to four sites
-# breaks nwell.2a or the HV n-well spacing
-filler_placement $tap
+# every gap is filled, because a gap of one to four sites breaks nwell.2a or
+# the HV n-well spacing
+filler_placement ivhalf__fill_1
 check_placement -verbose
 
 # routing

@@ -1,7 +1,7 @@
-module ivhalf_block (VPWR, VGND, a, b, y, z, ya, yb, za, zb);
+module ivhalf_block (VPWR, VGND, a, b, y, z, ya, yb, za, zb, w);
   inout VPWR, VGND;
   input a, b;
-  output y, z, ya, yb, za, zb;
+  output y, z, ya, yb, za, zb, w;
   wire a1, a2, a3, a4, a5, a6, a7, a8, a9, a10, a11;
   wire b1, b2, b3, b4, b5, b6, b7, b8, b9, b10, b11;
   wire fa1, fa2, fb1, fb2;
@@ -45,4 +45,12 @@ module ivhalf_block (VPWR, VGND, a, b, y, z, ya, yb, za, zb);
   ivhalf__inv_1 u_fb2 (.A(b4), .VGND(VGND), .VNB(VGND), .VPB(VPWR), .VPWR(VPWR), .Y(fb2));
   ivhalf__inv_1 u_fb3 (.A(fb1), .VGND(VGND), .VNB(VGND), .VPB(VPWR), .VPWR(VPWR), .Y(za));
   ivhalf__inv_1 u_fb4 (.A(fb2), .VGND(VGND), .VNB(VGND), .VPB(VPWR), .VPWR(VPWR), .Y(zb));
+
+  // one of each gate of the library, from the middle of both chains
+  wire tie_hi, tie_lo, same, both, either;
+  ivhalf__conb_1 u_tie (.VGND(VGND), .VNB(VGND), .VPB(VPWR), .VPWR(VPWR), .HI(tie_hi), .LO(tie_lo));
+  ivhalf__xnor2_1 u_same (.A(a6), .B(b6), .VGND(VGND), .VNB(VGND), .VPB(VPWR), .VPWR(VPWR), .Y(same));
+  ivhalf__nand2_1 u_both (.A(same), .B(tie_hi), .VGND(VGND), .VNB(VGND), .VPB(VPWR), .VPWR(VPWR), .Y(both));
+  ivhalf__nor2_1 u_either (.A(both), .B(tie_lo), .VGND(VGND), .VNB(VGND), .VPB(VPWR), .VPWR(VPWR), .Y(either));
+  ivhalf__buf_2 u_out (.A(either), .VGND(VGND), .VNB(VGND), .VPB(VPWR), .VPWR(VPWR), .X(w));
 endmodule

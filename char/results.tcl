@@ -65,10 +65,17 @@ proc char::parse_output {plan stdout stderr} {
     # each record gives is checked against the time that it reached
     set failures {}
     set stops {}
-    foreach line [split $stderr \n] {
-        set line [string trim $line]
+    set lines [lmap line [split $stderr \n] {string trim $line}]
+    set lines [lsearch -all -inline -not -exact $lines ""]
+    foreach line $lines next [lrange $lines 1 end] {
         if {$line eq "" || [string match "Warning:*" $line] || [string match "Note:*" $line]
             || $line eq "tran simulation(s) aborted"} {
+            continue
+        }
+        # the kit's 1.8 V ss models warn under a line that names the model being
+        # checked, and that line is passed over only when a warning follows it
+        if {[regexp {^Checking parameters for BSIM [0-9.]+ model \S+$} $line]
+            && [string match "Warning:*" $next]} {
             continue
         }
         if {[regexp {^doAnalyses: TRAN:\s+Timestep too small; time = (\S+), timestep = } $line -> time]

@@ -29,6 +29,11 @@ LAYER_NAMES = {
 
 MARKERS = [(75, 20), (125, 20), (93, 44), (94, 20)]
 
+# pin access: an mcon on an li1 track (site centres) and a met1 track clear of the rails
+SITE = 0.48
+MCON = 0.17
+MET1_TRACKS = [round(0.185 + 0.37 * track, 3) for track in range(1, 10)]
+
 # rails may pass the top and bottom edges inside these bands (um)
 RAIL_LAYERS = {(67, 20), (67, 44), (68, 20), (67, 16), (67, 5), (68, 16), (68, 5)}
 RAIL_BANDS = [(-0.255, 0.255), (3.815, 4.325)]
@@ -109,6 +114,71 @@ def read_lef(path, cell):
             raise InputError(f"LEF {path}: cannot parse '{origins[0]}'")
         origin = (float(match.group(1)), float(match.group(2)))
     return width, height, origin
+
+
+def lef_pins(path, cell):
+    """Return {pin: [(x1, y1, x2, y2), ...]} of the li1 RECTs of every signal PIN of MACRO cell."""
+    lines = Path(path).read_text().splitlines()
+    start = next(number for number, line in enumerate(lines) if line.split() == ["MACRO", cell])
+    pins = {}
+    name = use = layer = None
+    for line in lines[start + 1:]:
+        words = line.replace(";", " ").split()
+        if not words:
+            continue
+        if words == ["END", cell]:
+            break
+        if words[0] == "PIN" and len(words) == 2:
+            name, use, layer = words[1], None, None
+        elif name is None:
+            continue
+        elif words == ["END", name]:
+            if use == "SIGNAL":
+                pins.setdefault(name, [])
+            name = None
+        elif words[0] == "USE" and len(words) == 2:
+            use = words[1]
+        elif words[0] == "LAYER" and len(words) == 2:
+            layer = words[1]
+        elif words[0] == "RECT" and layer == "li1":
+            if len(words) != 5:
+                raise InputError(f"LEF {path}: cannot parse '{line.strip()}' in PIN {name}")
+            try:
+                rect = tuple(float(word) for word in words[1:])
+            except ValueError:
+                raise InputError(f"LEF {path}: cannot parse '{line.strip()}' in PIN {name}")
+            pins.setdefault(name, []).append(rect)
+    return pins
+
+
+def access_sites(rects, width):
+    """mcon sites, on an li1 track and a met1 track, that lie wholly inside a pin's li1."""
+    region = db.Region()
+    for x1, y1, x2, y2 in rects:
+        region.insert(db.Box(nanometres(x1), nanometres(y1), nanometres(x2), nanometres(y2)))
+    region.merge()
+    half = nanometres(MCON) // 2
+    sites = []
+    for column in range(int(round(width / SITE))):
+        x = nanometres(SITE / 2 + column * SITE)
+        for y_um in MET1_TRACKS:
+            y = nanometres(y_um)
+            site = db.Region(db.Box(x - half, y - half, x + half, y + half))
+            if (site - region).is_empty():
+                sites.append((x / 1000.0, y_um))
+    return sites
+
+
+def pin_findings(path, cell, width):
+    findings = []
+    pins = lef_pins(path, cell)
+    for name, rects in sorted(pins.items()):
+        if not rects:
+            findings.append(f"pins: {name} has no li1 shape")
+        elif not access_sites(rects, width):
+            findings.append(f"pins: {name} holds no {MCON:.2f} um mcon site on an li1 track "
+                            f"and a met1 track, so the router cannot reach it")
+    return findings
 
 
 def read_gds(path, cell):
@@ -268,6 +338,10 @@ def check(cell, gds, lef):
 
     if size is not None:
         findings += size_findings(layout, box, *size)
+        try:
+            findings += pin_findings(lef, cell, size[0])
+        except InputError as error:
+            findings.append(f"error: {error}")
     findings += overhang_findings(layout, top, box, cell)
     findings += marker_findings(layout, top, box)
     return findings

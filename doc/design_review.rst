@@ -30,7 +30,7 @@ The plan of the library was reviewed before any layout was drawn, and again late
    * - R4
      - The first block routes before fill_1 exists, and row gaps of one to four sites break nwell.2a or the HV n-well spacing.
      - serious
-     - tap_1 is one site wide and fills every gap until fill_1 exists.
+     - tap_1 is one site wide and filled every gap until fill_1 existed; fill_1 now fills them.
      - tests/test_rows.py: no row of the routed block has a gap, and a DEF with a one-site gap must fail; signoff routed (DRC of the block).
    * - R5
      - The final block places no inv_1, so signoff's routed check fails once it replaces the first block.

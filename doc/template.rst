@@ -71,7 +71,7 @@ The devices and taps are stacked so that a row and its flipped neighbours above 
      - diff/tap.17: n-well overlap of MV p-diffusion 0.33
    * - 2.24
      - 3.74
-     - pfet diffusion, W = 1.5, and tap_1's n-tap
+     - pfet diffusion, W = 1.5, and tap_1's n-tap (to 3.565)
      - unit pfet; diff/tap.19: n-well overlap of an MV n-tap 0.33
    * - 3.74
      - 4.07
@@ -105,9 +105,9 @@ Magic derives HVI, HVNTM and the implants from the MV diffusion when it writes G
    * - NSDM
      - 0.57 to 1.91
      - over the nfets
-   * - PSDM (NSDM in tap_1)
+   * - PSDM
      - 1.91 to 4.07
-     - over the pfets; tap_1 has its n-tap here
+     - over the pfets; in tap_1, NSDM from 1.91 to 3.69 over its n-tap and PSDM from 3.69 to 4.07
    * - HVNTM
      - 0.635 to 1.755
      - 1.12 tall (hvntm.1, 0.7), covers the nfet diffusion by 0.185 (hvntm.3)
@@ -120,6 +120,6 @@ Body ports follow the kit. VPB is labelled on the n-well and VNB on a p-well mar
 Tap cell and tap rule
 ---------------------
 
-ivhalf__tap_1 is one site wide, so that it can fill a gap of one site. Its p-tap spans the site under VGND, so that abutted taps merge, and is tied to VGND through li1. Its n-tap (0.21 by 1.5, 0.135 from each side) sits beside the neighbours' pfets, where it keeps 0.34 from their diffusion (diff/tap.3 asks 0.27), and is tied to VPWR. tap_1 is also the endcap at each row end, where its n-tap needs 0.33 of n-well to its outer side (diff/tap.19), so its n-well overhangs both sides by 0.215. Its grown HVI and the PSDM of its p-tap also pass its sides, and the hint carries that PSDM down to the edge, so that it meets the flipped row's at a row end (psdm.1). These are the only shapes besides the rails that leave any cell's box, and they merge with the neighbours' bands (design-review R14).
+ivhalf__tap_1 is one site wide, so that it can fill a gap of one site. Its p-tap spans the site under VGND, so that abutted taps merge, and is tied to VGND through li1. Its n-tap (0.21 by 1.325, 0.135 from each side, from 2.24 to 3.565) sits beside the neighbours' pfets, where it keeps 0.34 from their diffusion (diff/tap.3 asks 0.27), and is tied to VPWR through three contacts. The n-tap stops 0.505 below the top edge, so that its NSDM ends at 3.69 and every cell has PSDM along the VPWR edge. Were tap_1's NSDM to reach that edge, two taps in rows flipped about VPWR and one site apart would meet only at a corner, which breaks nsdm.1 and psdm.1. tap_1 is also the endcap at each row end, where its n-tap needs 0.33 of n-well to its outer side (diff/tap.19), so its n-well overhangs both sides by 0.215. Its grown HVI and the PSDM of its p-tap also pass its sides, and the hint carries that PSDM down to the edge, so that it meets the flipped row's at a row end (psdm.1). These are the only shapes besides the rails that leave any cell's box, and they merge with the neighbours' bands (design-review R14).
 
-Every transistor lies within 15 um of a tap_1 along both wells (LU.2, LU.3). The block flow places tap_1 columns closer than that and fills every row gap with tap_1 until fill_1 exists, because a gap of one to four sites breaks nwell.2a or nwell.8 and leaves well islands without a tap.
+Every transistor lies within 15 um of a tap_1 along both wells (LU.2, LU.3). The block flow places tap_1 columns closer than that and fills every row gap with fill_1 (rails, wells and bands only, one site wide), because a gap of one to four sites breaks nwell.2a or nwell.8 and leaves well islands without a tap.

@@ -12,10 +12,7 @@ rect 0 39 31 73
 rect 65 39 96 73
 rect 0 27 96 39
 << mvnsubdiff >>
-rect 27 710 69 748
-rect 27 676 31 710
-rect 65 676 69 710
-rect 27 642 69 676
+rect 27 642 69 713
 rect 27 608 31 642
 rect 65 608 69 642
 rect 27 574 69 608
@@ -28,7 +25,6 @@ rect 27 448 69 472
 << mvpsubdiffcont >>
 rect 31 39 65 73
 << mvnsubdiffcont >>
-rect 31 676 65 710
 rect 31 608 65 642
 rect 31 540 65 574
 rect 31 472 65 506
@@ -37,8 +33,7 @@ rect 0 831 96 865
 rect 0 797 31 831
 rect 65 797 96 831
 rect 0 763 96 797
-rect 31 710 65 763
-rect 31 642 65 676
+rect 31 642 65 763
 rect 31 574 65 608
 rect 31 506 65 540
 rect 31 456 65 472
@@ -75,8 +70,8 @@ string FIXED_BBOX 0 0 96 814
 string LEFclass CORE WELLTAP
 string LEFsite ivhalf_site
 string LEFsymmetry X Y
-string MASKHINTS_PSDM 0 0 96 114 -25 0 121 114
-string MASKHINTS_NSDM 0 114 96 382 0 382 96 814
+string MASKHINTS_PSDM 0 0 96 114 0 738 96 814 -25 0 121 114
+string MASKHINTS_NSDM 0 114 96 382 0 382 96 738
 string MASKHINTS_HVNTM 0 127 96 351
 string MASKHINTS_HVI 0 0 96 814
 << end >>

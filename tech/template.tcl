@@ -59,8 +59,10 @@ proc ivh::hint {mask x1 y1 x2 y2} {
     dict lappend hints $mask [ivh::internal $x1] [ivh::internal $y1] [ivh::internal $x2] [ivh::internal $y2]
 }
 
-# full-width implant and marker bands; tap_1 swaps the upper PSDM for NSDM
-proc ivh::bands {{upper PSDM}} {
+# full-width implant and marker bands; tap_1 puts NSDM over its n-tap below
+# the given height and keeps PSDM above it, so that every cell has PSDM along
+# the VPWR edge and no NSDM of one row meets another's only at a corner
+proc ivh::bands {{nsdm_top {}}} {
     variable bands
     variable width
     variable nwell_y
@@ -68,7 +70,12 @@ proc ivh::bands {{upper PSDM}} {
     dict for {mask span} $bands {
         ivh::hint $mask 0 [lindex $span 0] $width [lindex $span 1]
     }
-    ivh::hint $upper 0 $nwell_y $width $height
+    if {$nsdm_top eq {}} {
+        ivh::hint PSDM 0 $nwell_y $width $height
+    } else {
+        ivh::hint NSDM 0 $nwell_y $width $nsdm_top
+        ivh::hint PSDM 0 $nsdm_top $width $height
+    }
 }
 
 # n-well above the fixed line, p-well marker below it for the VNB label
@@ -220,7 +227,10 @@ proc ivh::ports {order} {
     set portorder $order
 }
 
+# the pin's li1 is painted before the label, because Magic's LEF port takes
+# only the li1 under the label at the moment it is made
 proc ivh::pin {name x1 y1 x2 y2 direction} {
+    ivh::rect locali $x1 $y1 $x2 $y2
     ivh::tag $name locali $x1 $y1 $x2 $y2 $direction signal
 }
 

@@ -318,9 +318,34 @@ def main():
         expect_findings(f"geometry_{name}", INV, edited, inv_lef, wanted)
     edited = edit_gds(tap_gds, WORK / "psdm_right_on_tap.gds", add=[(94, 20, (0.3, 3.0, 0.68, 3.5))])
     expect_findings("geometry_psdm_right_on_tap_fails_markers_only", TAP, edited, tap_lef,
-                    "PSDM 94/20 covers y 0.000 to 0.570 on the left edge but", ("area:", "error:"))
+                    "PSDM 94/20 covers y 0.000 to 0.570, 3.690 to 4.070 on the left edge but", ("area:", "error:"))
     edited = edit_gds(tap_gds, WORK / "hvntm_off_tap_edges.gds", clear=[(125, 20)])
     expect_findings("geometry_hvntm_missing_on_tap_fails", TAP, edited, tap_lef, "HVNTM 125/20 is absent")
+
+
+    # pin access
+    pin_a = "RECT 0.635 1.655 0.805 2.145 ;"
+    pins = [
+        ("pins_sliver_fails", "RECT 0.635 1.740 0.805 1.820 ;", "pins: A holds no"),
+        ("pins_site_short_by_0.005_fails", "RECT 0.635 1.655 0.805 2.115 ;", "pins: A holds no"),
+        ("pins_site_exactly_passes", "RECT 0.635 1.950 0.805 2.120 ;", None),
+        ("pins_off_track_by_0.010_fails", "RECT 0.645 1.655 0.815 2.145 ;", "pins: A holds no"),
+        ("pins_site_in_two_rects_passes", "RECT 0.635 1.900 0.805 2.000 ;\n        RECT 0.635 2.000 0.805 2.145 ;", None),
+        ("pins_garbled_rect_fails", "RECT 0.635 1.655 0.805 ;", "error: LEF"),
+        ("pins_no_li1_fails", pin_a, "pins: A has no li1 shape"),
+    ]
+    for name, rect, wanted in pins:
+        def change(text, rect=rect, name=name):
+            if name == "pins_no_li1_fails":
+                head, tail = text.split("PIN A", 1)
+                return head + "PIN A" + tail.replace("LAYER li1", "LAYER met2", 1)
+            return text.replace(pin_a, rect, 1)
+        edited = edit_lef(inv_lef, WORK / f"{name}.lef", change)
+        if pin_a not in inv_lef.read_text():
+            report(f"geometry_{name}", False, [f"{inv_lef} has no {pin_a}"])
+            continue
+        unwanted = ("pins:", "error:") if wanted is None else ()
+        expect_findings(f"geometry_{name}", INV, inv_gds, edited, wanted, unwanted)
 
 
 if __name__ == "__main__":

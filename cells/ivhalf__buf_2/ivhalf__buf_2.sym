@@ -1,0 +1,27 @@
+v {xschem version=3.4.5 file_version=1.2
+}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -40 -30 -40 30 {}
+L 4 -40 -30 20 0 {}
+L 4 -40 30 20 0 {}
+L 4 -60 0 -40 0 {}
+L 4 20 0 60 0 {}
+L 4 -20 -60 -20 -15 {}
+L 4 0 -60 0 -5 {}
+L 4 -20 15 -20 60 {}
+L 4 0 5 0 60 {}
+B 5 -62.5 -2.5 -57.5 2.5 {name=A dir=in}
+B 5 -22.5 57.5 -17.5 62.5 {name=VGND dir=inout}
+B 5 -2.5 57.5 2.5 62.5 {name=VNB dir=inout}
+B 5 -2.5 -62.5 2.5 -57.5 {name=VPB dir=inout}
+B 5 -22.5 -62.5 -17.5 -57.5 {name=VPWR dir=inout}
+B 5 57.5 -2.5 62.5 2.5 {name=X dir=out}
+T {@symname} -40 -80 0 0 0.2 0.2 {}
+T {@name} -40 70 0 0 0.2 0.2 {}

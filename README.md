@@ -7,7 +7,13 @@ ivhalf is a standard-cell library of thick-oxide cells for SKY130 at 3.3 V, and 
 | cell | function | transistors | width (um) |
 |---|---|---|---|
 | ivhalf__inv_1 | Y = !A | 2 | 1.44 |
-| ivhalf__tap_1 | n-tap to VPWR, p-tap to VGND; also the endcap and, until fill_1 exists, the filler | 0 | 0.48 |
+| ivhalf__buf_2 | X = A, doubled output stage | 6 | 3.36 |
+| ivhalf__nand2_1 | Y = !(A & B) | 4 | 2.40 |
+| ivhalf__nor2_1 | Y = !(A \| B) | 4 | 2.40 |
+| ivhalf__xnor2_1 | Y = !(A ^ B) | 12 | 6.24 |
+| ivhalf__conb_1 | HI = 1, LO = 0 | 4 | 2.40 |
+| ivhalf__tap_1 | n-tap to VPWR, p-tap to VGND; also the endcap | 0 | 0.48 |
+| ivhalf__fill_1 | rails, wells and bands only; the filler | 0 | 0.48 |
 
 Ports follow the kit's order: inputs, then VGND VNB VPB VPWR, then outputs. The cells still to come, and every other open item, are listed in signoff/pending.
 

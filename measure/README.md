@@ -7,6 +7,7 @@ The programs in this folder are second sources for Liberty figures that sign-off
 | pincap.py | pin capacitance of every input of every cell | `$PYTHON_EXE measure/pincap.py --corner tt_025C_3v30` |
 | energy.py | one internal-power entry against a hand-built deck | `$PYTHON_EXE measure/energy.py --corner tt_025C_3v30` |
 | tap_resistance.py | tie resistance of tap_1, from its layout | `$PYTHON_EXE measure/tap_resistance.py --corner tt_025C_3v30`, and as the `tap` bench of the sign-off configuration |
+| fill_leakage.py | leakage between the rails of fill_1 | `$PYTHON_EXE measure/fill_leakage.py --corner tt_025C_3v30`, and as the `fill` bench of the sign-off configuration |
 
 The Liberty read by default is build/lib/ivhalf__CORNER.lib. The tests are in tests/test_measure.py and take about a minute.
 
@@ -57,9 +58,13 @@ The figures below were printed by `$PYTHON_EXE measure/tap_resistance.py --corne
 
 | figure | tt_025C_3v30 | ss_100C_3v00 | limit |
 |---|---|---|---|
-| vpwr_vpb_ohm | 91.2 | 93.8 | 1000 |
+| vpwr_vpb_ohm | 127.6 | 131.3 | 1000 |
 | vgnd_vnb_ohm | 612.3 | 647.0 | 1000 |
-| vpwr_vpb_res_high_ohm | 136.7 | 140.5 | 1000 |
+| vpwr_vpb_res_high_ohm | 186.7 | 191.9 | 1000 |
 | vgnd_vnb_res_high_ohm | 811.0 | 856.9 | 1000 |
 
 The limit of 1 kohm is a tenth of the resistance of the n-well itself over the tap distance of the template. A single row's n-well is 2.16 um wide, and at the kit's 1700 ohm a square its 15 um to the nearest tap amount to about 11.8 kohm, so a tie within the limit adds less than 10% to the well path that the tap rule relies on. The p-well's sheet resistance is higher, so the same limit is stricter there. A path with no licon or no mcon is reported as open, and the bench exits non-zero.
+
+## Leakage of fill_1
+
+The testbench holds VPWR and VPB at VDD and VGND and VNB at 0, runs an operating point of the extracted netlist, and prints the current drawn from VPWR and VPB in pA. The limit of 0.1 pA is under a tenth of the mean leakage of one inv_1 at tt_025C_3v30 (1.8 pA). gmin is set to 1e-15 S, because the default of 1e-12 S alone carries 3.3 pA across a junction at 3.3 V. Magic does not extract the n-well junction, and the combined models have no n-well diode, so its leakage is outside the figure, as it is for every cell.
