@@ -48,7 +48,7 @@ pdngen
 
 # pins, west and east
 set west {a z ya zb}
-set east {b y yb za w}
+set east {b y yb za w hs hc}
 set_io_pin_constraint -pin_names $west -region left:*
 set_io_pin_constraint -pin_names $east -region right:*
 place_pins -hor_layers met3 -ver_layers met2 -min_distance 2

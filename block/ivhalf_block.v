@@ -1,7 +1,7 @@
-module ivhalf_block (VPWR, VGND, a, b, y, z, ya, yb, za, zb, w);
+module ivhalf_block (VPWR, VGND, a, b, y, z, ya, yb, za, zb, w, hs, hc);
   inout VPWR, VGND;
   input a, b;
-  output y, z, ya, yb, za, zb, w;
+  output y, z, ya, yb, za, zb, w, hs, hc;
   wire a1, a2, a3, a4, a5, a6, a7, a8, a9, a10, a11;
   wire b1, b2, b3, b4, b5, b6, b7, b8, b9, b10, b11;
   wire fa1, fa2, fb1, fb2;
@@ -53,4 +53,5 @@ module ivhalf_block (VPWR, VGND, a, b, y, z, ya, yb, za, zb, w);
   ivhalf__nand2_1 u_both (.A(same), .B(tie_hi), .VGND(VGND), .VNB(VGND), .VPB(VPWR), .VPWR(VPWR), .Y(both));
   ivhalf__nor2_1 u_either (.A(both), .B(tie_lo), .VGND(VGND), .VNB(VGND), .VPB(VPWR), .VPWR(VPWR), .Y(either));
   ivhalf__buf_2 u_out (.A(either), .VGND(VGND), .VNB(VGND), .VPB(VPWR), .VPWR(VPWR), .X(w));
+  ivhalf__ha16_1 u_add (.A(a7), .B(b7), .VGND(VGND), .VNB(VGND), .VPB(VPWR), .VPWR(VPWR), .S(hs), .CO(hc));
 endmodule

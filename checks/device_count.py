@@ -13,12 +13,12 @@ EXPECTED = {
 KINDS = ("sky130_fd_pr__nfet_g5v0d10v5", "sky130_fd_pr__pfet_g5v0d10v5")
 NETLIST = "build/extracted/{cell}.spice"
 
-# element letters: devices, and the wiring parasitics that extraction adds
+# element letters of devices and of the wiring parasitics that extraction adds
 DEVICE_LETTERS = "xmdqj"
 PARASITIC_LETTERS = "crl"
 
 NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?)([a-zA-Z]*)")
-# plain numbers are um, as Magic and xschem write them; a suffix is read as SI metres
+# plain numbers are um as Magic and xschem write them, and a suffix u or n is read as SI
 SCALE = {"": 1.0, "u": 1.0, "n": 1e-3}
 WIDTH_RANGE = (0.1, 100.0)
 

@@ -41,7 +41,7 @@ The plan of the library was reviewed before any layout was drawn, and again late
      - The planted faults cannot be caught by an ordinary build: the cut fault stops characterisation, and the swap fault fails inside extraction.
      - serious
      - Each fault's build remakes only what it needs and exits 0.
-     - Open until ha16_1 (unbuilt:fault:ha16_cut_a_bar, unbuilt:fault:ha16_swap_s_co).
+     - The [[fault]] entries ha16_cut_a_bar (caught by logic) and ha16_swap_s_co (caught by lvs) in signoff/ivhalf.toml, run by every `signoff run`; tests/test_faults.py runs each fault's build on a copy and requires exit 0 and the intended change.
    * - R7
      - Pin capacitance depends on the side state by up to 1.6 times, so a value from one state lies outside 1.35 of the other.
      - serious

@@ -4,5 +4,8 @@ file mkdir build/gds build/lef
 load build/mag/$cell
 select top cell
 gds write build/gds/$cell.gds
+
+# Magic 8.3.629 crashes now and then in lef write while the top cell is selected
+select clear
 lef write build/lef/$cell.lef -hide
 quit -noprompt

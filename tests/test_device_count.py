@@ -1,0 +1,65 @@
+#!/usr/bin/env python3
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+os.chdir(ROOT)
+
+CHECK = "checks/device_count.py"
+CASES = Path("tests/cases/device_count")
+HA16 = "ivhalf__ha16_1"
+
+failures = []
+
+
+def report(name, passed, detail=()):
+    if not passed:
+        for line in detail:
+            print(f"    {line}")
+        failures.append(name)
+    print(f"{'PASS' if passed else 'FAIL'}: {name}")
+
+
+def run_check(*arguments):
+    try:
+        result = subprocess.run([sys.executable, CHECK, *map(str, arguments)],
+                                capture_output=True, text=True, timeout=60)
+    except subprocess.TimeoutExpired:
+        return None, ["timed out"]
+    return result.returncode, (result.stdout + result.stderr).splitlines()
+
+
+def expect(name, netlist, cell, passes, needle=None, width=None):
+    """Run the check on one netlist; needle is text that a line must hold."""
+    status, lines = run_check("--netlist", netlist, cell)
+    if passes:
+        good = status == 0 and f"{cell}: device count pass" in lines
+    else:
+        good = status == 1 and f"{cell}: device count fail" in lines
+    if needle is not None:
+        good = good and any(needle in line for line in lines)
+    if width is not None:
+        good = good and any(re.fullmatch(rf"{cell}: \d+ devices, gate width {width} um", line) for line in lines)
+    report(name, good, [f"exit {status}"] + lines)
+
+
+expect("built ivhalf__ha16_1 has 16 devices and 18 um of gate", f"build/extracted/{HA16}.spice", HA16,
+       True, f"{HA16}: 16 devices", "18.000")
+expect("15 devices fail", CASES / "ha16_15.spice", HA16, False, "15 devices, 16 expected")
+expect("17 devices fail", CASES / "ha16_17.spice", HA16, False, "17 devices, 16 expected")
+expect("a thin-oxide nfet fails", CASES / "ha16_thin.spice", HA16, False, "sky130_fd_pr__nfet_01v8")
+expect("W on a continuation line is read", CASES / "ha16_continuation.spice", HA16, True,
+       f"{HA16}: 16 devices", "18.000")
+expect("an unreadable W fails", CASES / "ha16_garbled.spice", HA16, False, "cannot read W=1.5.0")
+expect("a netlist without .ends fails", CASES / "ha16_truncated.spice", HA16, False, "has no .ends")
+expect("a missing netlist fails", CASES / "absent.spice", HA16, False, "not found")
+expect("ivhalf__ha18_1 expects 18", CASES / "ha18_16.spice", "ivhalf__ha18_1", False, "16 devices, 18 expected")
+expect("the wrong cell's netlist fails", CASES / "ha18_16.spice", HA16, False, f"has no .subckt {HA16}")
+
+status, lines = run_check("--netlist", CASES / "ha16_15.spice", "ivhalf__inv_1")
+report("a cell outside the table is refused", status == 2, [f"exit {status}"] + lines)
+
+sys.exit(1 if failures else 0)

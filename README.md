@@ -11,6 +11,7 @@ ivhalf is a standard-cell library of thick-oxide cells for SKY130 at 3.3 V, and 
 | ivhalf__nand2_1 | Y = !(A & B) | 4 | 2.40 |
 | ivhalf__nor2_1 | Y = !(A \| B) | 4 | 2.40 |
 | ivhalf__xnor2_1 | Y = !(A ^ B) | 12 | 6.24 |
+| ivhalf__ha16_1 | S = A ^ B, CO = A & B: the complementary XOR of "CMOS half adder: 16-transistor circuit" and CO = NOR(A', B') | 16 | 8.16 |
 | ivhalf__conb_1 | HI = 1, LO = 0 | 4 | 2.40 |
 | ivhalf__tap_1 | n-tap to VPWR, p-tap to VGND; also the endcap | 0 | 0.48 |
 | ivhalf__fill_1 | rails, wells and bands only; the filler | 0 | 0.48 |
