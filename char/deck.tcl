@@ -23,6 +23,10 @@ namespace eval char {
     variable span_margin 1.25
     variable first_span 5e-9
 
+    # simulator options; the sign-off configuration's [spice] options are the same,
+    # so that signoff re-simulates the tables as they were made
+    variable spice_options "gmin=1e-15"
+
     # pin charge runs: input slew (ns) and the time left to settle after each edge (s)
     variable capacitance_slew 0.1
     variable capacitance_window 5e-9
@@ -122,6 +126,8 @@ proc char::deck {plan netlist models} {
     lappend lines ".lib $models [dict get $corner process]"
     lappend lines ".include $netlist"
     lappend lines ".temp [dict get $corner temp]"
+    # ngspice's default gmin of 1e-12 S would add 3.3 pA to every leakage state
+    lappend lines ".option $char::spice_options"
     lappend lines "vpwr vpwr 0 $vdd"
     lappend lines "vgnd vgnd 0 0"
     foreach input $inputs {

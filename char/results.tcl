@@ -5,6 +5,10 @@ namespace eval char {
     # the factor within which the pin's capacitance must lie of every state; no
     # single value does so for two states further apart than its square
     variable capacitance_factor 1.35
+
+    # leakage this close to zero is the solver's residue, as in conb_1, whose
+    # devices all sit at zero drain-source voltage; it is written as 0 (W)
+    variable leakage_floor 1e-16
 }
 
 proc char::where {plan} {
@@ -238,6 +242,7 @@ proc char::tables {plan records} {
     variable ramp_share
     variable lead
     variable max_step
+    variable leakage_floor
     set where [where $plan]
     set cell [dict get $plan cell]
     set vdd [dict get $plan corner vdd]
@@ -248,8 +253,10 @@ proc char::tables {plan records} {
     set index 0
     foreach state [dict get $plan leakage] {
         set power [expr {-[lindex [dict get $records leak $index] 0] * $vdd}]
-        if {$power <= 0} {
-            error "$where: [record_label $plan leak $index {}]: [format %.3g $power] W is not positive"
+        if {abs($power) < $leakage_floor} {
+            set power 0.0
+        } elseif {$power < 0} {
+            error "$where: [record_label $plan leak $index {}]: [format %.3g $power] W is negative"
         }
         lappend leakage [dict create state $state power $power]
         incr index

@@ -120,6 +120,26 @@ test limits-garbled {a limits file with a line that cannot be read fails} -body 
 
 # pin capacitance: the geometric mean of the extremes, and no state further than 1.35 from it
 
+# leakage near zero
+
+proc leakage_case {current} {
+    set text [string map [list "@leak 1 -3.30626E-12" "@leak 1 $current"] [read_text $::cases/inv_1_small.out]]
+    set result [parse_case $text]
+    return [dict get [lindex [dict get $result leakage] 1] power]
+}
+
+test leakage-residue-written-as-zero {a state within the floor of zero is written as 0} -body {
+    leakage_case 2.0E-17
+} -result 0.0
+
+test leakage-negative-past-floor {a state drawing current back past the floor stops the run} -body {
+    leakage_case 4.0E-17
+} -returnCodes error -match glob -result {*W is negative}
+
+test leakage-small-positive-kept {a state just past the floor keeps its value, in nW} -body {
+    format %.3g [leakage_case -4.0E-17]
+} -result 1.32e-07
+
 test capacitance-just-inside {states 1.8224 apart pass} -body {
     set summary [char::capacitance_summary {5.0} [list [expr {5.0 * 1.8224}]]]
     format %.4f [dict get $summary capacitance]
