@@ -10,6 +10,8 @@ import klayout.db as db
 
 ROOT = Path(__file__).resolve().parent.parent
 os.chdir(ROOT)
+sys.path.insert(0, str(ROOT / "tests"))
+from harness import failures, report, run_program  # noqa: E402
 sys.path.insert(0, str(ROOT / "checks"))
 import cell_geometry  # noqa: E402
 
@@ -20,24 +22,8 @@ INV = "ivhalf__inv_1"
 TAP = "ivhalf__tap_1"
 MAGIC_CASES = ["edge_180", "edge_185", "no_bands"]
 
-failures = []
-
-
-def report(name, passed, detail=()):
-    if not passed:
-        for line in detail:
-            print(f"    {line}")
-        failures.append(name)
-    print(f"{'PASS' if passed else 'FAIL'}: {name}")
-
-
 def run_check(cell, gds, lef):
-    try:
-        result = subprocess.run([sys.executable, CHECK, cell, str(gds), str(lef)],
-                                capture_output=True, text=True, timeout=60)
-    except subprocess.TimeoutExpired:
-        return None, ["timed out"]
-    return result.returncode, (result.stdout + result.stderr).splitlines()
+    return run_program([sys.executable, CHECK, cell, gds, lef])
 
 
 def expect_program(name, cell, gds, lef, passes, needle=None):

@@ -1,35 +1,20 @@
 #!/usr/bin/env python3
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 os.chdir(ROOT)
+sys.path.insert(0, str(ROOT / "tests"))
+from harness import failures, report, run_program  # noqa: E402
 
 CHECK = "checks/device_count.py"
 CASES = Path("tests/cases/device_count")
 HA16 = "ivhalf__ha16_1"
 
-failures = []
-
-
-def report(name, passed, detail=()):
-    if not passed:
-        for line in detail:
-            print(f"    {line}")
-        failures.append(name)
-    print(f"{'PASS' if passed else 'FAIL'}: {name}")
-
-
 def run_check(*arguments):
-    try:
-        result = subprocess.run([sys.executable, CHECK, *map(str, arguments)],
-                                capture_output=True, text=True, timeout=60)
-    except subprocess.TimeoutExpired:
-        return None, ["timed out"]
-    return result.returncode, (result.stdout + result.stderr).splitlines()
+    return run_program([sys.executable, CHECK, *arguments])
 
 
 def expect(name, netlist, cell, passes, needle=None, width=None):

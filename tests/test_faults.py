@@ -11,6 +11,8 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 os.chdir(ROOT)
+sys.path.insert(0, str(ROOT / "tests"))
+from harness import failures, report, run_program  # noqa: E402
 
 CONFIG = Path(sys.argv[1] if len(sys.argv) > 1 else "signoff/ivhalf.toml")
 WORK = Path("build/ha16")
@@ -19,17 +21,6 @@ NETLIST = Path(f"build/xschem/{CELL}.spice")
 VIEWS = [NETLIST, Path(f"build/mag/{CELL}.mag"), Path(f"build/gds/{CELL}.gds"), Path(f"build/lef/{CELL}.lef")]
 # folders that only characterisation, extraction and the block write
 FORBIDDEN = ["build/lib", "build/verilog", "build/extracted", "build/char", "build/block"]
-
-failures = []
-
-
-def report(name, passed, detail=()):
-    if not passed:
-        for line in detail:
-            print(f"    {line}")
-        failures.append(name)
-    print(f"{'PASS' if passed else 'FAIL'}: {name}")
-
 
 def run(command, folder, timeout=300):
     start = time.monotonic()

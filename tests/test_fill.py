@@ -5,10 +5,11 @@ import shutil
 import subprocess
 import sys
 import tomllib
-import traceback
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 os.chdir(ROOT)
+sys.path.insert(0, os.path.join(ROOT, "tests"))
+from harness import case, expect, run_cases  # noqa: E402
 
 BENCH = "measure/fill_leakage.py"
 CASES = "tests/cases/fill"
@@ -18,17 +19,6 @@ CORNERS = ("tt_025C_3v30", "ss_100C_3v00")
 FIGURE = "fill.leakage_pa"
 # the bound is the specification's; a private configuration can stand in while one is drawn
 CONFIG = os.environ.get("IVHALF_CONFIG", "signoff/ivhalf.toml")
-cases = []
-
-
-def case(function):
-    cases.append(function)
-    return function
-
-
-def expect(condition, text=""):
-    if not condition:
-        raise AssertionError(text)
 
 
 def bound():
@@ -149,18 +139,7 @@ def fill_unknown_corner_fails():
 def main():
     shutil.rmtree(WORK, ignore_errors=True)
     os.makedirs(WORK)
-    failed = 0
-    for function in cases:
-        try:
-            function()
-            print(f"PASS: {function.__name__}")
-        except Exception as error:
-            failed += 1
-            detail = str(error) if isinstance(error, AssertionError) else traceback.format_exc(limit=3)
-            print(f"    {detail}".rstrip())
-            print(f"FAIL: {function.__name__}")
-        sys.stdout.flush()
-    return 1 if failed else 0
+    return run_cases()
 
 
 if __name__ == "__main__":

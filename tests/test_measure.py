@@ -4,11 +4,12 @@ import os
 import shutil
 import subprocess
 import sys
-import traceback
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "measure"))
 os.chdir(ROOT)
+sys.path.insert(0, os.path.join(ROOT, "tests"))
+from harness import case, expect, run_cases  # noqa: E402
 
 import energy
 import liberty
@@ -23,17 +24,6 @@ INV_LIB = f"{CASES}/inv_1_tt.lib"
 NETLIST = "build/extracted/{cell}.spice"
 SCHEMATIC = "build/xschem/{cell}.spice"
 FF = 1e-15
-cases = []
-
-
-def case(function):
-    cases.append(function)
-    return function
-
-
-def expect(condition, text=""):
-    if not condition:
-        raise AssertionError(text)
 
 
 def fails(call, *args, **kwargs):
@@ -448,19 +438,7 @@ def tap_unknown_corner_fails():
 def main():
     shutil.rmtree(WORK, ignore_errors=True)
     os.makedirs(WORK)
-    failed = 0
-    for function in cases:
-        try:
-            function()
-            print(f"PASS: {function.__name__}")
-        except Exception as error:
-            failed += 1
-            detail = str(error) if isinstance(error, (AssertionError, MeasureError, liberty.LibertyError)) \
-                else traceback.format_exc(limit=3)
-            print(f"    {detail}".rstrip())
-            print(f"FAIL: {function.__name__}")
-        sys.stdout.flush()
-    return 1 if failed else 0
+    return run_cases((AssertionError, MeasureError, liberty.LibertyError))
 
 
 if __name__ == "__main__":

@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 import os
-import subprocess
 import sys
 from pathlib import Path
 
@@ -8,6 +7,8 @@ import klayout.db as db
 
 ROOT = Path(__file__).resolve().parent.parent
 os.chdir(ROOT)
+sys.path.insert(0, str(ROOT / "tests"))
+from harness import failures, report, run_program  # noqa: E402
 sys.path.insert(0, str(ROOT / "checks"))
 import rows  # noqa: E402
 
@@ -16,24 +17,8 @@ WORK = Path("build/tests/rows")
 LIBRARY = CASES / "library.toml"
 CHECK = "checks/rows.py"
 
-failures = []
-
-
-def report(name, passed, detail=()):
-    if not passed:
-        for line in detail:
-            print(f"    {line}")
-        failures.append(name)
-    print(f"{'PASS' if passed else 'FAIL'}: {name}")
-
-
 def program(*arguments):
-    try:
-        result = subprocess.run([sys.executable, CHECK, *map(str, arguments)],
-                                capture_output=True, text=True, timeout=120)
-    except subprocess.TimeoutExpired:
-        return None, ["timed out"]
-    return result.returncode, (result.stdout + result.stderr).splitlines()
+    return run_program([sys.executable, CHECK, *arguments], timeout=120)
 
 
 def expect_rows(name, def_path, passes, needle=None):
