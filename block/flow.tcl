@@ -18,8 +18,8 @@ link_design ivhalf_block
 # the core starts on the 0.48 um site grid and one row above the die edge
 # (11 met1 pitches), so track offsets taken from the die origin hold in every row
 initialize_floorplan -site ivhalf_site \
-    -die_area {0 0 32.64 24.42} \
-    -core_area {1.92 4.07 30.72 20.35}
+    -die_area {0 0 42.24 40.70} \
+    -core_area {1.92 4.07 40.32 36.63}
 
 make_tracks li1  -x_offset 0.24 -x_pitch 0.48 -y_offset 0.185 -y_pitch 0.37
 make_tracks met1 -x_offset 0.24 -x_pitch 0.48 -y_offset 0.185 -y_pitch 0.37
@@ -46,12 +46,10 @@ add_pdn_stripe -grid grid -layer met4 -width 1.6 -pitch 13.44 -offset 5.76
 add_pdn_connect -grid grid -layers {met1 met4}
 pdngen
 
-# pins, west and east
-set west {a z ya zb}
-set east {b y yb za w hs hc}
-set_io_pin_constraint -pin_names $west -region left:*
-set_io_pin_constraint -pin_names $east -region right:*
-place_pins -hor_layers met3 -ver_layers met2 -min_distance 2
+# pins, inputs west and outputs east
+set_io_pin_constraint -direction input -region left:*
+set_io_pin_constraint -direction output -region right:*
+place_pins -hor_layers met3 -ver_layers met2 -min_distance 1
 
 # placement
 global_placement -density 0.6
@@ -74,3 +72,4 @@ check_antennas
 
 write_db $out/final.odb
 write_def $out/final.def
+write_verilog $out/final.v

@@ -1,57 +1,46 @@
-module ivhalf_block (VPWR, VGND, a, b, y, z, ya, yb, za, zb, w, hs, hc);
+module ivhalf_block (VPWR, VGND, x, a, b, sum, cout, eq, ne);
   inout VPWR, VGND;
-  input a, b;
-  output y, z, ya, yb, za, zb, w, hs, hc;
-  wire a1, a2, a3, a4, a5, a6, a7, a8, a9, a10, a11;
-  wire b1, b2, b3, b4, b5, b6, b7, b8, b9, b10, b11;
-  wire fa1, fa2, fb1, fb2;
+  input [7:0] x;
+  input [3:0] a, b;
+  output [7:0] sum;
+  output cout, eq, ne;
+  wire [8:0] carry;
+  wire [7:0] s;
+  wire [3:0] same;
+  wire low, equal, lo_pair, hi_pair;
 
-  // chain from a to y
-  ivhalf__inv_1 u_a1 (.A(a), .VGND(VGND), .VNB(VGND), .VPB(VPWR), .VPWR(VPWR), .Y(a1));
-  ivhalf__inv_1 u_a2 (.A(a1), .VGND(VGND), .VNB(VGND), .VPB(VPWR), .VPWR(VPWR), .Y(a2));
-  ivhalf__inv_1 u_a3 (.A(a2), .VGND(VGND), .VNB(VGND), .VPB(VPWR), .VPWR(VPWR), .Y(a3));
-  ivhalf__inv_1 u_a4 (.A(a3), .VGND(VGND), .VNB(VGND), .VPB(VPWR), .VPWR(VPWR), .Y(a4));
-  ivhalf__inv_1 u_a5 (.A(a4), .VGND(VGND), .VNB(VGND), .VPB(VPWR), .VPWR(VPWR), .Y(a5));
-  ivhalf__inv_1 u_a6 (.A(a5), .VGND(VGND), .VNB(VGND), .VPB(VPWR), .VPWR(VPWR), .Y(a6));
-  ivhalf__inv_1 u_a7 (.A(a6), .VGND(VGND), .VNB(VGND), .VPB(VPWR), .VPWR(VPWR), .Y(a7));
-  ivhalf__inv_1 u_a8 (.A(a7), .VGND(VGND), .VNB(VGND), .VPB(VPWR), .VPWR(VPWR), .Y(a8));
-  ivhalf__inv_1 u_a9 (.A(a8), .VGND(VGND), .VNB(VGND), .VPB(VPWR), .VPWR(VPWR), .Y(a9));
-  ivhalf__inv_1 u_a10 (.A(a9), .VGND(VGND), .VNB(VGND), .VPB(VPWR), .VPWR(VPWR), .Y(a10));
-  ivhalf__inv_1 u_a11 (.A(a10), .VGND(VGND), .VNB(VGND), .VPB(VPWR), .VPWR(VPWR), .Y(a11));
-  ivhalf__inv_1 u_a12 (.A(a11), .VGND(VGND), .VNB(VGND), .VPB(VPWR), .VPWR(VPWR), .Y(y));
+  // carry in
+  ivhalf__conb_1 u_tie (.VGND(VGND), .VNB(VGND), .VPB(VPWR), .VPWR(VPWR), .HI(carry[0]), .LO(low));
 
-  // fan-out of a4
-  ivhalf__inv_1 u_fa1 (.A(a4), .VGND(VGND), .VNB(VGND), .VPB(VPWR), .VPWR(VPWR), .Y(fa1));
-  ivhalf__inv_1 u_fa2 (.A(a4), .VGND(VGND), .VNB(VGND), .VPB(VPWR), .VPWR(VPWR), .Y(fa2));
-  ivhalf__inv_1 u_fa3 (.A(fa1), .VGND(VGND), .VNB(VGND), .VPB(VPWR), .VPWR(VPWR), .Y(ya));
-  ivhalf__inv_1 u_fa4 (.A(fa2), .VGND(VGND), .VNB(VGND), .VPB(VPWR), .VPWR(VPWR), .Y(yb));
+  // incrementer stages, alternating the three half adders
+  ivhalf__ha16_1 u_ha0 (.A(x[0]), .B(carry[0]), .VGND(VGND), .VNB(VGND), .VPB(VPWR), .VPWR(VPWR), .S(s[0]), .CO(carry[1]));
+  ivhalf__ha18_1 u_ha1 (.A(x[1]), .B(carry[1]), .VGND(VGND), .VNB(VGND), .VPB(VPWR), .VPWR(VPWR), .S(s[1]), .CO(carry[2]));
+  ivhalf__haxs_1 u_ha2 (.A(x[2]), .B(carry[2]), .VGND(VGND), .VNB(VGND), .VPB(VPWR), .VPWR(VPWR), .S(s[2]), .CO(carry[3]));
+  ivhalf__ha16_1 u_ha3 (.A(x[3]), .B(carry[3]), .VGND(VGND), .VNB(VGND), .VPB(VPWR), .VPWR(VPWR), .S(s[3]), .CO(carry[4]));
+  ivhalf__ha18_1 u_ha4 (.A(x[4]), .B(carry[4]), .VGND(VGND), .VNB(VGND), .VPB(VPWR), .VPWR(VPWR), .S(s[4]), .CO(carry[5]));
+  ivhalf__haxs_1 u_ha5 (.A(x[5]), .B(carry[5]), .VGND(VGND), .VNB(VGND), .VPB(VPWR), .VPWR(VPWR), .S(s[5]), .CO(carry[6]));
+  ivhalf__ha16_1 u_ha6 (.A(x[6]), .B(carry[6]), .VGND(VGND), .VNB(VGND), .VPB(VPWR), .VPWR(VPWR), .S(s[6]), .CO(carry[7]));
+  ivhalf__ha18_1 u_ha7 (.A(x[7]), .B(carry[7]), .VGND(VGND), .VNB(VGND), .VPB(VPWR), .VPWR(VPWR), .S(s[7]), .CO(carry[8]));
 
-  // chain from b to z
-  ivhalf__inv_1 u_b1 (.A(b), .VGND(VGND), .VNB(VGND), .VPB(VPWR), .VPWR(VPWR), .Y(b1));
-  ivhalf__inv_1 u_b2 (.A(b1), .VGND(VGND), .VNB(VGND), .VPB(VPWR), .VPWR(VPWR), .Y(b2));
-  ivhalf__inv_1 u_b3 (.A(b2), .VGND(VGND), .VNB(VGND), .VPB(VPWR), .VPWR(VPWR), .Y(b3));
-  ivhalf__inv_1 u_b4 (.A(b3), .VGND(VGND), .VNB(VGND), .VPB(VPWR), .VPWR(VPWR), .Y(b4));
-  ivhalf__inv_1 u_b5 (.A(b4), .VGND(VGND), .VNB(VGND), .VPB(VPWR), .VPWR(VPWR), .Y(b5));
-  ivhalf__inv_1 u_b6 (.A(b5), .VGND(VGND), .VNB(VGND), .VPB(VPWR), .VPWR(VPWR), .Y(b6));
-  ivhalf__inv_1 u_b7 (.A(b6), .VGND(VGND), .VNB(VGND), .VPB(VPWR), .VPWR(VPWR), .Y(b7));
-  ivhalf__inv_1 u_b8 (.A(b7), .VGND(VGND), .VNB(VGND), .VPB(VPWR), .VPWR(VPWR), .Y(b8));
-  ivhalf__inv_1 u_b9 (.A(b8), .VGND(VGND), .VNB(VGND), .VPB(VPWR), .VPWR(VPWR), .Y(b9));
-  ivhalf__inv_1 u_b10 (.A(b9), .VGND(VGND), .VNB(VGND), .VPB(VPWR), .VPWR(VPWR), .Y(b10));
-  ivhalf__inv_1 u_b11 (.A(b10), .VGND(VGND), .VNB(VGND), .VPB(VPWR), .VPWR(VPWR), .Y(b11));
-  ivhalf__inv_1 u_b12 (.A(b11), .VGND(VGND), .VNB(VGND), .VPB(VPWR), .VPWR(VPWR), .Y(z));
+  // equality of a and b
+  ivhalf__xnor2_1 u_same0 (.A(a[0]), .B(b[0]), .VGND(VGND), .VNB(VGND), .VPB(VPWR), .VPWR(VPWR), .Y(same[0]));
+  ivhalf__xnor2_1 u_same1 (.A(a[1]), .B(b[1]), .VGND(VGND), .VNB(VGND), .VPB(VPWR), .VPWR(VPWR), .Y(same[1]));
+  ivhalf__xnor2_1 u_same2 (.A(a[2]), .B(b[2]), .VGND(VGND), .VNB(VGND), .VPB(VPWR), .VPWR(VPWR), .Y(same[2]));
+  ivhalf__xnor2_1 u_same3 (.A(a[3]), .B(b[3]), .VGND(VGND), .VNB(VGND), .VPB(VPWR), .VPWR(VPWR), .Y(same[3]));
+  ivhalf__nand2_1 u_lo (.A(same[0]), .B(same[1]), .VGND(VGND), .VNB(VGND), .VPB(VPWR), .VPWR(VPWR), .Y(lo_pair));
+  ivhalf__nand2_1 u_hi (.A(same[2]), .B(same[3]), .VGND(VGND), .VNB(VGND), .VPB(VPWR), .VPWR(VPWR), .Y(hi_pair));
+  ivhalf__nor2_1 u_eq (.A(lo_pair), .B(hi_pair), .VGND(VGND), .VNB(VGND), .VPB(VPWR), .VPWR(VPWR), .Y(equal));
+  ivhalf__inv_1 u_ne (.A(equal), .VGND(VGND), .VNB(VGND), .VPB(VPWR), .VPWR(VPWR), .Y(ne));
 
-  // fan-out of b4
-  ivhalf__inv_1 u_fb1 (.A(b4), .VGND(VGND), .VNB(VGND), .VPB(VPWR), .VPWR(VPWR), .Y(fb1));
-  ivhalf__inv_1 u_fb2 (.A(b4), .VGND(VGND), .VNB(VGND), .VPB(VPWR), .VPWR(VPWR), .Y(fb2));
-  ivhalf__inv_1 u_fb3 (.A(fb1), .VGND(VGND), .VNB(VGND), .VPB(VPWR), .VPWR(VPWR), .Y(za));
-  ivhalf__inv_1 u_fb4 (.A(fb2), .VGND(VGND), .VNB(VGND), .VPB(VPWR), .VPWR(VPWR), .Y(zb));
-
-  // one of each gate of the library, from the middle of both chains
-  wire tie_hi, tie_lo, same, both, either;
-  ivhalf__conb_1 u_tie (.VGND(VGND), .VNB(VGND), .VPB(VPWR), .VPWR(VPWR), .HI(tie_hi), .LO(tie_lo));
-  ivhalf__xnor2_1 u_same (.A(a6), .B(b6), .VGND(VGND), .VNB(VGND), .VPB(VPWR), .VPWR(VPWR), .Y(same));
-  ivhalf__nand2_1 u_both (.A(same), .B(tie_hi), .VGND(VGND), .VNB(VGND), .VPB(VPWR), .VPWR(VPWR), .Y(both));
-  ivhalf__nor2_1 u_either (.A(both), .B(tie_lo), .VGND(VGND), .VNB(VGND), .VPB(VPWR), .VPWR(VPWR), .Y(either));
-  ivhalf__buf_2 u_out (.A(either), .VGND(VGND), .VNB(VGND), .VPB(VPWR), .VPWR(VPWR), .X(w));
-  ivhalf__ha16_1 u_add (.A(a7), .B(b7), .VGND(VGND), .VNB(VGND), .VPB(VPWR), .VPWR(VPWR), .S(hs), .CO(hc));
+  // output buffers
+  ivhalf__buf_2 u_sum0 (.A(s[0]), .VGND(VGND), .VNB(VGND), .VPB(VPWR), .VPWR(VPWR), .X(sum[0]));
+  ivhalf__buf_2 u_sum1 (.A(s[1]), .VGND(VGND), .VNB(VGND), .VPB(VPWR), .VPWR(VPWR), .X(sum[1]));
+  ivhalf__buf_2 u_sum2 (.A(s[2]), .VGND(VGND), .VNB(VGND), .VPB(VPWR), .VPWR(VPWR), .X(sum[2]));
+  ivhalf__buf_2 u_sum3 (.A(s[3]), .VGND(VGND), .VNB(VGND), .VPB(VPWR), .VPWR(VPWR), .X(sum[3]));
+  ivhalf__buf_2 u_sum4 (.A(s[4]), .VGND(VGND), .VNB(VGND), .VPB(VPWR), .VPWR(VPWR), .X(sum[4]));
+  ivhalf__buf_2 u_sum5 (.A(s[5]), .VGND(VGND), .VNB(VGND), .VPB(VPWR), .VPWR(VPWR), .X(sum[5]));
+  ivhalf__buf_2 u_sum6 (.A(s[6]), .VGND(VGND), .VNB(VGND), .VPB(VPWR), .VPWR(VPWR), .X(sum[6]));
+  ivhalf__buf_2 u_sum7 (.A(s[7]), .VGND(VGND), .VNB(VGND), .VPB(VPWR), .VPWR(VPWR), .X(sum[7]));
+  ivhalf__buf_2 u_cout (.A(carry[8]), .VGND(VGND), .VNB(VGND), .VPB(VPWR), .VPWR(VPWR), .X(cout));
+  ivhalf__buf_2 u_eqbuf (.A(equal), .VGND(VGND), .VNB(VGND), .VPB(VPWR), .VPWR(VPWR), .X(eq));
 endmodule

@@ -1,0 +1,380 @@
+#!/usr/bin/env tclsh
+# usage: tclsh report/second_sources.tcl [-report FILE] [-netlist PATTERN] [-kit-netlist PATTERN]
+#     [-corners FILE] [-kit-corners FILE] [-work FOLDER] [CHECK...]
+# checks: width, ha16_energy, kit_ha_1 (default: all three)
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here .. char config.tcl]
+
+namespace eval second {
+    variable options [dict create \
+        report build/report/comparison.rst \
+        netlist build/extracted/{cell}.spice \
+        kit-netlist build/report/kit/extracted/{cell}.spice \
+        corners signoff/ivhalf.limits.toml \
+        kit-corners report/kit_corners.toml \
+        work build/report/second_sources]
+    variable deck [file join [file dirname [file normalize [info script]]] decks half_adder_edge.sp]
+
+    # hand calculation of gate width: unit nfets of 0.75 um and pfets of 1.5 um
+    variable nfet_width 0.75
+    variable pfet_width 1.5
+    variable unit_devices [dict create \
+        ivhalf__ha16_1 {nfets 8 pfets 8} \
+        ivhalf__ha18_1 {nfets 9 pfets 9} \
+        ivhalf__haxs_1 {nfets 9 pfets 9}]
+
+    # the report prints widths to 0.01 um, so a hand figure must agree to within rounding
+    variable width_tolerance 0.005
+    variable tolerance 0.10
+
+    # an output has settled within this share of the supply from its rail
+    variable settled 0.02
+
+    variable ports [dict create A a B b VGND vgnd VNB vgnd VPB vpwr VPWR vpwr S s SUM s CO co COUT co]
+}
+
+proc second::read_file {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# the report's tables, by section title: each a list of rows, a row a dict by header
+
+proc second::read_report {path} {
+    if {![file exists $path]} {
+        error "no report $path"
+    }
+    set lines [split [read_file $path] \n]
+    set tables [dict create]
+    set title ""
+    set count [llength $lines]
+    for {set index 0} {$index < $count} {incr index} {
+        set line [lindex $lines $index]
+        set next [lindex $lines $index+1]
+        if {$line ne "" && [regexp {^-+$} $next] && [string length $next] == [string length $line]} {
+            set title $line
+            incr index
+            continue
+        }
+        # a table's top border stands after a blank line, a title's underline right under it
+        if {![regexp {^=+( +=+)*$} $line] || [lindex $lines $index-1] ne ""} {
+            continue
+        }
+        set spans {}
+        foreach match [regexp -all -indices -inline {=+} $line] {
+            lappend spans $match
+        }
+        set header [lindex $lines $index+1]
+        if {![regexp {^=+( +=+)*$} [lindex $lines $index+2]]} {
+            error "$path: the table under '$title' has no header border"
+        }
+        set headers [columns $header $spans]
+        set rows {}
+        set index [expr {$index + 3}]
+        while {$index < $count && ![regexp {^=+( +=+)*$} [lindex $lines $index]]} {
+            set values [columns [lindex $lines $index] $spans]
+            set row [dict create]
+            foreach key $headers value $values {
+                dict set row $key $value
+            }
+            lappend rows $row
+            incr index
+        }
+        if {$index >= $count} {
+            error "$path: the table under '$title' has no closing border"
+        }
+        if {$title eq "" || [dict exists $tables $title]} {
+            error "$path: a table without a section of its own"
+        }
+        dict set tables $title $rows
+    }
+    return $tables
+}
+
+proc second::columns {line spans} {
+    set values {}
+    set last [expr {[llength $spans] - 1}]
+    set index 0
+    foreach span $spans {
+        lassign $span from to
+        if {$index == $last} {
+            set to end
+        }
+        lappend values [string trim [string range $line $from $to]]
+        incr index
+    }
+    return $values
+}
+
+proc second::figure {tables title cell corner header} {
+    if {![dict exists $tables $title]} {
+        error "the report has no section '$title'"
+    }
+    set found {}
+    foreach row [dict get $tables $title] {
+        if {[dict get $row [expr {$title eq "Operating point" ? "corner" : "cell"}]] eq $cell
+            && [dict get $row corner] eq $corner} {
+            lappend found $row
+        }
+    }
+    if {[llength $found] != 1} {
+        error "the report's '$title' has [llength $found] rows for $cell at $corner"
+    }
+    set row [lindex $found 0]
+    if {![dict exists $row $header]} {
+        error "the report's '$title' has no column '$header'"
+    }
+    set value [dict get $row $header]
+    if {![string is double -strict $value]} {
+        error "the report's '$title' gives '$value' for $cell at $corner, $header"
+    }
+    return $value
+}
+
+proc second::within {value reference share} {
+    return [expr {abs($value - $reference) <= $share * abs($reference)}]
+}
+
+# total gate width against the hand figure, for every rival at every corner
+
+proc second::hand_width {cell} {
+    variable unit_devices
+    variable nfet_width
+    variable pfet_width
+    set counts [dict get $unit_devices $cell]
+    return [expr {[dict get $counts nfets] * $nfet_width + [dict get $counts pfets] * $pfet_width}]
+}
+
+proc second::check_widths {tables} {
+    variable unit_devices
+    variable width_tolerance
+    set findings {}
+    if {![dict exists $tables Size]} {
+        error "the report has no section 'Size'"
+    }
+    dict for {cell counts} $unit_devices {
+        set corners [lmap row [dict get $tables Size] {
+            if {[dict get $row cell] ne $cell} continue
+            dict get $row corner
+        }]
+        if {![llength $corners]} {
+            lappend findings [list 0 "$cell: no row in the report's Size table"]
+            continue
+        }
+        set hand [hand_width $cell]
+        foreach corner $corners {
+            set width [figure $tables Size $cell $corner "gate width (um)"]
+            lappend findings [list [expr {abs($width - $hand) <= $width_tolerance}] \
+                [format "%s at %s: gate width %.2f um in the report, %.2f um from the hand calculation (%d nfets of %.2f um, %d pfets of %.2f um)" \
+                    $cell $corner $width $hand [dict get $counts nfets] $second::nfet_width \
+                    [dict get $counts pfets] $second::pfet_width]]
+        }
+    }
+    return $findings
+}
+
+# the hand-built deck: one run for one cell, corner and level of B
+
+proc second::wrapper {netlist cell} {
+    variable ports
+    if {![file exists $netlist]} {
+        error "no netlist $netlist"
+    }
+    set text [string map {"\n+" " "} [read_file $netlist]]
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*\.subckt\s+(\S+)\s+(.*)$} $line -> name rest] && $name eq $cell} {
+            set nodes {}
+            foreach port [regexp -all -inline {\S+} $rest] {
+                if {[string first = $port] >= 0} {
+                    continue
+                }
+                if {![dict exists $ports $port]} {
+                    error "$netlist: $cell has the port $port, which the deck cannot connect"
+                }
+                lappend nodes [dict get $ports $port]
+            }
+            foreach node {a b vgnd vpwr s co} {
+                if {$node ni $nodes} {
+                    error "$netlist: $cell has no port for $node"
+                }
+            }
+            return ".subckt half_adder a b vgnd vpwr s co\nxcell $nodes $cell\n.ends"
+        }
+    }
+    error "$netlist has no .subckt $cell"
+}
+
+proc second::run_deck {cell netlist corner side load slew folder} {
+    variable deck
+    global env
+    if {![info exists env(PDK_ROOT)]} {
+        error "PDK_ROOT is not set"
+    }
+    set models [file join $env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
+    if {![file exists $models]} {
+        error "no models at $models"
+    }
+    set vdd [dict get $corner vdd]
+    file mkdir $folder
+    set point [list "* $cell at [dict get $corner name], B=$side, load $load F, slew $slew s (20 to 80 %)" \
+        ".lib $models [dict get $corner process]" \
+        ".include [file normalize $netlist]" \
+        ".temp [dict get $corner temp]" \
+        [wrapper $netlist $cell] \
+        ".param vdd = $vdd" \
+        ".param side = $side" \
+        ".param load = $load" \
+        ".param ramp = [expr {$slew / 0.6}]"]
+    set channel [open [file join $folder point.sp] w]
+    puts $channel [join $point \n]
+    close $channel
+    file copy -force $deck [file join $folder deck.sp]
+    set channel [open [file join $folder .spiceinit] w]
+    puts $channel "set num_threads=1"
+    close $channel
+
+    set here [pwd]
+    cd $folder
+    set status [catch {exec ngspice -b deck.sp 2>@1} output]
+    cd $here
+    set channel [open [file join $folder output.txt] w]
+    puts $channel $output
+    close $channel
+    if {$status} {
+        error "$cell: ngspice failed in $folder: [lindex [split $output \n] end]"
+    }
+    set measured [dict create]
+    foreach name {delay_rise delay_fall energy_rise energy_fall s_start s_high_a s_end co_start co_high_a co_end} {
+        if {![regexp -line "^$name\\s*=\\s*(\\S+)" $output -> value] || ![string is double -strict $value]} {
+            error "$cell: the deck in $folder gave no $name"
+        }
+        dict set measured $name $value
+    }
+
+    # A rises, then falls; every output must start, turn and end at the rails the function gives
+    foreach output {s co} {
+        foreach key {start high_a end} a {0 1 0} {
+            set expected [expr {$output eq "s" ? $a ^ $side : $a & $side}]
+            set level [dict get $measured ${output}_$key]
+            if {abs($level - $expected * $vdd) > $second::settled * $vdd} {
+                error "$cell: [string toupper $output] is at $level V with A=$a and B=$side in $folder, not settled"
+            }
+        }
+    }
+    return $measured
+}
+
+proc second::corner {file name} {
+    return [char::find_corner [char::read_corners $file] $name]
+}
+
+proc second::operating_point {tables corner} {
+    set load [figure $tables "Operating point" $corner $corner "load (fF)"]
+    set slew [figure $tables "Operating point" $corner $corner "input slew (ps)"]
+    return [dict create load [expr {$load * 1e-15}] slew [expr {$slew * 1e-12}]]
+}
+
+proc second::compare {label reported measured unit} {
+    variable tolerance
+    set ok [within $reported $measured $tolerance]
+    set error [expr {100.0 * abs($reported - $measured) / abs($measured)}]
+    return [list $ok [format "%s: %.1f %s in the report, %.1f %s from the hand-built deck (%.1f %%, limit %.0f %%)" \
+        $label $reported $unit $measured $unit $error [expr {100 * $tolerance}]]]
+}
+
+# ha16_1 at tt_025C_3v30 with B high: A rising switches S and CO together
+
+proc second::ha16_deck {tables netlist corners work} {
+    set corner [corner $corners tt_025C_3v30]
+    set point [operating_point $tables tt_025C_3v30]
+    return [run_deck ivhalf__ha16_1 $netlist $corner 1 [dict get $point load] [dict get $point slew] $work]
+}
+
+proc second::ha16_findings {tables measured} {
+    set reported [figure $tables "Switching energy" ivhalf__ha16_1 tt_025C_3v30 "A rise, B=1"]
+    return [list [compare "ivhalf__ha16_1 at tt_025C_3v30, energy of A rising with B=1" \
+        $reported [expr {[dict get $measured energy_rise] * 1e15}] fJ]]
+}
+
+# the kit's ha_1 at tt_025C_1v80 with B low: A rising makes SUM rise
+
+proc second::kit_deck {tables netlist corners work} {
+    set corner [corner $corners tt_025C_1v80]
+    set point [operating_point $tables tt_025C_1v80]
+    return [run_deck sky130_fd_sc_hd__ha_1 $netlist $corner 0 [dict get $point load] [dict get $point slew] $work]
+}
+
+proc second::kit_findings {tables measured} {
+    set cell sky130_fd_sc_hd__ha_1
+    set delay [figure $tables "Delay from A" $cell tt_025C_1v80 "S rise, B=0"]
+    set energy [figure $tables "Switching energy" $cell tt_025C_1v80 "A rise, B=0"]
+    return [list \
+        [compare "$cell at tt_025C_1v80, delay from A to SUM rising with B=0" \
+            $delay [expr {[dict get $measured delay_rise] * 1e12}] ps] \
+        [compare "$cell at tt_025C_1v80, energy of A rising with B=0" \
+            $energy [expr {[dict get $measured energy_rise] * 1e15}] fJ]]
+}
+
+proc second::main {arguments} {
+    variable options
+    set checks {}
+    while {[llength $arguments]} {
+        set arguments [lassign $arguments word]
+        if {[string match -* $word]} {
+            set key [string range $word 1 end]
+            if {![dict exists $options $key] || ![llength $arguments]} {
+                error "unknown option or missing value: $word"
+            }
+            set arguments [lassign $arguments value]
+            dict set options $key $value
+        } elseif {$word in {width ha16_energy kit_ha_1}} {
+            lappend checks $word
+        } else {
+            error "unknown check $word"
+        }
+    }
+    if {![llength $checks]} {
+        set checks {width ha16_energy kit_ha_1}
+    }
+    set tables [read_report [dict get $options report]]
+    set work [dict get $options work]
+    set findings {}
+    foreach check $checks {
+        switch -- $check {
+            width {
+                lappend findings {*}[check_widths $tables]
+            }
+            ha16_energy {
+                set netlist [string map {\{cell\} ivhalf__ha16_1} [dict get $options netlist]]
+                set measured [ha16_deck $tables $netlist [dict get $options corners] [file join $work ha16_1]]
+                lappend findings {*}[ha16_findings $tables $measured]
+            }
+            kit_ha_1 {
+                set netlist [string map {\{cell\} sky130_fd_sc_hd__ha_1} [dict get $options kit-netlist]]
+                set measured [kit_deck $tables $netlist [dict get $options kit-corners] [file join $work kit_ha_1]]
+                lappend findings {*}[kit_findings $tables $measured]
+            }
+        }
+    }
+    set failed 0
+    foreach finding $findings {
+        lassign $finding ok text
+        puts "[expr {$ok ? "pass" : "FAIL"}] $text"
+        if {!$ok} {
+            incr failed
+        }
+    }
+    puts "second sources: [expr {[llength $findings] - $failed}] of [llength $findings] agree"
+    return [expr {$failed == 0}]
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {second::main $argv} passed]} {
+        puts stderr "second sources: $passed"
+        exit 1
+    }
+    exit [expr {!$passed}]
+}

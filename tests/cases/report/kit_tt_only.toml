@@ -1,0 +1,6 @@
+# the typical 1.8 V corner alone, for case runs of the report
+[[corner]]
+name = "tt_025C_1v80"
+process = "tt"
+vdd = 1.8
+temp = 25

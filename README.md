@@ -12,6 +12,8 @@ ivhalf is a standard-cell library of thick-oxide cells for SKY130 at 3.3 V, and 
 | ivhalf__nor2_1 | Y = !(A \| B) | 4 | 2.40 |
 | ivhalf__xnor2_1 | Y = !(A ^ B) | 12 | 6.24 |
 | ivhalf__ha16_1 | S = A ^ B, CO = A & B: the complementary XOR of "CMOS half adder: 16-transistor circuit" and CO = NOR(A', B') | 16 | 8.16 |
+| ivhalf__ha18_1 | as ha16_1, with CO from NAND(A, B) and an inverter | 18 | 8.64 |
+| ivhalf__haxs_1 | as ha16_1, from the 12-transistor XNOR of "CMOS XNOR gate: twelve transistors", an output inverter for S and CO = NOR(A', B') | 18 | 9.12 |
 | ivhalf__conb_1 | HI = 1, LO = 0 | 4 | 2.40 |
 | ivhalf__tap_1 | n-tap to VPWR, p-tap to VGND; also the endcap | 0 | 0.48 |
 | ivhalf__fill_1 | rails, wells and bands only; the filler | 0 | 0.48 |

@@ -1,0 +1,64 @@
+# Half-adder comparison
+
+report/compare.tcl writes build/report/comparison.rst, which compares ivhalf__ha16_1, ivhalf__ha18_1 and ivhalf__haxs_1 at each corner of the specification and names the smallest. sky130_fd_sc_hd__ha_1 is printed beside them at 1.8 V as context. Every figure is read from the views that the build already makes, and nothing is simulated by the report itself.
+
+| column | source |
+|---|---|
+| LEF area | SIZE of the macro in lef/CELL.lef |
+| devices, total gate width | transistors of build/extracted/CELL.spice, each multiplier counted |
+| input capacitance of A and B | `capacitance` in the Liberty |
+| capacitance range | smallest and largest side state of the pin, over `rise_capacitance_range` and `fall_capacitance_range` |
+| delay from A | `cell_rise` and `cell_fall` of S (for each level of B) and of CO, at the operating point |
+| switching energy | per edge of A, for each level of B, and the mean rise and fall pair |
+
+## Operating point
+
+Delays and energies are read at the library's own FO4 point. The load is four times the input capacitance of the library's inverter (ivhalf__inv_1, or sky130_fd_sc_hd__inv_1 for the kit rows), and every output carries it. The input slew is the fixed point of the inverter's mean output slew into that load, as along a chain of such inverters, which is the point at which char/verilog.tcl writes specify delays. Tables are read by bilinear interpolation, and a point outside a table's grid stops the report.
+
+## Switching energy
+
+The energy of an edge of A is the internal energy of every output that the edge switches, plus C·VDD² for each output that rises. The characteriser writes an edge that switches S and CO together in the table of the output that its function file lists first, with zero in the other's, so the sum counts it once. VDD is the corner's, and the Liberty's `nom_voltage` must agree with it.
+
+## Smallest rival
+
+The rival with the least LEF area is named. Equal areas (within 1e-6 um²) are separated by device count, then by total gate width (within 1e-6 um). A tie that remains is printed as a tie, with the names in alphabetical order, because ha18_1 and haxs_1 both have 18 devices and 20.25 um of gate width.
+
+## Kit rows
+
+sky130_fd_sc_hd__ha_1 and sky130_fd_sc_hd__inv_1 are extracted by `signoff extract` from the kit's layout and characterised by char/char.tcl at the corners of report/kit_corners.toml (tt_025C_1v80 and ss_100C_1v60). These corners are context and not part of the specification. The function files in report/kit/ list SUM before COUT, so the characteriser writes a two-output edge in the table of SUM, and the report prints SUM and COUT as S and CO.
+
+| figure at the FO4 point | tt_025C_1v80 | ss_100C_1v60 |
+|---|---|---|
+| load (fF) | 9.715 | 9.474 |
+| input slew (ps) | 85.38 | 117.72 |
+| LEF area (um²), devices, gate width (um) | 12.512, 14, 7.50 | 12.512, 14, 7.50 |
+| A, B capacitance (fF) | 3.237, 3.030 | 3.146, 2.967 |
+| A to S rise, fall with B=0 (ps) | 190.4, 342.3 | 305.4, 574.2 |
+| A to S rise, fall with B=1 (ps) | 362.5, 267.9 | 585.6, 462.3 |
+| A to CO rise, fall (ps) | 208.1, 248.9 | 336.8, 399.1 |
+| energy of A rising, falling with B=0 (fJ) | 38.6, 15.7 | 30.0, 12.4 |
+| energy of A rising, falling with B=1 (fJ) | 47.7, 59.4 | 37.4, 46.4 |
+
+At tt_025C_1v80 the A to SUM delays lie within 9% of the kit's own Liberty at the same point (178.9, 343.4, 332.2 and 264.1 ps).
+
+## Second sources
+
+report/second_sources.tcl compares the figures of the report that signoff does not simulate with a source of their own. It reads the figures from the written report and exits non-zero if any disagrees or cannot be found.
+
+| check | second source | agreement |
+|---|---|---|
+| width | hand calculation of 8 or 9 nfets of 0.75 um and as many pfets of 1.5 um, which gives 18.00, 20.25 and 20.25 um | to the 0.01 um that the report prints |
+| ha16_energy | report/decks/half_adder_edge.sp on ivhalf__ha16_1 at tt_025C_3v30, A rising with B high, which switches S and CO | 10% |
+| kit_ha_1 | the same deck on sky130_fd_sc_hd__ha_1 at tt_025C_1v80, for the delay to SUM and the energy of A rising with B low | 10% each |
+
+The deck drives A with a straight ramp that lasts the report's slew divided by 0.6, because the slew runs from 20% to 80% of the swing. It holds B, loads S and CO with the report's load, and ties VPB to VPWR and VNB to VGND, as the characteriser does. The energy of an edge is the VPWR charge over 12 ns times VDD, less the leakage of the nanosecond before the edge. The check fails when an output has not reached the rail that the function gives. Its point.sp is written for each run, with the models, the netlist, the operating point and a subcircuit that maps the cell's ports.
+
+A gate-width check must be exact, because one nfet of twice the width moves 18.00 to 18.75 um, within 10%.
+
+## Commands
+
+    tclsh report/compare.tcl
+    tclsh report/second_sources.tcl [width ha16_energy kit_ha_1]
+    tclsh tests/report.test -verbose pe
+
+report/report.mk adds both outputs to the make targets, with the kit cells' extraction and characterisation under build/report/kit. The report fails with a list of every missing or unreadable input, and leaves no report behind.
