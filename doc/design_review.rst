@@ -36,7 +36,7 @@ The plan of the library was reviewed before any layout was drawn, and again late
      - The final block places no inv_1, so signoff's routed check fails once it replaces the first block.
      - serious
      - inv_1 gives the not-equal output of the final block.
-     - tests/test_rows.py: the block uses every row cell, and a DEF without inv_1 must fail. The final block is open (unbuilt:block:incrementer).
+     - The final block (block/ivhalf_block.v) takes its not-equal output from inv_1. tests/test_rows.py: the routed block uses every row cell, and a DEF without inv_1 must fail; signoff routed.
    * - R6
      - The planted faults cannot be caught by an ordinary build: the cut fault stops characterisation, and the swap fault fails inside extraction.
      - serious
@@ -46,12 +46,12 @@ The plan of the library was reviewed before any layout was drawn, and again late
      - Pin capacitance depends on the side state by up to 1.6 times, so a value from one state lies outside 1.35 of the other.
      - serious
      - Every side state on both edges; Liberty holds the geometric mean of the extremes and the ranges.
-     - measure/pincap.py against the Liberty at both corners, within 10 % and every state within 1.35; tests/test_measure.py has a ratio just past 1.8225 that must fail, and char.test the same rule in the characteriser.
+     - measure/pincap.py against the Liberty at both corners, within 10 % and every state within 1.35; tests/test_measure.py has a ratio just past 1.8225 that must fail, and char.test the same rule in the characteriser. As drawn, ha16_1's A spans 8.20 to 8.64 fF and its B 8.06 to 9.59 fF at tt_025C_3v30, not the 5.0 and 8.0 fF of the plan (doc/comparison.rst); the widest range in the library is ha18_1's A, 11.25 to 14.16 fF.
    * - R8
      - signoff checks only the sum of rise and fall energy within 1.35, so swapped edges or a wrong supply in the 1.8 V rows pass.
      - serious
      - One-point comparisons within 10 % against hand-built decks and a hand calculation.
-     - For inv_1 at tt_025C_3v30: one delay against a hand-built deck (tests/char.test, with a swapped edge that must fail) and rise and fall energy against measure/energy.py (tests/test_measure.py, with swapped edges, a doubled energy and a unit slip that must fail). The gate-width calculation, the ha16_1 energy at B high and the ha_1 deck are open (unbuilt:report:second_sources, unbuilt:report:kit_ha_1).
+     - For inv_1 at tt_025C_3v30: one delay against a hand-built deck (tests/char.test, with a swapped edge that must fail) and rise and fall energy against measure/energy.py (tests/test_measure.py, with swapped edges, a doubled energy and a unit slip that must fail). report/second_sources.tcl, run by make: gate widths against the hand calculation (18.00, 20.25, 20.25 um), ha16_1's energy of A rising with B high and ha_1's A to SUM delay and A-rising energy at tt_025C_1v80, each against a hand-built deck within 10 %; tests/report.test has a swapped edge, a doubled energy, a doubled width and a 3.3 V CV\ :sup:`2` that must fail.
    * - R9
      - Rows under project keys excuse no failing signoff check.
      - minor
@@ -71,7 +71,7 @@ The plan of the library was reviewed before any layout was drawn, and again late
      - ha18_1 and haxs_1 have equal device counts and gate widths, so equal areas fall to list order.
      - minor
      - An unbroken tie is reported as a tie.
-     - Open until the comparison report (unbuilt:report:smallest_pick).
+     - tests/report.test: unequal areas, ties broken by device count and by gate width, and an unbroken tie, each in both orders. As drawn, ha18_1 (18 sites) and haxs_1 (19 sites) differ in area, so the real report has no tie.
    * - R13
      - ``property FIXED_BBOX [box values]`` doubles the LEF size, because ``box values`` is in internal units.
      - minor
@@ -86,4 +86,4 @@ The plan of the library was reviewed before any layout was drawn, and again late
      - When A rises with B high, S and CO of a half adder both switch in one event, and Liberty that takes each arc's energy from the whole VPWR charge counts the event twice.
      - serious
      - For an input edge that switches both outputs, the event's energy less every rising load's CV\ :sup:`2` goes in the S table and zero in CO's. The hand-built energy comparison of ha16_1 is made with B high.
-     - The characteriser writes the event once, in S (tests/char.test, energy-two-outputs and half-adder-event-order, on a test netlist). signoff's arcs check charges the same event to CO as well, so ha16_1's CO energy will stand under a 'tool:' row when the cell is built; measure/energy.py takes the side state B=1 for the comparison. Open until ha16_1 (unbuilt:report:second_sources).
+     - The characteriser writes the event once, in S (tests/char.test, energy-two-outputs and half-adder-event-order). report/second_sources.tcl compares ha16_1's energy of A rising with B high with a hand-built deck (249.4 fJ against 251.6 fJ in the build of this revision). signoff's arcs check charges the same event to CO as well, so the three half adders' CO energies stand under a 'tool:' row of signoff/pending.

@@ -2,10 +2,9 @@
 set cell [lindex $argv end]
 file mkdir build/gds build/lef
 load build/mag/$cell
-select top cell
 gds write build/gds/$cell.gds
 
-# Magic 8.3.629 crashes now and then in lef write while the top cell is selected
-select clear
+# Magic 8.3.629 crashes now and then in lef write once the top cell has been
+# selected in the session, even after select clear, so nothing is selected here
 lef write build/lef/$cell.lef -hide
 quit -noprompt

@@ -20,6 +20,14 @@ ivhalf is a standard-cell library of thick-oxide cells for SKY130 at 3.3 V, and 
 
 Ports follow the kit's order: inputs, then VGND VNB VPB VPWR, then outputs. The cells still to come, and every other open item, are listed in signoff/pending.
 
+## Half-adder study
+
+doc/comparison.rst, written by report/compare.tcl in the build, compares the three half adders at both corners of the specification, with the kit's sky130_fd_sc_hd__ha_1 at 1.8 V as context. In the build of this revision ivhalf__ha16_1 is the smallest, at 33.21 um² (17 sites) against 35.17 um² for ha18_1 and 37.12 um² for haxs_1. ha18_1 is the fastest from A to CO and draws the least energy per edge, at the cost of a larger input capacitance (12.6 and 13.5 fF against about 8.5 fF). report/second_sources.tcl checks the report's gate widths by hand and one delay and energy of each kind against hand-built ngspice decks.
+
+## Block
+
+block/ivhalf_block.v is an 8-bit incrementer whose stages alternate ha16_1, ha18_1 and haxs_1, with its carry in from conb_1, beside a 4-bit equality check of four xnor2_1, two nand2_1 and a nor2_1, with buf_2 on the outputs and inv_1 giving the not-equal output. block/flow.tcl places and routes it with OpenROAD on eight rows of ivhalf_site (42.24 by 40.70 um, 30 logic cells, 41 tap_1 and 311 fill_1), and Magic streams it. `make` prints its worst input-to-output path at the slow corner, and tests/test_block.py simulates the routed netlist through every increment and every equality input.
+
 ## Commands
 
 Build the library and the study from source into build/:
