@@ -267,3 +267,73 @@ proc ivh::finish {outdir {class CORE}} {
     puts -nonewline $handle $text
     close $handle
 }
+
+# routing grid of the larger cells: named x columns (diffusion columns and gate
+# centres) and numbered y levels on the met1 tracks, set by ivh::grid
+proc ivh::grid {columns levels} {
+    variable grid_columns
+    variable grid_levels
+    set grid_columns $columns
+    set grid_levels $levels
+}
+
+proc ivh::point {spec} {
+    variable grid_columns
+    variable grid_levels
+    lassign $spec name index
+    return [list [dict get $grid_columns $name] [lindex $grid_levels $index]]
+}
+
+proc ivh::wire {from to} {
+    lassign [ivh::point $from] x1 y1
+    lassign [ivh::point $to] x2 y2
+    if {$x1 > $x2} { lassign [list $x2 $x1] x1 x2 }
+    if {$y1 > $y2} { lassign [list $y2 $y1] y1 y2 }
+    ivh::rect locali [expr {$x1 - 0.085}] [expr {$y1 - 0.085}] [expr {$x2 + 0.085}] [expr {$y2 + 0.085}]
+}
+
+# li1 grown 0.08 um past a contact along x or y (li.5)
+proc ivh::grow {at direction} {
+    lassign [ivh::point $at] x y
+    if {$direction eq "x"} {
+        ivh::rect locali [expr {$x - 0.165}] [expr {$y - 0.085}] [expr {$x + 0.165}] [expr {$y + 0.085}]
+    } else {
+        ivh::rect locali [expr {$x - 0.085}] [expr {$y - 0.165}] [expr {$x + 0.085}] [expr {$y + 0.165}]
+    }
+}
+
+proc ivh::contact {layer at {direction {}}} {
+    lassign [ivh::point $at] x y
+    ivh::rect $layer [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    if {$direction ne ""} {
+        ivh::grow $at $direction
+    }
+}
+
+# li1 from a level to the VGND or VPWR rail
+proc ivh::rail {at} {
+    lassign [ivh::point $at] x y
+    set edge [expr {$y < 2.0 ? 0 : $ivh::height}]
+    ivh::rect locali [expr {$x - 0.085}] [expr {min($y, $edge)}] [expr {$x + 0.085}] [expr {max($y, $edge)}]
+}
+
+# poly contact of a gate between the rows, 0.25 um from both diffusions
+proc ivh::gatecontact {name} {
+    set x [dict get $ivh::grid_columns $name]
+    ivh::polycontact $x 1.885
+    ivh::rect locali [expr {$x - 0.085}] 1.72 [expr {$x + 0.085}] 2.05
+}
+
+# poly contact under the nfets, 0.225 um below the diffusion (licon.14)
+proc ivh::bottomcontact {name} {
+    set x [dict get $ivh::grid_columns $name]
+    ivh::rect polycont [expr {$x - 0.085}] 0.425 [expr {$x + 0.085}] 0.595
+    ivh::rect locali [expr {$x - 0.165}] 0.425 [expr {$x + 0.165}] 0.64
+}
+
+# the same on a poly strip, away from the gates
+proc ivh::barcontact {name} {
+    set x [dict get $ivh::grid_columns $name]
+    ivh::rect poly [expr {$x - 0.135}] 0.375 [expr {$x + 0.135}] 0.645
+    ivh::bottomcontact $name
+}

@@ -31,64 +31,7 @@ set column [dict create \
 # the rows, where the gate contacts sit at 1.885 um, and 5 to 8 in the pfet row
 set level {0.555 0.955 1.295 1.665 2.035 2.405 2.775 3.145 3.515}
 
-proc point {spec} {
-    lassign $spec name index
-    return [list [dict get $::column $name] [lindex $::level $index]]
-}
-
-proc wire {from to} {
-    lassign [point $from] x1 y1
-    lassign [point $to] x2 y2
-    if {$x1 > $x2} { lassign [list $x2 $x1] x1 x2 }
-    if {$y1 > $y2} { lassign [list $y2 $y1] y1 y2 }
-    ivh::rect locali [expr {$x1 - 0.085}] [expr {$y1 - 0.085}] [expr {$x2 + 0.085}] [expr {$y2 + 0.085}]
-}
-
-# li1 grown 0.08 um past a contact along x or y (li.5)
-proc grow {at direction} {
-    lassign [point $at] x y
-    if {$direction eq "x"} {
-        ivh::rect locali [expr {$x - 0.165}] [expr {$y - 0.085}] [expr {$x + 0.165}] [expr {$y + 0.085}]
-    } else {
-        ivh::rect locali [expr {$x - 0.085}] [expr {$y - 0.165}] [expr {$x + 0.085}] [expr {$y + 0.165}]
-    }
-}
-
-proc contact {layer at {direction {}}} {
-    lassign [point $at] x y
-    ivh::rect $layer [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
-    if {$direction ne ""} {
-        grow $at $direction
-    }
-}
-
-# li1 from a level to the VGND or VPWR rail
-proc rail {at} {
-    lassign [point $at] x y
-    set edge [expr {$y < 2.0 ? 0 : $ivh::height}]
-    ivh::rect locali [expr {$x - 0.085}] [expr {min($y, $edge)}] [expr {$x + 0.085}] [expr {max($y, $edge)}]
-}
-
-# poly contact of a gate between the rows, 0.25 um from both diffusions
-proc gatecontact {name} {
-    set x [dict get $::column $name]
-    ivh::polycontact $x 1.885
-    ivh::rect locali [expr {$x - 0.085}] 1.72 [expr {$x + 0.085}] 2.05
-}
-
-# poly contact under the nfets, 0.225 um below the diffusion (licon.14)
-proc bottomcontact {name} {
-    set x [dict get $::column $name]
-    ivh::rect polycont [expr {$x - 0.085}] 0.425 [expr {$x + 0.085}] 0.595
-    ivh::rect locali [expr {$x - 0.165}] 0.425 [expr {$x + 0.165}] 0.64
-}
-
-# the same on a poly strip, away from the gates
-proc barcontact {name} {
-    set x [dict get $::column $name]
-    ivh::rect poly [expr {$x - 0.135}] 0.375 [expr {$x + 0.135}] 0.645
-    bottomcontact $name
-}
+ivh::grid $column $level
 
 # g0, g2, g5 and g7 reach down to the poly strips under the nfets
 foreach left $gates index {0 1 2 3 4 5 6 7 8} {
@@ -99,133 +42,133 @@ foreach left $gates index {0 1 2 3 4 5 6 7 8} {
 }
 
 # VGND
-wire {c1 1} {c1 2}
-wire {c1 1} {g1 1}
-wire {g1 0} {g1 1}
-wire {c5 1} {g6 1}
-wire {g6 0} {g6 1}
-wire {c9 0} {c9 1}
-rail {c9 0}
-rail {g6 0}
-rail {g1 0}
-contact mvndiffc {c1 1}
-contact mvndiffc {c1 2}
-contact mvndiffc {c5 1} x
-contact mvndiffc {c9 1} x
-grow {c1 1} y
-grow {c1 2} y
+ivh::wire {c1 1} {c1 2}
+ivh::wire {c1 1} {g1 1}
+ivh::wire {g1 0} {g1 1}
+ivh::wire {c5 1} {g6 1}
+ivh::wire {g6 0} {g6 1}
+ivh::wire {c9 0} {c9 1}
+ivh::rail {c9 0}
+ivh::rail {g6 0}
+ivh::rail {g1 0}
+ivh::contact mvndiffc {c1 1}
+ivh::contact mvndiffc {c1 2}
+ivh::contact mvndiffc {c5 1} x
+ivh::contact mvndiffc {c9 1} x
+ivh::grow {c1 1} y
+ivh::grow {c1 2} y
 
 # VPWR
-wire {c0 5} {c0 8}
-rail {c6 8}
-rail {c0 8}
-rail {c9 8}
-rail {c2 8}
-contact mvpdiffc {c0 5}
-contact mvpdiffc {c0 6}
-contact mvpdiffc {c0 7}
-contact mvpdiffc {c0 8}
-contact mvpdiffc {c2 8} x
-contact mvpdiffc {c6 8} x
-contact mvpdiffc {c9 8} x
-grow {c0 5} y
-grow {c0 8} y
+ivh::wire {c0 5} {c0 8}
+ivh::rail {c6 8}
+ivh::rail {c0 8}
+ivh::rail {c9 8}
+ivh::rail {c2 8}
+ivh::contact mvpdiffc {c0 5}
+ivh::contact mvpdiffc {c0 6}
+ivh::contact mvpdiffc {c0 7}
+ivh::contact mvpdiffc {c0 8}
+ivh::contact mvpdiffc {c2 8} x
+ivh::contact mvpdiffc {c6 8} x
+ivh::contact mvpdiffc {c9 8} x
+ivh::grow {c0 5} y
+ivh::grow {c0 8} y
 
 # A
 ivh::rect poly 0.645 0.33 2.355 0.48
-wire {c2 3} {g2 3}
-wire {g2 1} {g2 3}
-wire {g2 1} {g4 1}
-wire {g4 1} {g4 2}
-wire {g4 2} {g5 2}
-wire {g5 2} {g5 3}
-wire {g5 3} {g6 3}
-gatecontact g2
-gatecontact g6
+ivh::wire {c2 3} {g2 3}
+ivh::wire {g2 1} {g2 3}
+ivh::wire {g2 1} {g4 1}
+ivh::wire {g4 1} {g4 2}
+ivh::wire {g4 2} {g5 2}
+ivh::wire {g5 2} {g5 3}
+ivh::wire {g5 3} {g6 3}
+ivh::gatecontact g2
+ivh::gatecontact g6
 ivh::pin A 4.715 1.580 5.665 1.750 input
 
 # B
 ivh::rect poly 4.725 0.33 7.025 0.48
-wire {g1 2} {g1 3}
-wire {g1 2} {c2 2}
-wire {g1 4} {c2 4}
-wire {c2 0} {c2 2}
-wire {c2 0} {g5 0}
-gatecontact g1
-bottomcontact g5
+ivh::wire {g1 2} {g1 3}
+ivh::wire {g1 2} {c2 2}
+ivh::wire {g1 4} {c2 4}
+ivh::wire {c2 0} {c2 2}
+ivh::wire {c2 0} {g5 0}
+ivh::gatecontact g1
+ivh::bottomcontact g5
 ivh::pin B 1.415 1.950 1.975 2.120 input
 
 # A_N
-wire {c0 1} {c0 2}
-wire {c0 2} {g0 2}
-wire {g0 2} {g0 4}
-wire {g0 4} {c1 4}
-wire {c1 4} {c1 5}
-wire {c1 5} {c3 5}
-wire {c3 4} {c3 6}
-wire {c3 4} {g3 4}
-wire {c3 6} {c7 6}
-gatecontact g3
-contact mvndiffc {c0 1}
-contact mvndiffc {c0 2}
-contact mvpdiffc {c7 6} x
-grow {c0 1} y
-grow {c0 2} y
+ivh::wire {c0 1} {c0 2}
+ivh::wire {c0 2} {g0 2}
+ivh::wire {g0 2} {g0 4}
+ivh::wire {g0 4} {c1 4}
+ivh::wire {c1 4} {c1 5}
+ivh::wire {c1 5} {c3 5}
+ivh::wire {c3 4} {c3 6}
+ivh::wire {c3 4} {g3 4}
+ivh::wire {c3 6} {c7 6}
+ivh::gatecontact g3
+ivh::contact mvndiffc {c0 1}
+ivh::contact mvndiffc {c0 2}
+ivh::contact mvpdiffc {c7 6} x
+ivh::grow {c0 1} y
+ivh::grow {c0 2} y
 
 # B_N
-wire {g4 4} {c6 4}
-wire {c6 4} {c6 5}
-wire {c6 5} {c8 5}
-wire {c8 2} {c8 5}
-gatecontact g4
-contact mvndiffc {c8 2} y
-contact mvpdiffc {c8 5} x
+ivh::wire {g4 4} {c6 4}
+ivh::wire {c6 4} {c6 5}
+ivh::wire {c6 5} {c8 5}
+ivh::wire {c8 2} {c8 5}
+ivh::gatecontact g4
+ivh::contact mvndiffc {c8 2} y
+ivh::contact mvpdiffc {c8 5} x
 
 # PU
-wire {c3 8} {c5 8}
-contact mvpdiffc {c3 8} x
-contact mvpdiffc {c5 8} x
+ivh::wire {c3 8} {c5 8}
+ivh::contact mvpdiffc {c3 8} x
+ivh::contact mvpdiffc {c5 8} x
 
 # S
-wire {c3 2} {c4 2}
-wire {c4 2} {c4 5}
-contact mvndiffc {c3 2} x
-contact mvpdiffc {c4 5} x
+ivh::wire {c3 2} {c4 2}
+ivh::wire {c4 2} {c4 5}
+ivh::contact mvndiffc {c3 2} x
+ivh::contact mvpdiffc {c4 5} x
 ivh::pin S 2.535 1.210 3.605 1.380 output
 
 # CO_N
-wire {c1 7} {c1 8}
-wire {c7 1} {c7 2}
-wire {c1 7} {c9 7}
-wire {c7 0} {c7 1}
-wire {c7 0} {g7 0}
-wire {g7 0} {g7 2}
-wire {g7 2} {c9 2}
-wire {c9 2} {c9 7}
-wire {c9 3} {g8 3}
-gatecontact g8
-contact mvndiffc {c7 1}
-contact mvndiffc {c7 2}
-contact mvpdiffc {c1 7}
-contact mvpdiffc {c1 8} x
-grow {c1 7} y
-grow {c7 1} y
-grow {c7 2} y
+ivh::wire {c1 7} {c1 8}
+ivh::wire {c7 1} {c7 2}
+ivh::wire {c1 7} {c9 7}
+ivh::wire {c7 0} {c7 1}
+ivh::wire {c7 0} {g7 0}
+ivh::wire {g7 0} {g7 2}
+ivh::wire {g7 2} {c9 2}
+ivh::wire {c9 2} {c9 7}
+ivh::wire {c9 3} {g8 3}
+ivh::gatecontact g8
+ivh::contact mvndiffc {c7 1}
+ivh::contact mvndiffc {c7 2}
+ivh::contact mvpdiffc {c1 7}
+ivh::contact mvpdiffc {c1 8} x
+ivh::grow {c1 7} y
+ivh::grow {c7 1} y
+ivh::grow {c7 2} y
 
 # CO, with its pin reaching over the 8.40 um track
-wire {c10 5} {c10 8}
-wire {c10 1} {c10 2}
-wire {c10 2} {c10 5}
+ivh::wire {c10 5} {c10 8}
+ivh::wire {c10 1} {c10 2}
+ivh::wire {c10 2} {c10 5}
 ivh::rect locali 7.705 1.21 8.485 1.38
-contact mvndiffc {c10 1}
-contact mvndiffc {c10 2}
-contact mvpdiffc {c10 5}
-contact mvpdiffc {c10 6}
-contact mvpdiffc {c10 7}
-contact mvpdiffc {c10 8} x
-grow {c10 5} y
-grow {c10 1} y
-grow {c10 2} y
+ivh::contact mvndiffc {c10 1}
+ivh::contact mvndiffc {c10 2}
+ivh::contact mvpdiffc {c10 5}
+ivh::contact mvpdiffc {c10 6}
+ivh::contact mvpdiffc {c10 7}
+ivh::contact mvpdiffc {c10 8} x
+ivh::grow {c10 5} y
+ivh::grow {c10 1} y
+ivh::grow {c10 2} y
 ivh::pin CO 7.705 1.210 8.485 1.380 output
 
 ivh::finish build/mag

@@ -31,64 +31,7 @@ set column [dict create \
 # the rows, where the gate contacts sit at 1.885 um, and 5 to 8 in the pfet row
 set level {0.555 0.955 1.295 1.665 2.035 2.405 2.775 3.145 3.515}
 
-proc point {spec} {
-    lassign $spec name index
-    return [list [dict get $::column $name] [lindex $::level $index]]
-}
-
-proc wire {from to} {
-    lassign [point $from] x1 y1
-    lassign [point $to] x2 y2
-    if {$x1 > $x2} { lassign [list $x2 $x1] x1 x2 }
-    if {$y1 > $y2} { lassign [list $y2 $y1] y1 y2 }
-    ivh::rect locali [expr {$x1 - 0.085}] [expr {$y1 - 0.085}] [expr {$x2 + 0.085}] [expr {$y2 + 0.085}]
-}
-
-# li1 grown 0.08 um past a contact along x or y (li.5)
-proc grow {at direction} {
-    lassign [point $at] x y
-    if {$direction eq "x"} {
-        ivh::rect locali [expr {$x - 0.165}] [expr {$y - 0.085}] [expr {$x + 0.165}] [expr {$y + 0.085}]
-    } else {
-        ivh::rect locali [expr {$x - 0.085}] [expr {$y - 0.165}] [expr {$x + 0.085}] [expr {$y + 0.165}]
-    }
-}
-
-proc contact {layer at {direction {}}} {
-    lassign [point $at] x y
-    ivh::rect $layer [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
-    if {$direction ne ""} {
-        grow $at $direction
-    }
-}
-
-# li1 from a level to the VGND or VPWR rail
-proc rail {at} {
-    lassign [point $at] x y
-    set edge [expr {$y < 2.0 ? 0 : $ivh::height}]
-    ivh::rect locali [expr {$x - 0.085}] [expr {min($y, $edge)}] [expr {$x + 0.085}] [expr {max($y, $edge)}]
-}
-
-# poly contact of a gate between the rows, 0.25 um from both diffusions
-proc gatecontact {name} {
-    set x [dict get $::column $name]
-    ivh::polycontact $x 1.885
-    ivh::rect locali [expr {$x - 0.085}] 1.72 [expr {$x + 0.085}] 2.05
-}
-
-# poly contact under the nfets, 0.225 um below the diffusion (licon.14)
-proc bottomcontact {name} {
-    set x [dict get $::column $name]
-    ivh::rect polycont [expr {$x - 0.085}] 0.425 [expr {$x + 0.085}] 0.595
-    ivh::rect locali [expr {$x - 0.165}] 0.425 [expr {$x + 0.165}] 0.64
-}
-
-# the same on a poly strip, away from the gates
-proc barcontact {name} {
-    set x [dict get $::column $name]
-    ivh::rect poly [expr {$x - 0.135}] 0.375 [expr {$x + 0.135}] 0.645
-    bottomcontact $name
-}
+ivh::grid $column $level
 
 # g0, g3, g4 and g7 reach down to the poly strips under the nfets
 foreach left $gates index {0 1 2 3 4 5 6 7 8} {
@@ -99,139 +42,139 @@ foreach left $gates index {0 1 2 3 4 5 6 7 8} {
 }
 
 # VGND
-wire {c1 1} {c7 1}
-wire {c7 0} {c7 1}
-wire {c9 1} {g7 1}
-wire {g7 0} {g7 1}
-wire {c11 0} {c11 1}
-rail {c11 0}
-rail {g7 0}
-rail {c7 0}
-contact mvndiffc {c1 1} x
-contact mvndiffc {c3 1} x
-contact mvndiffc {c7 1} x
-contact mvndiffc {c9 1} x
-contact mvndiffc {c11 1} x
+ivh::wire {c1 1} {c7 1}
+ivh::wire {c7 0} {c7 1}
+ivh::wire {c9 1} {g7 1}
+ivh::wire {g7 0} {g7 1}
+ivh::wire {c11 0} {c11 1}
+ivh::rail {c11 0}
+ivh::rail {g7 0}
+ivh::rail {c7 0}
+ivh::contact mvndiffc {c1 1} x
+ivh::contact mvndiffc {c3 1} x
+ivh::contact mvndiffc {c7 1} x
+ivh::contact mvndiffc {c9 1} x
+ivh::contact mvndiffc {c11 1} x
 
 # VPWR
-wire {c1 7} {c1 8}
-rail {c1 8}
-rail {c9 8}
-rail {c4 8}
-contact mvpdiffc {c1 7}
-contact mvpdiffc {c1 8}
-contact mvpdiffc {c4 8} x
-contact mvpdiffc {c9 8} x
-grow {c1 7} y
-grow {c1 8} y
+ivh::wire {c1 7} {c1 8}
+ivh::rail {c1 8}
+ivh::rail {c9 8}
+ivh::rail {c4 8}
+ivh::contact mvpdiffc {c1 7}
+ivh::contact mvpdiffc {c1 8}
+ivh::contact mvpdiffc {c4 8} x
+ivh::contact mvpdiffc {c9 8} x
+ivh::grow {c1 7} y
+ivh::grow {c1 8} y
 
 # A
 ivh::rect poly 0.645 0.33 3.825 0.48
-wire {g0 3} {g0 4}
-gatecontact g0
+ivh::wire {g0 3} {g0 4}
+ivh::gatecontact g0
 ivh::pin A 0.635 1.580 0.805 2.120 input
 
 # B
-wire {g1 3} {c3 3}
-wire {c3 2} {c3 3}
-wire {c3 2} {c4 2}
-wire {c4 2} {c4 3}
-wire {c4 3} {g5 3}
-gatecontact g1
-gatecontact g5
+ivh::wire {g1 3} {c3 3}
+ivh::wire {c3 2} {c3 3}
+ivh::wire {c3 2} {c4 2}
+ivh::wire {c4 2} {c4 3}
+ivh::wire {c4 3} {g5 3}
+ivh::gatecontact g1
+ivh::gatecontact g5
 ivh::pin B 3.275 1.580 5.395 1.750 input
 
 # A_N
 ivh::rect poly 4.455 0.33 7.535 0.48
-wire {c0 5} {c0 8}
-wire {c0 1} {c0 2}
-wire {c0 0} {c0 1}
-wire {c0 0} {g4 0}
-wire {c0 2} {c0 5}
-bottomcontact g4
-contact mvndiffc {c0 1}
-contact mvndiffc {c0 2}
-contact mvpdiffc {c0 5}
-contact mvpdiffc {c0 6}
-contact mvpdiffc {c0 7}
-contact mvpdiffc {c0 8} x
-grow {c0 5} y
-grow {c0 1} y
-grow {c0 2} y
+ivh::wire {c0 5} {c0 8}
+ivh::wire {c0 1} {c0 2}
+ivh::wire {c0 0} {c0 1}
+ivh::wire {c0 0} {g4 0}
+ivh::wire {c0 2} {c0 5}
+ivh::bottomcontact g4
+ivh::contact mvndiffc {c0 1}
+ivh::contact mvndiffc {c0 2}
+ivh::contact mvpdiffc {c0 5}
+ivh::contact mvpdiffc {c0 6}
+ivh::contact mvpdiffc {c0 7}
+ivh::contact mvpdiffc {c0 8} x
+ivh::grow {c0 5} y
+ivh::grow {c0 1} y
+ivh::grow {c0 2} y
 
 # B_N
-wire {c2 5} {c2 8}
-wire {c1 2} {c1 5}
-wire {c1 2} {c2 2}
-wire {c1 5} {c2 5}
-wire {c2 4} {c2 5}
-wire {c2 4} {c5 4}
-wire {c5 4} {c5 5}
-wire {c5 5} {g4 5}
-wire {g4 5} {g4 7}
-wire {g4 7} {g5 7}
-wire {g5 6} {g5 7}
-wire {g5 6} {c10 6}
-wire {c10 4} {c10 6}
-wire {c10 4} {g8 4}
-gatecontact g2
-gatecontact g8
-contact mvndiffc {c2 2} x
-contact mvpdiffc {c2 5}
-contact mvpdiffc {c2 6}
-contact mvpdiffc {c2 7}
-contact mvpdiffc {c2 8} x
-grow {c2 5} y
+ivh::wire {c2 5} {c2 8}
+ivh::wire {c1 2} {c1 5}
+ivh::wire {c1 2} {c2 2}
+ivh::wire {c1 5} {c2 5}
+ivh::wire {c2 4} {c2 5}
+ivh::wire {c2 4} {c5 4}
+ivh::wire {c5 4} {c5 5}
+ivh::wire {c5 5} {g4 5}
+ivh::wire {g4 5} {g4 7}
+ivh::wire {g4 7} {g5 7}
+ivh::wire {g5 6} {g5 7}
+ivh::wire {g5 6} {c10 6}
+ivh::wire {c10 4} {c10 6}
+ivh::wire {c10 4} {g8 4}
+ivh::gatecontact g2
+ivh::gatecontact g8
+ivh::contact mvndiffc {c2 2} x
+ivh::contact mvpdiffc {c2 5}
+ivh::contact mvpdiffc {c2 6}
+ivh::contact mvpdiffc {c2 7}
+ivh::contact mvpdiffc {c2 8} x
+ivh::grow {c2 5} y
 
 # PU
-wire {c3 6} {c3 8}
-wire {c5 7} {c5 8}
-wire {c3 7} {c5 7}
-wire {c5 8} {c7 8}
-contact mvpdiffc {c3 6}
-contact mvpdiffc {c3 7}
-contact mvpdiffc {c3 8} x
-contact mvpdiffc {c5 7}
-contact mvpdiffc {c5 8} x
-contact mvpdiffc {c7 8} x
-grow {c3 6} y
-grow {c5 7} y
+ivh::wire {c3 6} {c3 8}
+ivh::wire {c5 7} {c5 8}
+ivh::wire {c3 7} {c5 7}
+ivh::wire {c5 8} {c7 8}
+ivh::contact mvpdiffc {c3 6}
+ivh::contact mvpdiffc {c3 7}
+ivh::contact mvpdiffc {c3 8} x
+ivh::contact mvpdiffc {c5 7}
+ivh::contact mvpdiffc {c5 8} x
+ivh::contact mvpdiffc {c7 8} x
+ivh::grow {c3 6} y
+ivh::grow {c5 7} y
 
 # S_N
-wire {c5 2} {c7 2}
-wire {c6 5} {c7 5}
-wire {c7 2} {c7 5}
-wire {c7 4} {g6 4}
-gatecontact g6
-contact mvndiffc {c5 2} x
-contact mvpdiffc {c6 5} y
+ivh::wire {c5 2} {c7 2}
+ivh::wire {c6 5} {c7 5}
+ivh::wire {c7 2} {c7 5}
+ivh::wire {c7 4} {g6 4}
+ivh::gatecontact g6
+ivh::contact mvndiffc {c5 2} x
+ivh::contact mvpdiffc {c6 5} y
 
 # S
-wire {c8 1} {c8 2}
-wire {c8 2} {c9 2}
-wire {c8 5} {c9 5}
-wire {c9 2} {c9 5}
-contact mvndiffc {c8 1}
-contact mvndiffc {c8 2}
-contact mvpdiffc {c8 5} x
-grow {c8 1} y
-grow {c8 2} y
+ivh::wire {c8 1} {c8 2}
+ivh::wire {c8 2} {c9 2}
+ivh::wire {c8 5} {c9 5}
+ivh::wire {c9 2} {c9 5}
+ivh::contact mvndiffc {c8 1}
+ivh::contact mvndiffc {c8 2}
+ivh::contact mvpdiffc {c8 5} x
+ivh::grow {c8 1} y
+ivh::grow {c8 2} y
 ivh::pin S 6.125 2.320 7.155 2.490 output
 
 # CO
-wire {c11 5} {c11 8}
-wire {c10 1} {c10 2}
-wire {c10 2} {c11 2}
-wire {c11 2} {c11 5}
-contact mvndiffc {c10 1}
-contact mvndiffc {c10 2}
-contact mvpdiffc {c11 5}
-contact mvpdiffc {c11 6}
-contact mvpdiffc {c11 7}
-contact mvpdiffc {c11 8} x
-grow {c11 5} y
-grow {c10 1} y
-grow {c10 2} y
+ivh::wire {c11 5} {c11 8}
+ivh::wire {c10 1} {c10 2}
+ivh::wire {c10 2} {c11 2}
+ivh::wire {c11 2} {c11 5}
+ivh::contact mvndiffc {c10 1}
+ivh::contact mvndiffc {c10 2}
+ivh::contact mvpdiffc {c11 5}
+ivh::contact mvpdiffc {c11 6}
+ivh::contact mvpdiffc {c11 7}
+ivh::contact mvpdiffc {c11 8} x
+ivh::grow {c11 5} y
+ivh::grow {c10 1} y
+ivh::grow {c10 2} y
 ivh::pin CO 7.795 1.210 8.775 1.380 output
 
 ivh::finish build/mag
