@@ -29,6 +29,7 @@ VIEW_TARGETS :=
 
 include char/char.mk
 include report/report.mk
+include report/datasheet.mk
 include block/block.mk
 
 all: $(TARGETS)

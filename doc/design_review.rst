@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the library was reviewed before any layout was drawn, and again later by reading the plan and the specification. Each finding below has its failing case, its fix, and the test or run that covers it. A finding whose test comes with a later part stays open in signoff/pending under that part's key.
+Findings R1 to R14 come from the design review of the plan, held before any layout was drawn, and S1 from a second reading of the plan and the specification. Each finding below has its failing case, its fix, and the test or run that covers it. A finding whose test comes with a later part stays open in signoff/pending under that part's key.
 
 .. list-table::
    :header-rows: 1

@@ -158,6 +158,26 @@ proc report::transistors {path cell} {
     return [dict create devices $count width $width nfets [dict get $kinds nfet] pfets [dict get $kinds pfet]]
 }
 
+# width and height (um) of a macro's SIZE; char::lef_area gives only their product
+
+proc report::lef_size {path cell} {
+    if {![file exists $path]} {
+        error "no LEF $path"
+    }
+    set inside 0
+    foreach line [split [read_file $path] \n] {
+        if {[regexp {^\s*MACRO\s+(\S+)} $line -> name]} {
+            set inside [expr {$name eq $cell}]
+        } elseif {$inside && [regexp {^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;} $line -> width height]} {
+            if {![string is double -strict $width] || ![string is double -strict $height] || $width <= 0 || $height <= 0} {
+                error "$path: cannot read the SIZE of $cell"
+            }
+            return [dict create width [expr {double($width)}] height [expr {double($height)}]]
+        }
+    }
+    error "$path: no SIZE for $cell"
+}
+
 # Liberty units, as factors to fF, ps and fJ
 
 proc report::units {library path} {

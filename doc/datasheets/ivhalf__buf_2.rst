@@ -1,0 +1,71 @@
+.. written by report/datasheet.tcl from the function file, LEF, extracted netlist and Liberty of ivhalf__buf_2, and the sign-off configuration
+
+ivhalf__buf_2
+=============
+
+ivhalf__buf_2 has the function ``X = A``. It is a unit inverter driving an output inverter of two unit devices in parallel on each side.
+
+Ports
+-----
+
+====  =========  ===========  ======================  ======================
+port  direction  function     C at tt_025C_3v30 (fF)  C at ss_100C_3v00 (fF)
+====  =========  ===========  ======================  ======================
+A     input                   4.614 (4.613-4.616)     4.530 (4.529-4.530)
+VGND  supply     ground rail
+VNB   supply     p-well
+VPB   supply     n-well
+VPWR  supply     power rail
+X     output     ``A``
+====  =========  ===========  ======================  ======================
+
+Pin capacitance is the geometric mean of the smallest and largest side state, with their range in parentheses.
+
+Size
+----
+
+==========  ===========  ==========  =======  ===============
+width (um)  height (um)  area (um2)  devices  gate width (um)
+==========  ===========  ==========  =======  ===============
+3.36        4.07         13.675      6        6.75
+==========  ===========  ==========  =======  ===============
+
+Width and height are the LEF SIZE, and devices are counted in the extracted netlist.
+
+Operating point
+---------------
+
+Timing and energy are read at the library's FO4 point, a load of four inputs of ivhalf__inv_1 and that inverter's own output slew into it, by bilinear interpolation (Half-adder comparison, section Operating point).
+
+============  =======  =========  ===============
+corner        VDD (V)  load (fF)  input slew (ps)
+============  =======  =========  ===============
+tt_025C_3v30  3.30     17.246     192.01
+ss_100C_3v00  3.00     16.890     259.11
+============  =======  =========  ===============
+
+Timing
+------
+
+Delays at 50 % and slews from 20 % to 80 % of the supply in ps, and internal energies in fJ, named by the output's edge.
+
+=====  ======  ====  ============  ==========  ==========  =========  =========  ===========  ===========
+input  output  when  corner        rise delay  fall delay  rise slew  fall slew  rise energy  fall energy
+=====  ======  ====  ============  ==========  ==========  =========  =========  ===========  ===========
+A      X             tt_025C_3v30  243.0       265.6       117.4      101.3      63.1         112.5
+A      X             ss_100C_3v00  337.1       362.7       158.9      140.4      51.3         91.1
+=====  ======  ====  ============  ==========  ==========  =========  =========  ===========  ===========
+
+Internal energy is the supply's energy less leakage, and less the load's C·VDD² on a rising output.
+
+Leakage
+-------
+
+============  =======================  ======================
+corner        cell_leakage_power (pW)  range over states (pW)
+============  =======================  ======================
+tt_025C_3v30  17.8                     11.9-23.7
+ss_100C_3v00  236                      160-313
+============  =======================  ======================
+
+cell_leakage_power is the mean over the 2 input states.

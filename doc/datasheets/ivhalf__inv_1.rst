@@ -1,0 +1,71 @@
+.. written by report/datasheet.tcl from the function file, LEF, extracted netlist and Liberty of ivhalf__inv_1, and the sign-off configuration
+
+ivhalf__inv_1
+=============
+
+ivhalf__inv_1 has the function ``Y = !A``. It is a unit inverter.
+
+Ports
+-----
+
+====  =========  ===========  ======================  ======================
+port  direction  function     C at tt_025C_3v30 (fF)  C at ss_100C_3v00 (fF)
+====  =========  ===========  ======================  ======================
+A     input                   4.311 (4.306-4.316)     4.223 (4.216-4.229)
+VGND  supply     ground rail
+VNB   supply     p-well
+VPB   supply     n-well
+VPWR  supply     power rail
+Y     output     ``!A``
+====  =========  ===========  ======================  ======================
+
+Pin capacitance is the geometric mean of the smallest and largest side state, with their range in parentheses.
+
+Size
+----
+
+==========  ===========  ==========  =======  ===============
+width (um)  height (um)  area (um2)  devices  gate width (um)
+==========  ===========  ==========  =======  ===============
+1.44        4.07         5.861       2        2.25
+==========  ===========  ==========  =======  ===============
+
+Width and height are the LEF SIZE, and devices are counted in the extracted netlist.
+
+Operating point
+---------------
+
+Timing and energy are read at the library's FO4 point, a load of four inputs of ivhalf__inv_1 and that inverter's own output slew into it, by bilinear interpolation (Half-adder comparison, section Operating point).
+
+============  =======  =========  ===============
+corner        VDD (V)  load (fF)  input slew (ps)
+============  =======  =========  ===============
+tt_025C_3v30  3.30     17.246     192.01
+ss_100C_3v00  3.00     16.890     259.11
+============  =======  =========  ===============
+
+Timing
+------
+
+Delays at 50 % and slews from 20 % to 80 % of the supply in ps, and internal energies in fJ, named by the output's edge.
+
+=====  ======  ====  ============  ==========  ==========  =========  =========  ===========  ===========
+input  output  when  corner        rise delay  fall delay  rise slew  fall slew  rise energy  fall energy
+=====  ======  ====  ============  ==========  ==========  =========  =========  ===========  ===========
+A      Y             tt_025C_3v30  222.0       191.2       211.1      172.9      40.7         -7.9
+A      Y             ss_100C_3v00  297.3       263.4       281.7      236.5      33.2         -6.2
+=====  ======  ====  ============  ==========  ==========  =========  =========  ===========  ===========
+
+Internal energy is the supply's energy less leakage, and less the load's C·VDD² on a rising output.
+
+Leakage
+-------
+
+============  =======================  ======================
+corner        cell_leakage_power (pW)  range over states (pW)
+============  =======================  ======================
+tt_025C_3v30  5.93                     0.0315-11.8
+ss_100C_3v00  79.2                     2.16-156
+============  =======================  ======================
+
+cell_leakage_power is the mean over the 2 input states.

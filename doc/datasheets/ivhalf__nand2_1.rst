@@ -1,0 +1,74 @@
+.. written by report/datasheet.tcl from the function file, LEF, extracted netlist and Liberty of ivhalf__nand2_1, and the sign-off configuration
+
+ivhalf__nand2_1
+===============
+
+ivhalf__nand2_1 has the function ``Y = !(A & B)``. It is a static NAND of two nfets in series and two pfets in parallel.
+
+Ports
+-----
+
+====  =========  ============  ======================  ======================
+port  direction  function      C at tt_025C_3v30 (fF)  C at ss_100C_3v00 (fF)
+====  =========  ============  ======================  ======================
+A     input                    4.038 (3.728-4.374)     3.968 (3.665-4.296)
+B     input                    3.706 (3.089-4.445)     3.646 (3.046-4.364)
+VGND  supply     ground rail
+VNB   supply     p-well
+VPB   supply     n-well
+VPWR  supply     power rail
+Y     output     ``!(A & B)``
+====  =========  ============  ======================  ======================
+
+Pin capacitance is the geometric mean of the smallest and largest side state, with their range in parentheses.
+
+Size
+----
+
+==========  ===========  ==========  =======  ===============
+width (um)  height (um)  area (um2)  devices  gate width (um)
+==========  ===========  ==========  =======  ===============
+2.40        4.07         9.768       4        4.50
+==========  ===========  ==========  =======  ===============
+
+Width and height are the LEF SIZE, and devices are counted in the extracted netlist.
+
+Operating point
+---------------
+
+Timing and energy are read at the library's FO4 point, a load of four inputs of ivhalf__inv_1 and that inverter's own output slew into it, by bilinear interpolation (Half-adder comparison, section Operating point).
+
+============  =======  =========  ===============
+corner        VDD (V)  load (fF)  input slew (ps)
+============  =======  =========  ===============
+tt_025C_3v30  3.30     17.246     192.01
+ss_100C_3v00  3.00     16.890     259.11
+============  =======  =========  ===============
+
+Timing
+------
+
+Delays at 50 % and slews from 20 % to 80 % of the supply in ps, and internal energies in fJ, named by the output's edge.
+
+=====  ======  ====  ============  ==========  ==========  =========  =========  ===========  ===========
+input  output  when  corner        rise delay  fall delay  rise slew  fall slew  rise energy  fall energy
+=====  ======  ====  ============  ==========  ==========  =========  =========  ===========  ===========
+A      Y             tt_025C_3v30  239.4       268.2       230.0      283.6      59.2         -6.8
+B      Y             tt_025C_3v30  229.7       273.8       218.0      283.7      48.6         -6.4
+A      Y             ss_100C_3v00  321.5       392.2       307.4      414.2      48.6         -4.9
+B      Y             ss_100C_3v00  308.0       396.0       291.3      414.9      39.7         -4.7
+=====  ======  ====  ============  ==========  ==========  =========  =========  ===========  ===========
+
+Internal energy is the supply's energy less leakage, and less the load's C·VDD² on a rising output.
+
+Leakage
+-------
+
+============  =======================  ======================
+corner        cell_leakage_power (pW)  range over states (pW)
+============  =======================  ======================
+tt_025C_3v30  5.77                     0.0627-11.8
+ss_100C_3v00  80.5                     4.21-156
+============  =======================  ======================
+
+cell_leakage_power is the mean over the 4 input states.

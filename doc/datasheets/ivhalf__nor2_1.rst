@@ -1,0 +1,74 @@
+.. written by report/datasheet.tcl from the function file, LEF, extracted netlist and Liberty of ivhalf__nor2_1, and the sign-off configuration
+
+ivhalf__nor2_1
+==============
+
+ivhalf__nor2_1 has the function ``Y = !(A | B)``. It is a static NOR of two nfets in parallel and two pfets in series.
+
+Ports
+-----
+
+====  =========  ============  ======================  ======================
+port  direction  function      C at tt_025C_3v30 (fF)  C at ss_100C_3v00 (fF)
+====  =========  ============  ======================  ======================
+A     input                    3.968 (3.681-4.278)     3.893 (3.610-4.199)
+B     input                    3.402 (2.609-4.435)     3.337 (2.567-4.337)
+VGND  supply     ground rail
+VNB   supply     p-well
+VPB   supply     n-well
+VPWR  supply     power rail
+Y     output     ``!(A | B)``
+====  =========  ============  ======================  ======================
+
+Pin capacitance is the geometric mean of the smallest and largest side state, with their range in parentheses.
+
+Size
+----
+
+==========  ===========  ==========  =======  ===============
+width (um)  height (um)  area (um2)  devices  gate width (um)
+==========  ===========  ==========  =======  ===============
+2.40        4.07         9.768       4        4.50
+==========  ===========  ==========  =======  ===============
+
+Width and height are the LEF SIZE, and devices are counted in the extracted netlist.
+
+Operating point
+---------------
+
+Timing and energy are read at the library's FO4 point, a load of four inputs of ivhalf__inv_1 and that inverter's own output slew into it, by bilinear interpolation (Half-adder comparison, section Operating point).
+
+============  =======  =========  ===============
+corner        VDD (V)  load (fF)  input slew (ps)
+============  =======  =========  ===============
+tt_025C_3v30  3.30     17.246     192.01
+ss_100C_3v00  3.00     16.890     259.11
+============  =======  =========  ===============
+
+Timing
+------
+
+Delays at 50 % and slews from 20 % to 80 % of the supply in ps, and internal energies in fJ, named by the output's edge.
+
+=====  ======  ====  ============  ==========  ==========  =========  =========  ===========  ===========
+input  output  when  corner        rise delay  fall delay  rise slew  fall slew  rise energy  fall energy
+=====  ======  ====  ============  ==========  ==========  =========  =========  ===========  ===========
+A      Y             tt_025C_3v30  372.9       213.4       417.8      192.7      60.2         -0.5
+B      Y             tt_025C_3v30  365.8       198.8       417.5      176.2      44.7         -3.2
+A      Y             ss_100C_3v00  510.1       295.1       570.5      264.7      49.5         0.6
+B      Y             ss_100C_3v00  497.7       273.9       570.4      241.5      36.8         -2.3
+=====  ======  ====  ============  ==========  ==========  =========  =========  ===========  ===========
+
+Internal energy is the supply's energy less leakage, and less the load's C·VDD² on a rising output.
+
+Leakage
+-------
+
+============  =======================  ======================
+corner        cell_leakage_power (pW)  range over states (pW)
+============  =======================  ======================
+tt_025C_3v30  5.94                     0.0142-23.7
+ss_100C_3v00  78.9                     0.647-311
+============  =======================  ======================
+
+cell_leakage_power is the mean over the 4 input states.

@@ -1,0 +1,456 @@
+package require tcltest 2
+namespace import tcltest::*
+configure {*}$argv
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+cd $root
+source report/datasheet.tcl
+source report/second_sources.tcl
+set cases tests/cases/datasheet
+set work build/datasheets/tests
+file delete -force $work
+file mkdir $work
+set defaults $datasheet::options
+
+# tests/cases/datasheet/lib holds the library header and the groups of inv_1, tap_1, fill_1,
+# conb_1 and ha16_1 from build/lib at both corners; lef, extracted and func hold the same cells'
+# views, and ivhalf.toml their entries of the sign-off configuration
+
+proc read_text {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc write_text {path text} {
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+# replace the next 'old' (or the next count of them) after each anchor in turn; an edit
+# that finds nothing fails the case
+proc edit {path anchors old new {count 1}} {
+    set text [read_text $path]
+    set at 0
+    foreach anchor $anchors {
+        set at [string first $anchor $text $at]
+        if {$at < 0} {
+            error "$path holds no '$anchor' where expected"
+        }
+    }
+    for {set done 0} {$done < $count} {incr done} {
+        set found [string first $old $text $at]
+        if {$found < 0} {
+            error "$path holds no '$old' after [join $anchors {, }]"
+        }
+        set text [string replace $text $found [expr {$found + [string length $old] - 1}] $new]
+        set at [expr {$found + [string length $new]}]
+    }
+    write_text $path $text
+}
+
+proc case_folder {name} {
+    global cases work
+    set folder [file join $work $name]
+    file delete -force $folder
+    file mkdir $folder
+    foreach part {lib lef extracted func ivhalf.toml} {
+        file copy $cases/$part $folder/$part
+    }
+    return $folder
+}
+
+proc run_datasheets {folder args} {
+    global defaults
+    set datasheet::options $defaults
+    datasheet::main [concat [list -out $folder/out -config $folder/ivhalf.toml \
+        -liberty $folder/lib/ivhalf__{corner}.lib -lef $folder/lef/{cell}.lef \
+        -netlist $folder/extracted/{cell}.spice -function $folder/func/{cell}.func] $args]
+}
+
+proc page {folder cell} {
+    return [second::read_report $folder/out/$cell.rst]
+}
+
+# the one row of a section whose columns hold the given values
+proc row {tables section match} {
+    if {![dict exists $tables $section]} {
+        error "no section '$section'"
+    }
+    set found [lmap row [dict get $tables $section] {
+        set hit 1
+        dict for {key value} $match {
+            if {[dict get $row $key] ne $value} {
+                set hit 0
+            }
+        }
+        if {!$hit} continue
+        set row
+    }]
+    if {[llength $found] != 1} {
+        error "[llength $found] rows of '$section' match $match"
+    }
+    return [lindex $found 0]
+}
+
+proc inv_arc {tables corner} {
+    return [row $tables Timing [dict create input A output Y corner $corner]]
+}
+
+# hand reading of the case Liberty: a table by regexp, a bilinear step inside its grid,
+# and the FO4 point of inv_1 as a fixed point of its mean output slew
+
+proc cell_text {path cell} {
+    set text [read_text $path]
+    set from [string first "cell (\"$cell\")" $text]
+    set to [string first "\n    cell (" $text $from]
+    return [string range $text $from [expr {$to < 0 ? "end" : $to}]]
+}
+
+proc hand_table {text kind} {
+    set at [string first "$kind (" $text]
+    if {$at < 0} {
+        error "no table $kind"
+    }
+    set body [string range $text $at [string first ");\n" $text [string first "values (" $text $at]]]
+    set lists [lmap {- list} [regexp -all -inline {"([^"]*)"} $body] {split [string map {" " ""} $list] ,}]
+    return [list [lindex $lists 1] [lindex $lists 2] [lrange $lists 3 end]]
+}
+
+proc hand_interpolate {table slew load} {
+    lassign $table slews loads rows
+    for {set i 0} {[lindex $slews $i+1] < $slew} {incr i} {}
+    for {set j 0} {[lindex $loads $j+1] < $load} {incr j} {}
+    set u [expr {($slew - [lindex $slews $i]) / ([lindex $slews $i+1] - [lindex $slews $i])}]
+    set v [expr {($load - [lindex $loads $j]) / ([lindex $loads $j+1] - [lindex $loads $j])}]
+    set low [expr {[lindex $rows $i $j] + $v * ([lindex $rows $i $j+1] - [lindex $rows $i $j])}]
+    set high [expr {[lindex $rows $i+1 $j] + $v * ([lindex $rows $i+1 $j+1] - [lindex $rows $i+1 $j])}]
+    return [expr {$low + $u * ($high - $low)}]
+}
+
+proc hand_point {path} {
+    set text [cell_text $path ivhalf__inv_1]
+    regexp {pin \("A"\) \{\s*direction : "input";\s*capacitance : ([^;]+);} $text -> capacitance
+    set load [expr {4 * $capacitance}]
+    set rise [hand_table $text rise_transition]
+    set fall [hand_table $text fall_transition]
+    set slew 0.1
+    for {set pass 0} {$pass < 100} {incr pass} {
+        set slew [expr {([hand_interpolate $rise $slew $load] + [hand_interpolate $fall $slew $load]) / 2}]
+    }
+    return [list $slew $load]
+}
+
+# figures of inv_1 against the hand reading
+
+test datasheet-hand-operating-point {the printed FO4 point at tt agrees with the hand fixed point} -body {
+    set folder [case_folder point]
+    run_datasheets $folder ivhalf__inv_1
+    lassign [hand_point $folder/lib/ivhalf__tt_025C_3v30.lib] slew load
+    set printed [row [page $folder ivhalf__inv_1] "Operating point" {corner tt_025C_3v30}]
+    list [expr {abs([dict get $printed "load (fF)"] - $load * 1e3) < 0.001}] \
+        [expr {abs([dict get $printed "input slew (ps)"] - $slew * 1e3) < 0.01}]
+} -result {1 1}
+
+test datasheet-hand-rise-delay-inv {the A to Y rise delay of inv_1 at tt is the hand interpolation of cell_rise, within 0.1 ps} -body {
+    set folder [case_folder rise_delay]
+    run_datasheets $folder ivhalf__inv_1
+    set path $folder/lib/ivhalf__tt_025C_3v30.lib
+    lassign [hand_point $path] slew load
+    set hand [expr {[hand_interpolate [hand_table [cell_text $path ivhalf__inv_1] cell_rise] $slew $load] * 1e3}]
+    set printed [dict get [inv_arc [page $folder ivhalf__inv_1] tt_025C_3v30] "rise delay"]
+    list [format %.1f $hand] [expr {abs($printed - $hand) <= 0.1}]
+} -result {222.0 1}
+
+test datasheet-hand-rise-energy-inv {the rising-output energy of inv_1 at tt is the hand interpolation of rise_power, within 0.1 fJ} -body {
+    set folder [case_folder rise_energy]
+    run_datasheets $folder ivhalf__inv_1
+    set path $folder/lib/ivhalf__tt_025C_3v30.lib
+    lassign [hand_point $path] slew load
+    set hand [expr {[hand_interpolate [hand_table [cell_text $path ivhalf__inv_1] rise_power] $slew $load] * 1e3}]
+    set printed [dict get [inv_arc [page $folder ivhalf__inv_1] tt_025C_3v30] "rise energy"]
+    expr {abs($printed - $hand) <= 0.1}
+} -result 1
+
+test datasheet-swapped-rise-fall {cell_rise and cell_fall of inv_1 swapped in the tt Liberty change the printed rise delay to the fall delay} -body {
+    set folder [case_folder swapped]
+    run_datasheets $folder ivhalf__inv_1
+    set before [inv_arc [page $folder ivhalf__inv_1] tt_025C_3v30]
+    set path $folder/lib/ivhalf__tt_025C_3v30.lib
+    edit $path {{cell ("ivhalf__inv_1")} {pin ("Y")}} {cell_rise (} {swap_rise (}
+    edit $path {{cell ("ivhalf__inv_1")} {pin ("Y")}} {cell_fall (} {cell_rise (}
+    edit $path {{cell ("ivhalf__inv_1")} {pin ("Y")}} {swap_rise (} {cell_fall (}
+    run_datasheets $folder ivhalf__inv_1
+    set after [inv_arc [page $folder ivhalf__inv_1] tt_025C_3v30]
+    list [expr {[dict get $after "rise delay"] != [dict get $before "rise delay"]}] \
+        [expr {[dict get $after "rise delay"] == [dict get $before "fall delay"]}] \
+        [expr {[dict get $after "fall delay"] == [dict get $before "rise delay"]}]
+} -result {1 1 1}
+
+test datasheet-half-adder-as-report {the A to S and CO delays of ha16_1 are those of the comparison report's reading} -body {
+    set folder [case_folder as_report]
+    run_datasheets $folder ivhalf__ha16_1
+    set tables [page $folder ivhalf__ha16_1]
+    set path $folder/lib/ivhalf__tt_025C_3v30.lib
+    set library [char::read_liberty $path]
+    set point [report::operating_point $library $path ivhalf__inv_1]
+    set adder [report::half_adder $library $path ivhalf__ha16_1 {S S CO CO}]
+    set differences {}
+    foreach {output when side} {S !B 0 S B 1 CO {} 1} {
+        set printed [row $tables Timing [dict create input A output $output when $when corner tt_025C_3v30]]
+        foreach edge {rise fall} {
+            set reported [report::delay $adder $output $side $edge $point 1000.0]
+            lappend differences [expr {abs([dict get $printed "$edge delay"] - $reported) < 0.051}]
+        }
+    }
+    set differences
+} -result {1 1 1 1 1 1}
+
+# one energy for each edge
+
+test datasheet-shared-edge-in-s {an edge of ha16_1 that switches S and CO reads 'in S' in CO's rows} -body {
+    set folder [case_folder shared]
+    run_datasheets $folder ivhalf__ha16_1
+    set tables [page $folder ivhalf__ha16_1]
+    lmap input {A B} {
+        set printed [row $tables Timing [dict create input $input output CO corner ss_100C_3v00]]
+        list [dict get $printed "rise energy"] [dict get $printed "fall energy"]
+    }
+} -result {{{in S} {in S}} {{in S} {in S}}}
+
+test datasheet-shared-edge-not-zero {a non-zero entry in CO's table for an edge held by S fails} -body {
+    set folder [case_folder shared_not_zero]
+    edit $folder/lib/ivhalf__tt_025C_3v30.lib {{cell ("ivhalf__ha16_1")} {pin ("CO")} internal_power rise_power values} \
+        {"0, 0, 0, 0, 0, 0, 0"} {"0.01, 0.01, 0.01, 0.01, 0.01, 0.01, 0.01"} 7
+    run_datasheets $folder ivhalf__ha16_1
+} -returnCodes error -match glob -result {*ivhalf__ha16_1/CO from A: rise_power is 0.01 at the FO4 point, although S's table holds that edge*}
+
+# inputs that are missing or cannot be read; no page is left behind
+
+proc pages {folder} {
+    return [lsort [glob -nocomplain -tails -directory $folder/out *.rst]]
+}
+
+test datasheet-missing-cell {a cell missing from the ss Liberty fails, names the file and cell, and writes no page} -body {
+    set folder [case_folder missing_cell]
+    run_datasheets $folder
+    edit $folder/lib/ivhalf__ss_100C_3v00.lib {} {cell ("ivhalf__conb_1")} {cell ("ivhalf__conb_2")}
+    list [catch {run_datasheets $folder} message] $message [pages $folder]
+} -match glob -result {1 {no datasheet written, since these inputs are missing or cannot be read:
+*/lib/ivhalf__ss_100C_3v00.lib has no cell ivhalf__conb_1} {}}
+
+test datasheet-lef-without-size {a LEF without SIZE fails} -body {
+    set folder [case_folder no_size]
+    edit $folder/lef/ivhalf__inv_1.lef {} {  SIZE 1.440 BY 4.070 ;} {}
+    run_datasheets $folder ivhalf__inv_1
+} -returnCodes error -match glob -result {*/lef/ivhalf__inv_1.lef: no SIZE for ivhalf__inv_1}
+
+test datasheet-lef-garbled-size {a SIZE that cannot be read fails} -body {
+    set folder [case_folder garbled_size]
+    edit $folder/lef/ivhalf__inv_1.lef {} {SIZE 1.440 BY} {SIZE 1.44O BY}
+    run_datasheets $folder ivhalf__inv_1
+} -returnCodes error -match glob -result {*/lef/ivhalf__inv_1.lef: cannot read the SIZE of ivhalf__inv_1}
+
+test datasheet-missing-netlist {a missing extracted netlist fails} -body {
+    set folder [case_folder no_netlist]
+    file delete $folder/extracted/ivhalf__ha16_1.spice
+    run_datasheets $folder
+} -returnCodes error -match glob -result {*no netlist */extracted/ivhalf__ha16_1.spice}
+
+test datasheet-tap-netlist-unclosed {a netlist of tap_1 without its .ends fails, although tap_1 has no device} -body {
+    set folder [case_folder tap_unclosed]
+    edit $folder/extracted/ivhalf__tap_1.spice {} {.ends ivhalf__tap_1} {}
+    run_datasheets $folder ivhalf__tap_1
+} -returnCodes error -match glob -result {*has no complete subcircuit ivhalf__tap_1}
+
+test datasheet-missing-liberty {a missing Liberty fails} -body {
+    set folder [case_folder no_liberty]
+    file delete $folder/lib/ivhalf__tt_025C_3v30.lib
+    run_datasheets $folder
+} -returnCodes error -match glob -result {*no Liberty */lib/ivhalf__tt_025C_3v30.lib*}
+
+test datasheet-garbled-table {a table entry that is not a number fails} -body {
+    set folder [case_folder garbled_table]
+    edit $folder/lib/ivhalf__tt_025C_3v30.lib {{cell ("ivhalf__inv_1")} cell_fall values} 0.0442779 0.04427x9
+    run_datasheets $folder ivhalf__inv_1
+} -returnCodes error -match glob -result {*cell_fall: '0.04427x9' is not a number}
+
+test datasheet-arc-missing {a side state without its timing group fails} -body {
+    set folder [case_folder arc_missing]
+    edit $folder/lib/ivhalf__tt_025C_3v30.lib {{cell ("ivhalf__ha16_1")} {pin ("S")} timing timing} {when : "B";} {when : "!B";}
+    run_datasheets $folder ivhalf__ha16_1
+} -returnCodes error -match glob -result {*2 timing groups from A hold with B=0, expected one}
+
+# the FO4 load of the case inverter is 17.24556 fF; a table of ha16_1 whose loads end just
+# below it stops the page, one whose loads end just above it does not
+
+proc short_table {folder last} {
+    edit $folder/lib/ivhalf__tt_025C_3v30.lib {{cell ("ivhalf__ha16_1")} {pin ("CO")} cell_rise} \
+        {index_2 ("0.002, 0.004, 0.008, 0.016, 0.032, 0.064, 0.128");} \
+        "index_2 (\"0.002, 0.004, 0.008, 0.01, 0.012, 0.016, $last\");"
+}
+
+test datasheet-point-just-outside-table {a load 0.006 fF past a table's last load fails} -body {
+    set folder [case_folder outside]
+    short_table $folder 0.01724
+    run_datasheets $folder ivhalf__ha16_1
+} -returnCodes error -match glob -result {*ivhalf__ha16_1/CO from A cell_rise: the point (slew 0.192*, load 0.01724556) lies outside the table}
+
+test datasheet-point-just-inside-table {a load 0.004 fF inside a table's last load is read} -body {
+    set folder [case_folder inside]
+    short_table $folder 0.01725
+    run_datasheets $folder ivhalf__ha16_1
+} -result {wrote 1 datasheets in build/datasheets/tests/inside/out}
+
+# least and greatest
+
+proc leakage_row {folder cell corner} {
+    return [row [page $folder $cell] Leakage [dict create corner $corner]]
+}
+
+test datasheet-leakage-range-both-orders {the state range of inv_1 is the same with its two leakage states in either order} -body {
+    set folder [case_folder leakage_order]
+    run_datasheets $folder ivhalf__inv_1
+    set before [leakage_row $folder ivhalf__inv_1 tt_025C_3v30]
+    set path $folder/lib/ivhalf__tt_025C_3v30.lib
+    edit $path {{cell ("ivhalf__inv_1")} leakage_power} {value : 0.0118378;} {value : 3.15196e-05;}
+    edit $path {{cell ("ivhalf__inv_1")} leakage_power leakage_power} {value : 3.15196e-05;} {value : 0.0118378;}
+    run_datasheets $folder ivhalf__inv_1
+    set after [leakage_row $folder ivhalf__inv_1 tt_025C_3v30]
+    list [dict get $before "range over states (pW)"] [dict get $after "range over states (pW)"]
+} -result {0.0315-11.8 0.0315-11.8}
+
+test datasheet-capacitance-range-both-edges {the range of B of ha16_1 spans both edges, whichever edge holds each extreme} -body {
+    set folder [case_folder capacitance_order]
+    set path $folder/lib/ivhalf__tt_025C_3v30.lib
+    edit $path {{cell ("ivhalf__ha16_1")} {pin ("B")}} {rise_capacitance_range (0.00806291, 0.00958124);} \
+        {rise_capacitance_range (0.00814067, 0.00958536);}
+    edit $path {{cell ("ivhalf__ha16_1")} {pin ("B")}} {fall_capacitance_range (0.00814067, 0.00958536);} \
+        {fall_capacitance_range (0.00806291, 0.00958124);}
+    run_datasheets $folder ivhalf__ha16_1
+    dict get [row [page $folder ivhalf__ha16_1] Ports {port B}] "C at tt_025C_3v30 (fF)"
+} -result {8.791 (8.063-9.585)}
+
+# cells without arcs
+
+proc sections {folder cell} {
+    return [dict keys [page $folder $cell]]
+}
+
+test datasheet-no-arcs-sections {tap_1, fill_1 and conb_1 are written without timing, and inv_1 with it} -body {
+    set folder [case_folder no_arcs]
+    run_datasheets $folder
+    lmap cell {ivhalf__tap_1 ivhalf__fill_1 ivhalf__conb_1 ivhalf__inv_1} {sections $folder $cell}
+} -result {{Ports Size Bench} {Ports Size Bench} {Ports Size Levels Leakage} {Ports Size {Operating point} Timing Leakage}}
+
+test datasheet-no-arcs-text {no page of a cell without arcs names an arc, a delay or a slew} -body {
+    set folder [case_folder no_arcs_text]
+    run_datasheets $folder
+    lmap cell {ivhalf__tap_1 ivhalf__fill_1 ivhalf__conb_1} {
+        regexp -all {delay|slew|related_pin|when} [read_text $folder/out/$cell.rst]
+    }
+} -result {0 0 0}
+
+test datasheet-bench-bounds {the tap bench's rows carry the configuration's bounds, and a changed bound is printed} -body {
+    set folder [case_folder bench_bounds]
+    edit $folder/ivhalf.toml {{name = "tap_vgnd_vnb"}} {max = 1000} {max = 900}
+    run_datasheets $folder ivhalf__tap_1 ivhalf__fill_1
+    list {*}[lmap name {tap_vpwr_vpb tap_vgnd_vnb} {
+        dict get [row [page $folder ivhalf__tap_1] Bench [dict create row $name]] bound
+    }] [dict get [row [page $folder ivhalf__fill_1] Bench {row fill_leakage}] bound]
+} -result {{at most 1000 ohm} {at most 900 ohm} {at most 0.1 pA}}
+
+test datasheet-bench-pointer {the tap page names its bench command and the section of the measurement write-up} -body {
+    set folder [case_folder bench_pointer]
+    run_datasheets $folder ivhalf__tap_1
+    regexp -inline {The bench runs [^\n]*} [read_text $folder/out/ivhalf__tap_1.rst]
+} -result {{The bench runs ``${PYTHON_EXE:-python3} measure/tap_resistance.py``, whose method is described in Measurement checks, section Tie resistance of tap_1.}}
+
+test datasheet-bench-without-spec {a bench with no [[spec]] row fails} -body {
+    set folder [case_folder bench_without_spec]
+    edit $folder/ivhalf.toml {} {figure = "fill.leakage_pa"} {figure = "other.leakage_pa"}
+    run_datasheets $folder ivhalf__fill_1
+} -returnCodes error -match glob -result {*no \[\[spec\]\] row bounds a figure of the bench fill of ivhalf__fill_1}
+
+test datasheet-bench-without-section {a measurement write-up without a section on the cell fails} -body {
+    set folder [case_folder bench_without_section]
+    write_text $folder/README.md [string map {"## Leakage of fill_1" "## Leakage of the filler"} [read_text measure/README.md]]
+    run_datasheets $folder -measure $folder/README.md ivhalf__fill_1
+} -returnCodes error -match glob -result {*README.md has 0 sections that name fill_1, expected one}
+
+test datasheet-conb-levels {the levels of conb_1 at each corner} -body {
+    set folder [case_folder conb_levels]
+    run_datasheets $folder ivhalf__conb_1
+    set tables [page $folder ivhalf__conb_1]
+    lmap output {HI LO} {
+        set printed [row $tables Levels [dict create output $output]]
+        list [dict get $printed level] [dict get $printed bound] \
+            [dict get $printed "tt_025C_3v30 (V)"] [dict get $printed "ss_100C_3v00 (V)"]
+    }
+} -result {{1 {at least VDD - 0.03 V} 3.270 2.970} {0 {at most 0.03 V} 0.030 0.030}}
+
+test datasheet-conb-garbled-level {a level that cannot be read fails} -body {
+    set folder [case_folder conb_garbled]
+    edit $folder/ivhalf.toml {} {HI = [0.03, "vdd - 0.03"]} {HI = [0.03, "vdd * 0.99"]}
+    run_datasheets $folder ivhalf__conb_1
+} -returnCodes error -match glob -result {*levels of ivhalf__conb_1/HI: cannot read the level 'vdd \* 0.99'}
+
+test datasheet-conb-without-levels {a tie cell without levels in the configuration fails} -body {
+    set folder [case_folder conb_without_levels]
+    edit $folder/ivhalf.toml {} {levels = } {# levels = }
+    run_datasheets $folder ivhalf__conb_1
+} -returnCodes error -match glob -result {*ivhalf__conb_1 has no input and the configuration gives no levels for its outputs}
+
+# pages and configuration
+
+test datasheet-first-line {every page says in its first line what wrote it} -body {
+    set folder [case_folder first_line]
+    run_datasheets $folder
+    lsort -unique [lmap cell [datasheet::library_cells [datasheet::read_toml $folder/ivhalf.toml] x] {
+        string range [lindex [split [read_text $folder/out/$cell.rst] \n] 0] 0 33
+    }]
+} -result {{.. written by report/datasheet.tcl}}
+
+test datasheet-size-inv-tap {width, height, area, devices and gate width of inv_1 and tap_1} -body {
+    set folder [case_folder size]
+    run_datasheets $folder ivhalf__inv_1 ivhalf__tap_1
+    lmap cell {ivhalf__inv_1 ivhalf__tap_1} {dict values [lindex [dict get [page $folder $cell] Size] 0]}
+} -result {{1.44 4.07 5.861 2 2.25} {0.48 4.07 1.954 0 0.00}}
+
+test datasheet-config-cells {the cell list is read from a list over several lines, with a comment inside} -body {
+    datasheet::library_cells [datasheet::read_toml $cases/ivhalf.toml] $cases/ivhalf.toml
+} -result {ivhalf__inv_1 ivhalf__tap_1 ivhalf__fill_1 ivhalf__conb_1 ivhalf__ha16_1}
+
+test datasheet-config-inline-table {an inline table reads as a dictionary} -body {
+    dict get [datasheet::entry [datasheet::read_toml $cases/ivhalf.toml] cell ivhalf__conb_1] start
+} -result {nx vdd px 0 HI 0 LO vdd}
+
+test datasheet-config-garbled {a configuration line that cannot be read fails with its line number} -body {
+    set folder [case_folder config_garbled]
+    edit $folder/ivhalf.toml {} {tap = "ivhalf__tap_1"} {tap = ivhalf__tap_1}
+    run_datasheets $folder
+} -returnCodes error -match glob -result {*/ivhalf.toml:8: cannot read the value 'ivhalf__tap_1'}
+
+test datasheet-config-unclosed-list {a list that is never closed fails} -body {
+    set folder [case_folder config_unclosed]
+    edit $folder/ivhalf.toml {} {"ivhalf__ha16_1",   # a comment inside the list} {"ivhalf__ha16_1",}
+    edit $folder/ivhalf.toml {} "\n\]\n" "\n"
+    run_datasheets $folder
+} -returnCodes error -match glob -result {*/ivhalf.toml:*: cannot read *}
+
+test datasheet-cell-outside-library {a cell that the configuration does not list fails} -body {
+    set folder [case_folder outside_library]
+    run_datasheets $folder ivhalf__nand2_1
+} -returnCodes error -result {ivhalf__nand2_1 is not in [library] cells of build/datasheets/tests/outside_library/ivhalf.toml}
+
+test datasheet-list-cells {-list prints the configuration's cells} -body {
+    set datasheet::options $defaults
+    datasheet::main [list -list -config $cases/ivhalf.toml]
+} -result {ivhalf__inv_1 ivhalf__tap_1 ivhalf__fill_1 ivhalf__conb_1 ivhalf__ha16_1}
+
+set failed $tcltest::numTests(Failed)
+cleanupTests
+exit [expr {$failed > 0}]

@@ -22,7 +22,7 @@ Ports follow the kit's order: inputs, then VGND VNB VPB VPWR, then outputs. The 
 
 ## Half-adder study
 
-doc/comparison.rst, written by report/compare.tcl in the build, compares the three half adders at both corners of the specification, with the kit's sky130_fd_sc_hd__ha_1 at 1.8 V as context. In the build of this revision ivhalf__ha16_1 is the smallest, at 33.21 um² (17 sites) against 35.17 um² for ha18_1 and 37.12 um² for haxs_1. ha18_1 is the fastest from A to CO and draws the least energy per edge, at the cost of a larger input capacitance (12.6 and 13.5 fF against about 8.5 fF). report/second_sources.tcl checks the report's gate widths by hand and one delay and energy of each kind against hand-built ngspice decks.
+doc/comparison.rst, written by report/compare.tcl in the build, compares the three half adders at both corners of the specification, with the kit's sky130_fd_sc_hd__ha_1 at 1.8 V as context. In the build of this revision ivhalf__ha16_1 is the smallest, at 33.21 um² (17 sites) against 35.17 um² for ha18_1 and 37.12 um² for haxs_1. ha18_1 is the fastest from A to CO and draws the least energy per edge, at the cost of a larger input capacitance (12.6 and 13.5 fF against about 8.5 fF). report/second_sources.tcl checks the report's gate widths against a hand calculation and one delay and energy of each kind against hand-built ngspice decks.
 
 ## Block
 
@@ -38,7 +38,7 @@ Run the project's tests and the sign-off:
 
     make test
 
-`make views` copies the rebuilt views (mag/, lef/, lib/, verilog/) back into the repository, where `signoff run` compares them with build/.
+`make views` copies the rebuilt views (mag/, lef/, lib/, verilog/) back into the repository, where `signoff run` compares them with build/, and the comparison report and the datasheets (doc/comparison.rst, doc/datasheets/) with them.
 
 ## Sign-off
 
