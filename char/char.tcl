@@ -51,18 +51,6 @@ proc char::core_count {} {
     return $count
 }
 
-proc char::models {} {
-    global env
-    if {![info exists env(PDK_ROOT)]} {
-        error "PDK_ROOT is not set"
-    }
-    set models [file join $env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
-    if {![file exists $models]} {
-        error "no models at $models"
-    }
-    return $models
-}
-
 # a job is one cell at one corner: its deck, its ngspice run and its tables
 
 proc char::load_cell {name corner} {

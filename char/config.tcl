@@ -113,3 +113,16 @@ proc char::lef_area {path cell} {
     }
     error "$path: no SIZE for $cell"
 }
+
+# the kit's combined models, which load several times faster than libs.tech/ngspice
+proc char::models {} {
+    global env
+    if {![info exists env(PDK_ROOT)]} {
+        error "PDK_ROOT is not set"
+    }
+    set models [file join $env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
+    if {![file exists $models]} {
+        error "no models at $models"
+    }
+    return $models
+}

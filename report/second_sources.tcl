@@ -209,14 +209,7 @@ proc second::wrapper {netlist cell} {
 
 proc second::run_deck {cell netlist corner side load slew folder} {
     variable deck
-    global env
-    if {![info exists env(PDK_ROOT)]} {
-        error "PDK_ROOT is not set"
-    }
-    set models [file join $env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
-    if {![file exists $models]} {
-        error "no models at $models"
-    }
+    set models [char::models]
     set vdd [dict get $corner vdd]
     file mkdir $folder
     set point [list "* $cell at [dict get $corner name], B=$side, load $load F, slew $slew s (20 to 80 %)" \
