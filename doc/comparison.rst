@@ -20,8 +20,8 @@ Every delay and energy is read at the library's own FO4 point. The load is four 
 ============  ======================  =========  ===============
 corner        inverter                load (fF)  input slew (ps)
 ============  ======================  =========  ===============
-tt_025C_3v30  ivhalf__inv_1           17.246     192.01
-ss_100C_3v00  ivhalf__inv_1           16.890     259.11
+tt_025C_3v30  ivhalf__inv_1           17.240     202.90
+ss_100C_3v00  ivhalf__inv_1           16.882     271.96
 tt_025C_1v80  sky130_fd_sc_hd__inv_1  9.715      85.38
 ss_100C_1v60  sky130_fd_sc_hd__inv_1  9.474      117.72
 ============  ======================  =========  ===============
@@ -52,12 +52,12 @@ Each pin's capacitance is the Liberty value, the geometric mean of its smallest 
 =====================  ============  ======  =============  ======  =============
 cell                   corner        A (fF)  A range (fF)   B (fF)  B range (fF)
 =====================  ============  ======  =============  ======  =============
-ivhalf__ha16_1         tt_025C_3v30  8.417   8.201-8.639    8.791   8.063-9.585
-ivhalf__ha18_1         tt_025C_3v30  12.622  11.249-14.162  13.528  12.923-14.162
-ivhalf__haxs_1         tt_025C_3v30  8.631   7.978-9.338    8.550   7.328-9.977
-ivhalf__ha16_1         ss_100C_3v00  8.258   8.054-8.468    8.649   7.943-9.417
-ivhalf__ha18_1         ss_100C_3v00  12.419  11.087-13.912  13.295  12.715-13.900
-ivhalf__haxs_1         ss_100C_3v00  8.490   7.859-9.171    8.408   7.215-9.798
+ivhalf__ha16_1         tt_025C_3v30  8.417   8.197-8.642    8.791   8.064-9.583
+ivhalf__ha18_1         tt_025C_3v30  12.624  11.254-14.162  13.529  12.918-14.169
+ivhalf__haxs_1         tt_025C_3v30  8.633   7.981-9.338    8.553   7.331-9.978
+ivhalf__ha16_1         ss_100C_3v00  8.256   8.047-8.471    8.650   7.946-9.417
+ivhalf__ha18_1         ss_100C_3v00  12.422  11.093-13.911  13.294  12.706-13.909
+ivhalf__haxs_1         ss_100C_3v00  8.492   7.862-9.172    8.408   7.214-9.799
 sky130_fd_sc_hd__ha_1  tt_025C_1v80  3.241   3.092-3.397    3.037   2.986-3.088
 sky130_fd_sc_hd__ha_1  ss_100C_1v60  3.147   2.999-3.302    2.968   2.919-3.019
 =====================  ============  ======  =============  ======  =============
@@ -70,12 +70,12 @@ Delays in ps, from A to each output, named by the output's edge. S is given for 
 =====================  ============  ===========  ===========  ===========  ===========  =======  =======
 cell                   corner        S rise, B=0  S fall, B=0  S rise, B=1  S fall, B=1  CO rise  CO fall
 =====================  ============  ===========  ===========  ===========  ===========  =======  =======
-ivhalf__ha16_1         tt_025C_3v30  490.7        423.7        395.3        298.7        464.7    334.6
-ivhalf__ha18_1         tt_025C_3v30  429.8        371.7        355.1        289.4        336.7    298.0
-ivhalf__haxs_1         tt_025C_3v30  375.5        382.6        489.6        502.1        487.9    365.8
-ivhalf__ha16_1         ss_100C_3v00  678.9        600.5        543.3        439.7        643.0    457.4
-ivhalf__ha18_1         ss_100C_3v00  594.8        525.9        487.6        421.6        473.7    407.0
-ivhalf__haxs_1         ss_100C_3v00  532.6        532.3        678.7        702.4        674.7    499.5
+ivhalf__ha16_1         tt_025C_3v30  525.6        452.5        431.5        314.4        491.8    358.9
+ivhalf__ha18_1         tt_025C_3v30  491.0        396.9        410.1        304.6        367.1    322.8
+ivhalf__haxs_1         tt_025C_3v30  425.0        427.4        531.6        547.5        536.8    395.6
+ivhalf__ha16_1         ss_100C_3v00  714.8        631.9        580.4        457.4        670.7    482.7
+ivhalf__ha18_1         ss_100C_3v00  657.2        552.2        544.2        438.6        505.5    432.9
+ivhalf__haxs_1         ss_100C_3v00  585.1        580.6        723.5        751.7        725.3    531.3
 sky130_fd_sc_hd__ha_1  tt_025C_1v80  191.4        342.3        362.5        268.2        208.4    248.9
 sky130_fd_sc_hd__ha_1  ss_100C_1v60  306.0        574.2        585.6        462.5        337.1    399.1
 =====================  ============  ===========  ===========  ===========  ===========  =======  =======
@@ -88,12 +88,12 @@ Energies in fJ, per edge of A, with every output loaded at the operating point. 
 =====================  ============  ===========  ===========  ===========  ===========  ==========
 cell                   corner        A rise, B=0  A fall, B=0  A rise, B=1  A fall, B=1  pair, mean
 =====================  ============  ===========  ===========  ===========  ===========  ==========
-ivhalf__ha16_1         tt_025C_3v30  232.3        141.7        249.4        371.1        497.2
-ivhalf__ha18_1         tt_025C_3v30  184.4        142.1        223.2        387.5        468.6
-ivhalf__haxs_1         tt_025C_3v30  262.5        178.4        311.9        392.9        572.8
-ivhalf__ha16_1         ss_100C_3v00  189.4        115.4        204.3        302.5        405.8
-ivhalf__ha18_1         ss_100C_3v00  149.8        115.5        182.1        314.2        380.8
-ivhalf__haxs_1         ss_100C_3v00  214.8        145.7        253.9        320.2        467.3
+ivhalf__ha16_1         tt_025C_3v30  232.2        141.6        249.7        371.8        497.6
+ivhalf__ha18_1         tt_025C_3v30  184.2        140.6        223.6        388.3        468.3
+ivhalf__haxs_1         tt_025C_3v30  262.8        179.7        309.8        392.3        572.3
+ivhalf__ha16_1         ss_100C_3v00  189.4        115.4        204.5        302.9        406.1
+ivhalf__ha18_1         ss_100C_3v00  149.9        114.7        182.5        314.7        380.9
+ivhalf__haxs_1         ss_100C_3v00  215.1        146.7        252.5        319.8        467.0
 sky130_fd_sc_hd__ha_1  tt_025C_1v80  38.6         15.7         47.7         59.4         80.7
 sky130_fd_sc_hd__ha_1  ss_100C_1v60  30.0         12.4         37.4         46.4         63.1
 =====================  ============  ===========  ===========  ===========  ===========  ==========

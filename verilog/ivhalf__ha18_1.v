@@ -1,5 +1,5 @@
 // written by char/verilog.tcl from cells/ivhalf__ha18_1/ivhalf__ha18_1.func and ivhalf__tt_025C_3v30.lib
-// specify delays at the FO4 point: input slew 0.1920 ns, load 0.01725 pF
+// specify delays at the FO4 point: input slew 0.2029 ns, load 0.01724 pF
 `timescale 1ns / 1ps
 
 module ivhalf__ha18_1 (
@@ -16,11 +16,11 @@ module ivhalf__ha18_1 (
     assign CO = (A & B);
 
     specify
-        if (B == 1'b0) (A => S) = (0.430, 0.372);
-        if (B == 1'b1) (A => S) = (0.355, 0.289);
-        if (A == 1'b0) (B => S) = (0.433, 0.370);
-        if (A == 1'b1) (B => S) = (0.394, 0.288);
-        (A => CO) = (0.337, 0.298);
-        (B => CO) = (0.337, 0.317);
+        if (B == 1'b0) (A => S) = (0.491, 0.397);
+        if (B == 1'b1) (A => S) = (0.410, 0.305);
+        if (A == 1'b0) (B => S) = (0.498, 0.403);
+        if (A == 1'b1) (B => S) = (0.456, 0.298);
+        (A => CO) = (0.367, 0.323);
+        (B => CO) = (0.369, 0.339);
     endspecify
 endmodule

@@ -1,5 +1,5 @@
 // written by char/verilog.tcl from cells/ivhalf__haxs_1/ivhalf__haxs_1.func and ivhalf__tt_025C_3v30.lib
-// specify delays at the FO4 point: input slew 0.1920 ns, load 0.01725 pF
+// specify delays at the FO4 point: input slew 0.2029 ns, load 0.01724 pF
 `timescale 1ns / 1ps
 
 module ivhalf__haxs_1 (
@@ -16,11 +16,11 @@ module ivhalf__haxs_1 (
     assign CO = (A & B);
 
     specify
-        if (B == 1'b0) (A => S) = (0.375, 0.383);
-        if (B == 1'b1) (A => S) = (0.490, 0.502);
-        if (A == 1'b0) (B => S) = (0.335, 0.367);
-        if (A == 1'b1) (B => S) = (0.567, 0.556);
-        (A => CO) = (0.488, 0.366);
-        (B => CO) = (0.475, 0.355);
+        if (B == 1'b0) (A => S) = (0.425, 0.427);
+        if (B == 1'b1) (A => S) = (0.532, 0.547);
+        if (A == 1'b0) (B => S) = (0.369, 0.408);
+        if (A == 1'b1) (B => S) = (0.619, 0.611);
+        (A => CO) = (0.537, 0.396);
+        (B => CO) = (0.519, 0.383);
     endspecify
 endmodule

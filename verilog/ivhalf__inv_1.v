@@ -1,5 +1,5 @@
 // written by char/verilog.tcl from cells/ivhalf__inv_1/ivhalf__inv_1.func and ivhalf__tt_025C_3v30.lib
-// specify delays at the FO4 point: input slew 0.1920 ns, load 0.01725 pF
+// specify delays at the FO4 point: input slew 0.2029 ns, load 0.01724 pF
 `timescale 1ns / 1ps
 
 module ivhalf__inv_1 (
@@ -13,6 +13,6 @@ module ivhalf__inv_1 (
     assign Y = !A;
 
     specify
-        (A => Y) = (0.222, 0.191);
+        (A => Y) = (0.235, 0.199);
     endspecify
 endmodule

@@ -1,5 +1,5 @@
 // written by char/verilog.tcl from cells/ivhalf__nand2_1/ivhalf__nand2_1.func and ivhalf__tt_025C_3v30.lib
-// specify delays at the FO4 point: input slew 0.1920 ns, load 0.01725 pF
+// specify delays at the FO4 point: input slew 0.2029 ns, load 0.01724 pF
 `timescale 1ns / 1ps
 
 module ivhalf__nand2_1 (
@@ -14,7 +14,7 @@ module ivhalf__nand2_1 (
     assign Y = !(A & B);
 
     specify
-        (A => Y) = (0.239, 0.268);
-        (B => Y) = (0.230, 0.274);
+        (A => Y) = (0.253, 0.278);
+        (B => Y) = (0.243, 0.284);
     endspecify
 endmodule

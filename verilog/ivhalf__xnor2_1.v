@@ -1,5 +1,5 @@
 // written by char/verilog.tcl from cells/ivhalf__xnor2_1/ivhalf__xnor2_1.func and ivhalf__tt_025C_3v30.lib
-// specify delays at the FO4 point: input slew 0.1920 ns, load 0.01725 pF
+// specify delays at the FO4 point: input slew 0.2029 ns, load 0.01724 pF
 `timescale 1ns / 1ps
 
 module ivhalf__xnor2_1 (
@@ -14,9 +14,9 @@ module ivhalf__xnor2_1 (
     assign Y = !(A ^ B);
 
     specify
-        if (B == 1'b0) (A => Y) = (0.351, 0.287);
-        if (B == 1'b1) (A => Y) = (0.431, 0.364);
-        if (A == 1'b0) (B => Y) = (0.352, 0.271);
-        if (A == 1'b1) (B => Y) = (0.490, 0.425);
+        if (B == 1'b0) (A => Y) = (0.402, 0.310);
+        if (B == 1'b1) (A => Y) = (0.466, 0.388);
+        if (A == 1'b0) (B => Y) = (0.394, 0.288);
+        if (A == 1'b1) (B => Y) = (0.530, 0.462);
     endspecify
 endmodule

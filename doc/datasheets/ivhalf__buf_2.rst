@@ -11,7 +11,7 @@ Ports
 ====  =========  ===========  ======================  ======================
 port  direction  function     C at tt_025C_3v30 (fF)  C at ss_100C_3v00 (fF)
 ====  =========  ===========  ======================  ======================
-A     input                   4.614 (4.613-4.616)     4.530 (4.529-4.530)
+A     input                   4.614 (4.613-4.615)     4.529 (4.527-4.531)
 VGND  supply     ground rail
 VNB   supply     p-well
 VPB   supply     n-well
@@ -40,8 +40,8 @@ Timing and energy are read at the library's FO4 point, a load of four inputs of 
 ============  =======  =========  ===============
 corner        VDD (V)  load (fF)  input slew (ps)
 ============  =======  =========  ===============
-tt_025C_3v30  3.30     17.246     192.01
-ss_100C_3v00  3.00     16.890     259.11
+tt_025C_3v30  3.30     17.240     202.90
+ss_100C_3v00  3.00     16.882     271.96
 ============  =======  =========  ===============
 
 Timing
@@ -52,8 +52,8 @@ Delays at 50 % and slews from 20 % to 80 % of the supply in ps, and internal ene
 =====  ======  ====  ============  ==========  ==========  =========  =========  ===========  ===========
 input  output  when  corner        rise delay  fall delay  rise slew  fall slew  rise energy  fall energy
 =====  ======  ====  ============  ==========  ==========  =========  =========  ===========  ===========
-A      X             tt_025C_3v30  243.0       265.6       117.4      101.3      63.1         112.5
-A      X             ss_100C_3v00  337.1       362.7       158.9      140.4      51.3         91.1
+A      X             tt_025C_3v30  256.3       279.9       126.7      108.2      62.4         111.7
+A      X             ss_100C_3v00  351.2       378.1       168.6      148.0      51.0         90.8
 =====  ======  ====  ============  ==========  ==========  =========  =========  ===========  ===========
 
 Internal energy is the supply's energy less leakage, and less the load's C·VDD² on a rising output.

@@ -11,8 +11,8 @@ Ports
 ====  =========  ===========  ======================  ======================
 port  direction  function     C at tt_025C_3v30 (fF)  C at ss_100C_3v00 (fF)
 ====  =========  ===========  ======================  ======================
-A     input                   8.417 (8.201-8.639)     8.258 (8.054-8.468)
-B     input                   8.791 (8.063-9.585)     8.649 (7.943-9.417)
+A     input                   8.417 (8.197-8.642)     8.256 (8.047-8.471)
+B     input                   8.791 (8.064-9.583)     8.650 (7.946-9.417)
 VGND  supply     ground rail
 VNB   supply     p-well
 VPB   supply     n-well
@@ -42,8 +42,8 @@ Timing and energy are read at the library's FO4 point, a load of four inputs of 
 ============  =======  =========  ===============
 corner        VDD (V)  load (fF)  input slew (ps)
 ============  =======  =========  ===============
-tt_025C_3v30  3.30     17.246     192.01
-ss_100C_3v00  3.00     16.890     259.11
+tt_025C_3v30  3.30     17.240     202.90
+ss_100C_3v00  3.00     16.882     271.96
 ============  =======  =========  ===============
 
 Timing
@@ -54,18 +54,18 @@ Delays at 50 % and slews from 20 % to 80 % of the supply in ps, and internal ene
 =====  ======  ====  ============  ==========  ==========  =========  =========  ===========  ===========
 input  output  when  corner        rise delay  fall delay  rise slew  fall slew  rise energy  fall energy
 =====  ======  ====  ============  ==========  ==========  =========  =========  ===========  ===========
-A      S       !B    tt_025C_3v30  490.7       423.7       459.1      291.2      44.5         141.7
-A      S       B     tt_025C_3v30  395.3       298.7       448.4      335.8      183.3        61.6
-B      S       !A    tt_025C_3v30  463.5       401.7       458.2      291.4      34.9         133.9
-B      S       A     tt_025C_3v30  367.5       301.0       442.9      340.2      153.1        45.7
-A      CO            tt_025C_3v30  464.7       334.6       414.1      189.6      in S         in S
-B      CO            tt_025C_3v30  429.6       305.5       413.5      171.3      in S         in S
-A      S       !B    ss_100C_3v00  678.9       600.5       626.5      426.9      37.4         115.4
-A      S       B     ss_100C_3v00  543.3       439.7       612.9      495.6      150.5        52.3
-B      S       !A    ss_100C_3v00  640.7       567.8       625.2      426.9      29.7         108.9
-B      S       A     ss_100C_3v00  505.8       439.6       606.6      501.2      125.0        39.1
-A      CO            ss_100C_3v00  643.0       457.4       563.7      262.0      in S         in S
-B      CO            ss_100C_3v00  594.7       417.1       562.8      237.0      in S         in S
+A      S       !B    tt_025C_3v30  525.6       452.5       504.1      315.4      44.4         141.6
+A      S       B     tt_025C_3v30  431.5       314.4       492.7      352.7      184.0        62.0
+B      S       !A    tt_025C_3v30  494.6       427.6       501.7      315.2      35.0         134.1
+B      S       A     tt_025C_3v30  395.5       311.1       486.5      355.2      152.9        46.0
+A      CO            tt_025C_3v30  491.8       358.9       432.3      199.9      in S         in S
+B      CO            tt_025C_3v30  445.4       322.4       431.3      184.3      in S         in S
+A      S       !B    ss_100C_3v00  714.8       631.9       671.8      452.9      37.5         115.4
+A      S       B     ss_100C_3v00  580.4       457.4       657.4      514.1      151.0        52.6
+B      S       !A    ss_100C_3v00  672.5       595.5       668.9      452.5      29.9         109.1
+B      S       A     ss_100C_3v00  534.8       451.4       650.5      518.5      125.0        39.4
+A      CO            ss_100C_3v00  670.7       482.7       582.1      273.6      in S         in S
+B      CO            ss_100C_3v00  610.9       435.0       580.7      251.7      in S         in S
 =====  ======  ====  ============  ==========  ==========  =========  =========  ===========  ===========
 
 Internal energy is the supply's energy less leakage, and less the load's C·VDD² on a rising output. An edge that switches several outputs is written once, in the table of S with the others unloaded.

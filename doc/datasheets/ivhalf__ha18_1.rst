@@ -11,8 +11,8 @@ Ports
 ====  =========  ===========  ======================  ======================
 port  direction  function     C at tt_025C_3v30 (fF)  C at ss_100C_3v00 (fF)
 ====  =========  ===========  ======================  ======================
-A     input                   12.622 (11.249-14.162)  12.419 (11.087-13.912)
-B     input                   13.528 (12.923-14.162)  13.295 (12.715-13.900)
+A     input                   12.624 (11.254-14.162)  12.422 (11.093-13.911)
+B     input                   13.529 (12.918-14.169)  13.294 (12.706-13.909)
 VGND  supply     ground rail
 VNB   supply     p-well
 VPB   supply     n-well
@@ -42,8 +42,8 @@ Timing and energy are read at the library's FO4 point, a load of four inputs of 
 ============  =======  =========  ===============
 corner        VDD (V)  load (fF)  input slew (ps)
 ============  =======  =========  ===============
-tt_025C_3v30  3.30     17.246     192.01
-ss_100C_3v00  3.00     16.890     259.11
+tt_025C_3v30  3.30     17.240     202.90
+ss_100C_3v00  3.00     16.882     271.96
 ============  =======  =========  ===============
 
 Timing
@@ -54,18 +54,18 @@ Delays at 50 % and slews from 20 % to 80 % of the supply in ps, and internal ene
 =====  ======  ====  ============  ==========  ==========  =========  =========  ===========  ===========
 input  output  when  corner        rise delay  fall delay  rise slew  fall slew  rise energy  fall energy
 =====  ======  ====  ============  ==========  ==========  =========  =========  ===========  ===========
-A      S       !B    tt_025C_3v30  429.8       371.7       448.4      283.4      -3.4         142.1
-A      S       B     tt_025C_3v30  355.1       289.4       444.2      336.8      199.7        35.4
-B      S       !A    tt_025C_3v30  433.2       369.8       448.9      283.1      -11.7        144.0
-B      S       A     tt_025C_3v30  394.4       288.3       448.1      335.6      234.1        34.2
-A      CO            tt_025C_3v30  336.7       298.0       217.5      170.1      in S         in S
-B      CO            tt_025C_3v30  337.0       316.6       217.4      170.8      in S         in S
-A      S       !B    ss_100C_3v00  594.8       525.9       610.1      414.7      -2.2         115.5
-A      S       B     ss_100C_3v00  487.6       421.6       605.9      491.6      162.2        30.1
-B      S       !A    ss_100C_3v00  600.2       525.6       611.1      414.2      -9.0         117.1
-B      S       A     ss_100C_3v00  541.5       423.8       611.2      491.6      190.2        29.4
-A      CO            ss_100C_3v00  473.7       407.0       294.3      235.6      in S         in S
-B      CO            ss_100C_3v00  477.9       432.2       294.3      236.6      in S         in S
+A      S       !B    tt_025C_3v30  491.0       396.9       533.5      302.1      -3.6         140.6
+A      S       B     tt_025C_3v30  410.1       304.6       528.8      350.6      200.5        35.9
+B      S       !A    tt_025C_3v30  498.3       403.4       534.6      301.7      -11.6        143.4
+B      S       A     tt_025C_3v30  455.9       298.0       533.0      347.9      234.9        34.1
+A      CO            tt_025C_3v30  367.1       322.8       247.0      181.4      in S         in S
+B      CO            tt_025C_3v30  369.0       339.2       247.6      184.0      in S         in S
+A      S       !B    ss_100C_3v00  657.2       552.2       695.8      434.6      -2.1         114.7
+A      S       B     ss_100C_3v00  544.2       438.6       692.2      507.8      162.8        30.6
+B      S       !A    ss_100C_3v00  666.5       560.8       697.3      434.0      -8.8         116.8
+B      S       A     ss_100C_3v00  604.8       435.3       696.7      505.8      190.9        29.5
+A      CO            ss_100C_3v00  505.5       432.9       324.8      248.5      in S         in S
+B      CO            ss_100C_3v00  512.8       456.2       325.6      251.3      in S         in S
 =====  ======  ====  ============  ==========  ==========  =========  =========  ===========  ===========
 
 Internal energy is the supply's energy less leakage, and less the load's C·VDD² on a rising output. An edge that switches several outputs is written once, in the table of S with the others unloaded.
@@ -76,7 +76,7 @@ Leakage
 ============  =======================  ======================
 corner        cell_leakage_power (pW)  range over states (pW)
 ============  =======================  ======================
-tt_025C_3v30  31.4                     12.0-45.2
+tt_025C_3v30  31.4                     12.1-45.2
 ss_100C_3v00  423                      168-601
 ============  =======================  ======================
 

@@ -11,8 +11,8 @@ Ports
 ====  =========  ===========  ======================  ======================
 port  direction  function     C at tt_025C_3v30 (fF)  C at ss_100C_3v00 (fF)
 ====  =========  ===========  ======================  ======================
-A     input                   8.631 (7.978-9.338)     8.490 (7.859-9.171)
-B     input                   8.550 (7.328-9.977)     8.408 (7.215-9.798)
+A     input                   8.633 (7.981-9.338)     8.492 (7.862-9.172)
+B     input                   8.553 (7.331-9.978)     8.408 (7.214-9.799)
 VGND  supply     ground rail
 VNB   supply     p-well
 VPB   supply     n-well
@@ -42,8 +42,8 @@ Timing and energy are read at the library's FO4 point, a load of four inputs of 
 ============  =======  =========  ===============
 corner        VDD (V)  load (fF)  input slew (ps)
 ============  =======  =========  ===============
-tt_025C_3v30  3.30     17.246     192.01
-ss_100C_3v00  3.00     16.890     259.11
+tt_025C_3v30  3.30     17.240     202.90
+ss_100C_3v00  3.00     16.882     271.96
 ============  =======  =========  ===============
 
 Timing
@@ -54,18 +54,18 @@ Delays at 50 % and slews from 20 % to 80 % of the supply in ps, and internal ene
 =====  ======  ====  ============  ==========  ==========  =========  =========  ===========  ===========
 input  output  when  corner        rise delay  fall delay  rise slew  fall slew  rise energy  fall energy
 =====  ======  ====  ============  ==========  ==========  =========  =========  ===========  ===========
-A      S       !B    tt_025C_3v30  375.5       382.6       222.1      188.4      74.7         178.4
-A      S       B     tt_025C_3v30  489.6       502.1       217.9      193.6      205.1        124.1
-B      S       !A    tt_025C_3v30  334.7       366.5       217.3      189.4      81.3         175.3
-B      S       A     tt_025C_3v30  567.2       556.5       222.4      193.2      211.8        155.1
-A      CO            tt_025C_3v30  487.9       365.8       418.6      197.5      in S         in S
-B      CO            tt_025C_3v30  475.3       355.2       419.6      179.1      in S         in S
-A      S       !B    ss_100C_3v00  532.6       532.3       301.4      262.5      62.8         145.7
-A      S       B     ss_100C_3v00  678.7       702.4       294.4      269.2      168.2        101.8
-B      S       !A    ss_100C_3v00  474.1       505.6       293.7      263.5      66.9         143.1
-B      S       A     ss_100C_3v00  796.6       780.3       301.6      268.6      174.2        126.9
-A      CO            ss_100C_3v00  674.7       499.5       570.7      273.4      in S         in S
-B      CO            ss_100C_3v00  657.0       484.7       572.3      247.9      in S         in S
+A      S       !B    tt_025C_3v30  425.0       427.4       261.5      207.6      75.0         179.7
+A      S       B     tt_025C_3v30  531.6       547.5       256.7      214.3      204.6        122.0
+B      S       !A    tt_025C_3v30  368.8       407.8       255.5      209.1      81.8         175.5
+B      S       A     tt_025C_3v30  619.4       611.0       262.0      212.8      212.3        153.0
+A      CO            tt_025C_3v30  536.8       395.6       456.6      213.8      in S         in S
+B      CO            tt_025C_3v30  519.4       382.6       457.7      193.8      in S         in S
+A      S       !B    ss_100C_3v00  585.1       580.6       341.3      283.7      63.2         146.7
+A      S       B     ss_100C_3v00  723.5       751.7       333.7      291.7      167.9        100.6
+B      S       !A    ss_100C_3v00  510.3       550.0       332.6      285.3      67.4         143.5
+B      S       A     ss_100C_3v00  852.3       839.3       341.6      289.8      174.5        125.6
+A      CO            ss_100C_3v00  725.3       531.3       609.3      291.1      in S         in S
+B      CO            ss_100C_3v00  702.9       514.4       611.0      264.3      in S         in S
 =====  ======  ====  ============  ==========  ==========  =========  =========  ===========  ===========
 
 Internal energy is the supply's energy less leakage, and less the load's C·VDD² on a rising output. An edge that switches several outputs is written once, in the table of S with the others unloaded.
@@ -77,7 +77,7 @@ Leakage
 corner        cell_leakage_power (pW)  range over states (pW)
 ============  =======================  ======================
 tt_025C_3v30  34.5                     23.8-45.2
-ss_100C_3v00  460                      320-601
+ss_100C_3v00  460                      320-600
 ============  =======================  ======================
 
 cell_leakage_power is the mean over the 4 input states.

@@ -11,7 +11,7 @@ Ports
 ====  =========  ===========  ======================  ======================
 port  direction  function     C at tt_025C_3v30 (fF)  C at ss_100C_3v00 (fF)
 ====  =========  ===========  ======================  ======================
-A     input                   4.311 (4.306-4.316)     4.223 (4.216-4.229)
+A     input                   4.310 (4.310-4.310)     4.221 (4.216-4.225)
 VGND  supply     ground rail
 VNB   supply     p-well
 VPB   supply     n-well
@@ -40,8 +40,8 @@ Timing and energy are read at the library's FO4 point, a load of four inputs of 
 ============  =======  =========  ===============
 corner        VDD (V)  load (fF)  input slew (ps)
 ============  =======  =========  ===============
-tt_025C_3v30  3.30     17.246     192.01
-ss_100C_3v00  3.00     16.890     259.11
+tt_025C_3v30  3.30     17.240     202.90
+ss_100C_3v00  3.00     16.882     271.96
 ============  =======  =========  ===============
 
 Timing
@@ -52,8 +52,8 @@ Delays at 50 % and slews from 20 % to 80 % of the supply in ps, and internal ene
 =====  ======  ====  ============  ==========  ==========  =========  =========  ===========  ===========
 input  output  when  corner        rise delay  fall delay  rise slew  fall slew  rise energy  fall energy
 =====  ======  ====  ============  ==========  ==========  =========  =========  ===========  ===========
-A      Y             tt_025C_3v30  222.0       191.2       211.1      172.9      40.7         -7.9
-A      Y             ss_100C_3v00  297.3       263.4       281.7      236.5      33.2         -6.2
+A      Y             tt_025C_3v30  235.0       199.5       225.0      180.8      40.8         -7.8
+A      Y             ss_100C_3v00  311.5       272.8       297.3      246.6      33.3         -6.1
 =====  ======  ====  ============  ==========  ==========  =========  =========  ===========  ===========
 
 Internal energy is the supply's energy less leakage, and less the load's C·VDD² on a rising output.
@@ -64,7 +64,7 @@ Leakage
 ============  =======================  ======================
 corner        cell_leakage_power (pW)  range over states (pW)
 ============  =======================  ======================
-tt_025C_3v30  5.93                     0.0315-11.8
+tt_025C_3v30  5.93                     0.0314-11.8
 ss_100C_3v00  79.2                     2.16-156
 ============  =======================  ======================
 

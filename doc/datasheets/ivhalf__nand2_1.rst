@@ -11,8 +11,8 @@ Ports
 ====  =========  ============  ======================  ======================
 port  direction  function      C at tt_025C_3v30 (fF)  C at ss_100C_3v00 (fF)
 ====  =========  ============  ======================  ======================
-A     input                    4.038 (3.728-4.374)     3.968 (3.665-4.296)
-B     input                    3.706 (3.089-4.445)     3.646 (3.046-4.364)
+A     input                    4.038 (3.726-4.375)     3.966 (3.663-4.294)
+B     input                    3.706 (3.090-4.445)     3.648 (3.047-4.367)
 VGND  supply     ground rail
 VNB   supply     p-well
 VPB   supply     n-well
@@ -41,8 +41,8 @@ Timing and energy are read at the library's FO4 point, a load of four inputs of 
 ============  =======  =========  ===============
 corner        VDD (V)  load (fF)  input slew (ps)
 ============  =======  =========  ===============
-tt_025C_3v30  3.30     17.246     192.01
-ss_100C_3v00  3.00     16.890     259.11
+tt_025C_3v30  3.30     17.240     202.90
+ss_100C_3v00  3.00     16.882     271.96
 ============  =======  =========  ===============
 
 Timing
@@ -53,10 +53,10 @@ Delays at 50 % and slews from 20 % to 80 % of the supply in ps, and internal ene
 =====  ======  ====  ============  ==========  ==========  =========  =========  ===========  ===========
 input  output  when  corner        rise delay  fall delay  rise slew  fall slew  rise energy  fall energy
 =====  ======  ====  ============  ==========  ==========  =========  =========  ===========  ===========
-A      Y             tt_025C_3v30  239.4       268.2       230.0      283.6      59.2         -6.8
-B      Y             tt_025C_3v30  229.7       273.8       218.0      283.7      48.6         -6.4
-A      Y             ss_100C_3v00  321.5       392.2       307.4      414.2      48.6         -4.9
-B      Y             ss_100C_3v00  308.0       396.0       291.3      414.9      39.7         -4.7
+A      Y             tt_025C_3v30  253.2       277.9       244.4      294.9      59.3         -6.7
+B      Y             tt_025C_3v30  243.1       283.7       231.9      294.8      48.5         -6.3
+A      Y             ss_100C_3v00  336.7       403.5       323.6      426.9      48.7         -4.8
+B      Y             ss_100C_3v00  322.6       407.4       307.0      427.9      39.7         -4.6
 =====  ======  ====  ============  ==========  ==========  =========  =========  ===========  ===========
 
 Internal energy is the supply's energy less leakage, and less the load's C·VDD² on a rising output.
@@ -67,8 +67,8 @@ Leakage
 ============  =======================  ======================
 corner        cell_leakage_power (pW)  range over states (pW)
 ============  =======================  ======================
-tt_025C_3v30  5.77                     0.0627-11.8
-ss_100C_3v00  80.5                     4.21-156
+tt_025C_3v30  5.76                     0.0586-11.8
+ss_100C_3v00  80.5                     4.20-156
 ============  =======================  ======================
 
 cell_leakage_power is the mean over the 4 input states.

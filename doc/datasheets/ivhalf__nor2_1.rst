@@ -11,8 +11,8 @@ Ports
 ====  =========  ============  ======================  ======================
 port  direction  function      C at tt_025C_3v30 (fF)  C at ss_100C_3v00 (fF)
 ====  =========  ============  ======================  ======================
-A     input                    3.968 (3.681-4.278)     3.893 (3.610-4.199)
-B     input                    3.402 (2.609-4.435)     3.337 (2.567-4.337)
+A     input                    3.966 (3.679-4.276)     3.892 (3.609-4.197)
+B     input                    3.402 (2.610-4.433)     3.337 (2.568-4.335)
 VGND  supply     ground rail
 VNB   supply     p-well
 VPB   supply     n-well
@@ -41,8 +41,8 @@ Timing and energy are read at the library's FO4 point, a load of four inputs of 
 ============  =======  =========  ===============
 corner        VDD (V)  load (fF)  input slew (ps)
 ============  =======  =========  ===============
-tt_025C_3v30  3.30     17.246     192.01
-ss_100C_3v00  3.00     16.890     259.11
+tt_025C_3v30  3.30     17.240     202.90
+ss_100C_3v00  3.00     16.882     271.96
 ============  =======  =========  ===============
 
 Timing
@@ -53,10 +53,10 @@ Delays at 50 % and slews from 20 % to 80 % of the supply in ps, and internal ene
 =====  ======  ====  ============  ==========  ==========  =========  =========  ===========  ===========
 input  output  when  corner        rise delay  fall delay  rise slew  fall slew  rise energy  fall energy
 =====  ======  ====  ============  ==========  ==========  =========  =========  ===========  ===========
-A      Y             tt_025C_3v30  372.9       213.4       417.8      192.7      60.2         -0.5
-B      Y             tt_025C_3v30  365.8       198.8       417.5      176.2      44.7         -3.2
-A      Y             ss_100C_3v00  510.1       295.1       570.5      264.7      49.5         0.6
-B      Y             ss_100C_3v00  497.7       273.9       570.4      241.5      36.8         -2.3
+A      Y             tt_025C_3v30  387.9       222.3       435.1      201.4      60.2         -0.4
+B      Y             tt_025C_3v30  379.7       207.2       434.8      184.2      44.7         -3.2
+A      Y             ss_100C_3v00  526.0       305.5       588.5      275.7      49.5         0.7
+B      Y             ss_100C_3v00  512.7       283.6       588.3      251.9      36.9         -2.3
 =====  ======  ====  ============  ==========  ==========  =========  =========  ===========  ===========
 
 Internal energy is the supply's energy less leakage, and less the load's C·VDD² on a rising output.
@@ -67,7 +67,7 @@ Leakage
 ============  =======================  ======================
 corner        cell_leakage_power (pW)  range over states (pW)
 ============  =======================  ======================
-tt_025C_3v30  5.94                     0.0142-23.7
+tt_025C_3v30  5.94                     0.0139-23.7
 ss_100C_3v00  78.9                     0.647-311
 ============  =======================  ======================
 

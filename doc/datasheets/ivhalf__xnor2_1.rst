@@ -11,8 +11,8 @@ Ports
 ====  =========  ============  ======================  ======================
 port  direction  function      C at tt_025C_3v30 (fF)  C at ss_100C_3v00 (fF)
 ====  =========  ============  ======================  ======================
-A     input                    8.034 (7.380-8.747)     7.895 (7.263-8.583)
-B     input                    8.506 (7.450-9.712)     8.366 (7.336-9.541)
+A     input                    8.035 (7.381-8.746)     7.898 (7.268-8.582)
+B     input                    8.506 (7.447-9.715)     8.368 (7.336-9.544)
 VGND  supply     ground rail
 VNB   supply     p-well
 VPB   supply     n-well
@@ -41,8 +41,8 @@ Timing and energy are read at the library's FO4 point, a load of four inputs of 
 ============  =======  =========  ===============
 corner        VDD (V)  load (fF)  input slew (ps)
 ============  =======  =========  ===============
-tt_025C_3v30  3.30     17.246     192.01
-ss_100C_3v00  3.00     16.890     259.11
+tt_025C_3v30  3.30     17.240     202.90
+ss_100C_3v00  3.00     16.882     271.96
 ============  =======  =========  ===============
 
 Timing
@@ -53,14 +53,14 @@ Delays at 50 % and slews from 20 % to 80 % of the supply in ps, and internal ene
 =====  ======  ====  ============  ==========  ==========  =========  =========  ===========  ===========
 input  output  when  corner        rise delay  fall delay  rise slew  fall slew  rise energy  fall energy
 =====  ======  ====  ============  ==========  ==========  =========  =========  ===========  ===========
-A      Y       !B    tt_025C_3v30  350.8       287.4       442.3      336.7      105.9        1.8
-A      Y       B     tt_025C_3v30  431.3       363.6       455.6      282.4      25.1         108.4
-B      Y       !A    tt_025C_3v30  351.6       271.1       442.1      284.6      103.2        30.2
-B      Y       A     tt_025C_3v30  489.5       424.7       455.7      339.4      73.6         108.5
-A      Y       !B    ss_100C_3v00  480.8       418.0       602.4      491.1      85.9         2.5
-A      Y       B     ss_100C_3v00  597.7       514.6       620.0      413.0      20.8         88.2
-B      Y       !A    ss_100C_3v00  478.3       395.8       602.9      415.2      84.3         24.6
-B      Y       A     ss_100C_3v00  679.7       607.1       620.6      496.7      60.3         89.5
+A      Y       !B    tt_025C_3v30  402.4       310.3       519.9      370.3      106.0        2.5
+A      Y       B     tt_025C_3v30  466.4       387.5       504.8      298.0      25.5         107.9
+B      Y       !A    tt_025C_3v30  393.9       288.0       517.2      300.1      103.4        30.6
+B      Y       A     tt_025C_3v30  530.1       461.6       505.0      374.9      73.7         109.0
+A      Y       !B    ss_100C_3v00  533.9       443.6       682.3      528.0      86.1         3.1
+A      Y       B     ss_100C_3v00  633.5       539.5       669.4      429.6      21.1         87.9
+B      Y       !A    ss_100C_3v00  522.2       414.7       680.2      432.6      84.5         24.9
+B      Y       A     ss_100C_3v00  721.4       647.1       670.1      534.1      60.5         89.9
 =====  ======  ====  ============  ==========  ==========  =========  =========  ===========  ===========
 
 Internal energy is the supply's energy less leakage, and less the load's C·VDD² on a rising output.
