@@ -156,6 +156,10 @@ proc char::run {jobs limit} {
     }
 }
 
+proc char::by_size {first second} {
+    return [expr {[llength [dict get $first plan blocks]] - [llength [dict get $second plan blocks]]}]
+}
+
 proc char::main {arguments} {
     variable options
     variable finished
@@ -199,7 +203,8 @@ proc char::main {arguments} {
             }
         }
     }
-    run $jobs $limit
+    # the longest decks first, so that the run does not end on one of them alone
+    run [lsort -decreasing -command char::by_size $jobs] $limit
 
     set header "written by char/char.tcl with ngspice from the extracted netlists"
     set libraries {}
