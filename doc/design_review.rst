@@ -46,7 +46,7 @@ Findings R1 to R14 come from the design review of the plan, held before any layo
      - Pin capacitance depends on the side state by up to 1.6 times, so a value from one state lies outside 1.35 of the other.
      - serious
      - Every side state on both edges; Liberty holds the geometric mean of the extremes and the ranges.
-     - measure/pincap.py against the Liberty at both corners, within 10 % and every state within 1.35; tests/test_measure.py has a ratio just past 1.8225 that must fail, and char.test the same rule in the characteriser. As drawn, ha16_1's A spans 8.20 to 8.64 fF and its B 8.06 to 9.59 fF at tt_025C_3v30, not the 5.0 and 8.0 fF of the plan (doc/comparison.rst); the widest range in the library is ha18_1's A, 11.25 to 14.16 fF.
+     - measure/pincap.py against the Liberty at both corners, within 10 % and every state within 1.35; tests/test_measure.py has a ratio just past 1.8225 that must fail, and char.test the same rule in the characteriser. As drawn, ha16_1's A spans 8.20 to 8.64 fF and its B 8.06 to 9.58 fF at tt_025C_3v30, not the 5.0 and 8.0 fF of the plan (doc/comparison.rst); the widest range in the library is ha18_1's A, 11.25 to 14.16 fF.
    * - R8
      - signoff checks only the sum of rise and fall energy within 1.35, so swapped edges or a wrong supply in the 1.8 V rows pass.
      - serious
@@ -86,4 +86,4 @@ Findings R1 to R14 come from the design review of the plan, held before any layo
      - When A rises with B high, S and CO of a half adder both switch in one event, and Liberty that takes each arc's energy from the whole VPWR charge counts the event twice.
      - serious
      - For an input edge that switches both outputs, the event's energy less every rising load's CV\ :sup:`2` goes in the S table and zero in CO's. The hand-built energy comparison of ha16_1 is made with B high.
-     - The characteriser writes the event once, in S (tests/char.test, energy-two-outputs and half-adder-event-order). report/second_sources.tcl compares ha16_1's energy of A rising with B high with a hand-built deck (249.4 fJ against 251.6 fJ in the build of this revision). signoff's arcs check charges the same event to CO as well, so the three half adders' CO energies stand under a 'tool:' row of signoff/pending.
+     - The characteriser writes the event once, in S (tests/char.test, energy-two-outputs and half-adder-event-order). report/second_sources.tcl compares ha16_1's energy of A rising with B high with a hand-built deck (249.7 fJ against 252.0 fJ in the build of this revision). signoff's arcs check charges the same event to CO as well, so the three half adders' CO energies stand under a 'tool:' row of signoff/pending.
