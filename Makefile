@@ -11,7 +11,6 @@ MAGIC := magic -dnull -noconsole -rcfile $(TECH)/magic/sky130A.magicrc
 RUNHOME := $(CURDIR)/build/home
 XSCHEM := HOME=$(RUNHOME) xschem -n -s -q -x --rcfile $(TECH)/xschem/xschemrc \
 	--tcl 'set lvs_netlist 1; set top_subckt 1; set undo_type memory'
-PYTHON := $(or $(PYTHON_EXE),python3)
 
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 MAGS := $(CELLS:%=build/mag/%.mag)

@@ -43,12 +43,10 @@ ivh::rect poly 1.56 1.71 2.84 1.98
 
 # output strip, widened onto the 2.16 um track
 set output [lindex $ncolumns 2]
-ivh::rect locali 2.075 $nbottom [expr {$output + 0.085}] $ptop
 ivh::pin X 2.075 $nbottom [expr {$output + 0.085}] $ptop output
 
 # input strip on the 0.72 um track, along the first gate
 ivh::polycontact 0.72 1.845
-ivh::rect locali 0.635 1.68 0.805 3.23
 ivh::pin A 0.635 1.68 0.805 3.23 input
 
 ivh::finish build/mag

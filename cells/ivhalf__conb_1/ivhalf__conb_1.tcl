@@ -35,9 +35,7 @@ ivh::rect locali 1.335 1.76 [expr {$right + 0.085}] 1.93
 ivh::polycontact 1.50 1.845
 
 # outputs, each widened onto a pin track
-ivh::rect locali 0.155 $pbottom [expr {$left + 0.085}] $ptop
 ivh::pin HI 0.155 $pbottom [expr {$left + 0.085}] $ptop output
-ivh::rect locali [expr {$right - 0.085}] 0.84 2.245 $ntop
 ivh::pin LO [expr {$right - 0.085}] 0.84 2.245 $ntop output
 
 ivh::finish build/mag

@@ -21,11 +21,9 @@ ivh::rect locali [expr {$source - 0.085}] [expr {[lindex $pys 0] - 0.165}] [expr
 set drain [lindex $ncolumns 1]
 set ybottom [expr {[lindex $nys 0] - 0.165}]
 set ytop [expr {[lindex $pys end] + 0.165}]
-ivh::rect locali [expr {$drain - 0.085}] $ybottom 1.285 $ytop
 ivh::pin Y [expr {$drain - 0.085}] $ybottom 1.285 $ytop output
 
 # input pad on the 0.72 um track
-ivh::rect locali 0.635 1.655 0.805 2.145
 ivh::pin A 0.635 1.655 0.805 2.145 input
 
 ivh::finish build/mag

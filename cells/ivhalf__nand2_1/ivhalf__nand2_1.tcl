@@ -36,9 +36,7 @@ ivh::pin Y [expr {$drain - 0.085}] $nbottom 1.285 $ptop output
 
 # inputs over their own gates
 ivh::pin A 0.635 1.74 0.805 2.86 input
-ivh::rect locali 0.635 1.74 0.805 2.86
 ivh::pin B 1.595 1.74 1.765 2.86 input
-ivh::rect locali 1.595 1.74 1.765 2.86
 
 ivh::finish build/mag
 quit -noprompt

@@ -107,7 +107,6 @@ ivh::rect locali $y_x [expr {$n2 - 0.085}] $middle_x [expr {$n2 + 0.085}]
 bar $middle_x [expr {$n2 - 0.085}] $p1
 pad $middle_x $p1
 set track 4.56
-ivh::rect locali [expr {$middle_x - 0.085}] 1.62 [expr {$track + 0.085}] [expr {$p1 + 0.085}]
 ivh::pin Y [expr {$middle_x - 0.085}] 1.62 [expr {$track + 0.085}] [expr {$p1 + 0.085}] output
 
 # inputs over their inverter gates

@@ -23,10 +23,8 @@ proc geometry_inverter {name gate {bands 1}} {
     set drain [lindex $ncolumns 1]
     set ybottom [expr {[lindex $nys 0] - 0.165}]
     set ytop [expr {[lindex $pys end] + 0.165}]
-    ivh::rect locali [expr {$drain - 0.085}] $ybottom 1.285 $ytop
     ivh::pin Y [expr {$drain - 0.085}] $ybottom 1.285 $ytop output
 
-    ivh::rect locali [expr {$pad - 0.085}] 1.655 [expr {$pad + 0.085}] 2.145
     ivh::pin A [expr {$pad - 0.085}] 1.655 [expr {$pad + 0.085}] 2.145 input
 
     ivh::finish build/tests/geometry
