@@ -85,18 +85,22 @@ def magic_command():
 
 
 def run_magic(jobs):
+    """Return the exit status of each job, in order; None for one killed after 300 s."""
     processes = []
     for script, arguments, log in jobs:
         with open(log, "w") as handle:
             processes.append(subprocess.Popen([*magic_command(), script, *arguments],
                                               stdout=handle, stderr=subprocess.STDOUT,
                                               stdin=subprocess.DEVNULL))
+    statuses = []
     for process in processes:
         try:
-            process.wait(timeout=60)
+            statuses.append(process.wait(timeout=300))
         except subprocess.TimeoutExpired:
             process.kill()
             process.wait()
+            statuses.append(None)
+    return statuses
 
 
 def build_magic_cases():
@@ -108,15 +112,19 @@ def build_magic_cases():
             (WORK / f"geometry_{case}{suffix}").unlink(missing_ok=True)
 
     try:
-        run_magic([(str(CASES / f"{case}.tcl"), [], WORK / f"geometry_{case}.mag.log") for case in MAGIC_CASES])
-        run_magic([(str(CASES / "stream.tcl"), [str(WORK), f"geometry_{case}"], WORK / f"geometry_{case}.gds.log")
-                   for case in MAGIC_CASES])
+        drawn = run_magic([(str(CASES / f"{case}.tcl"), [], WORK / f"geometry_{case}.mag.log")
+                           for case in MAGIC_CASES])
+        streamed = run_magic([(str(CASES / "stream.tcl"), [str(WORK), f"geometry_{case}"],
+                               WORK / f"geometry_{case}.gds.log") for case in MAGIC_CASES])
     except OSError as error:
         return {case: f"magic cannot run: {error}" for case in MAGIC_CASES}
 
     errors = {}
-    for case in MAGIC_CASES:
+    for case, draw, stream in zip(MAGIC_CASES, drawn, streamed):
         errors[case] = None
+        for step, status in (("drawing", draw), ("streaming", stream)):
+            if status != 0:
+                errors[case] = f"magic {step} geometry_{case} ended with status {status}"
         for suffix in (".mag", ".gds"):
             text = (WORK / f"geometry_{case}{suffix}.log").read_text(errors="replace")
             if "Error parsing" in text:
