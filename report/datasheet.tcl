@@ -660,6 +660,33 @@ proc datasheet::arc_label {row} {
     return [list [dict get $row input] [dict get $row output] [dict get $row when]]
 }
 
+# a table of the page in a table directive whose widths follow the text: the
+# longest value of a column up to 40 characters, and at least its longest word
+# or header word, plus two for the cell's padding; a PDF writer then wraps
+# headers and prose at spaces and splits no value
+proc datasheet::sheet_table {headers rows} {
+    set widths {}
+    set index 0
+    foreach header $headers {
+        set word [tcl::mathfunc::max {*}[lmap part [split $header " "] {string length $part}]]
+        set value 0
+        foreach row $rows {
+            set text [lindex $row $index]
+            set value [expr {max($value, [string length $text])}]
+            foreach part [split $text " "] {
+                set word [expr {max($word, [string length $part])}]
+            }
+        }
+        lappend widths [expr {max($word, min($value, 40)) + 2}]
+        incr index
+    }
+    set lines [list ".. table::" "   :widths: [join $widths " "]" ""]
+    foreach line [split [report::simple_table $headers $rows] \n] {
+        lappend lines [string trimright "   $line"]
+    }
+    return [join $lines \n]
+}
+
 proc datasheet::page {data corners} {
     variable structures
     set cell [dict get $data cell]
@@ -719,7 +746,7 @@ and the sign-off configuration"
         }
         lappend table $line
     }
-    lappend out [report::simple_table $headers $table]
+    lappend out [sheet_table $headers $table]
     lappend out ""
     if {[llength $inputs]} {
         lappend out "Pin capacitance is the geometric mean of the smallest and largest side state, with their range in parentheses."
@@ -729,7 +756,7 @@ and the sign-off configuration"
     lappend out [report::section Size]
     lappend out ""
     set size [dict get $data size]
-    lappend out [report::simple_table {{width (um)} {height (um)} {area (um2)} devices {gate width (um)}} \
+    lappend out [sheet_table {{width (um)} {height (um)} {area (um2)} devices {gate width (um)}} \
         [list [list [format %.2f [dict get $size width]] [format %.2f [dict get $size height]] \
             [format %.3f [dict get $size area]] [dict get $size devices] [format %.2f [dict get $size gate]]]]]
     lappend out ""
@@ -750,14 +777,14 @@ and the sign-off configuration"
                 list [dict get $row corner] [significant [dict get $row total]] \
                     "[significant [dict get $row low]]-[significant [dict get $row high]]"
             }]
-            lappend out [report::simple_table {corner {cell_leakage_power (pW)} {range over states (pW)}} $table]
+            lappend out [sheet_table {corner {cell_leakage_power (pW)} {range over states (pW)}} $table]
             lappend out ""
             lappend out "cell_leakage_power is the mean over the [expr {2 ** [llength $inputs]}] input states."
         } else {
             set table [lmap row [dict get $data leakage] {
                 list [dict get $row corner] [significant [dict get $row total]]
             }]
-            lappend out [report::simple_table {corner {cell_leakage_power (pW)}} $table]
+            lappend out [sheet_table {corner {cell_leakage_power (pW)}} $table]
             lappend out ""
             lappend out "The cell has no input, so this is its only state."
         }
@@ -783,7 +810,7 @@ and that inverter's own output slew into it, by bilinear interpolation (Half-add
             [format %.3f [expr {[dict get $point load] * [dict get $units capacitance]}]] \
             [format %.2f [expr {[dict get $point slew] * [dict get $units time]}]]
     }]
-    lappend out [report::simple_table {corner {VDD (V)} {load (fF)} {input slew (ps)}} $table]
+    lappend out [sheet_table {corner {VDD (V)} {load (fF)} {input slew (ps)}} $table]
     lappend out ""
 
     lappend out [report::section Timing]
@@ -802,7 +829,7 @@ named by the output's edge."
         }
         set line
     }]
-    lappend out [report::simple_table {input output when corner {rise delay} {fall delay} {rise slew} {fall slew}
+    lappend out [sheet_table {input output when corner {rise delay} {fall delay} {rise slew} {fall slew}
         {rise energy} {fall energy}} $table]
     lappend out ""
     set text "Internal energy is the supply's energy less leakage, and less the load's C·VDD² on a rising output."
@@ -832,7 +859,7 @@ The logic check of the sign-off judges each output's settled level against the b
             [lmap corner $corners {format %.3f [dict get $row at [dict get $corner name]]}]
     }]
     set headers [concat {output level bound} [lmap corner $corners {string cat [dict get $corner name] " (V)"}]]
-    lappend out [report::simple_table $headers $table]
+    lappend out [sheet_table $headers $table]
     lappend out ""
     set start [dict get $levels start]
     if {[dict size $start]} {
@@ -872,7 +899,7 @@ proc datasheet::bench_text {data} {
         }
         list [dict get $row name] [dict get $row figure] $text [dict get $row about]
     }]
-    lappend out [report::simple_table {row figure bound about} $table]
+    lappend out [sheet_table {row figure bound about} $table]
     lappend out ""
     set section [dict get $bench section]
     lappend out "The bench runs [literal [dict get $bench command]], whose method is described in\

@@ -59,8 +59,9 @@ proc second::read_report {path} {
             incr index
             continue
         }
-        # a table's top border stands after a blank line, a title's underline right under it
-        if {![regexp {^=+( +=+)*$} $line] || [lindex $lines $index-1] ne ""} {
+        # a table's top border stands after a blank line, a title's underline right under it;
+        # a table inside a directive is indented, and its columns keep their offsets
+        if {![regexp {^ *=+( +=+)*$} $line] || [lindex $lines $index-1] ne ""} {
             continue
         }
         set spans {}
@@ -68,13 +69,13 @@ proc second::read_report {path} {
             lappend spans $match
         }
         set header [lindex $lines $index+1]
-        if {![regexp {^=+( +=+)*$} [lindex $lines $index+2]]} {
+        if {![regexp {^ *=+( +=+)*$} [lindex $lines $index+2]]} {
             error "$path: the table under '$title' has no header border"
         }
         set headers [columns $header $spans]
         set rows {}
         set index [expr {$index + 3}]
-        while {$index < $count && ![regexp {^=+( +=+)*$} [lindex $lines $index]]} {
+        while {$index < $count && ![regexp {^ *=+( +=+)*$} [lindex $lines $index]]} {
             set values [columns [lindex $lines $index] $spans]
             set row [dict create]
             foreach key $headers value $values {

@@ -452,5 +452,32 @@ test datasheet-list-cells {-list prints the configuration's cells} -body {
 } -result {ivhalf__inv_1 ivhalf__tap_1 ivhalf__fill_1 ivhalf__conb_1 ivhalf__ha16_1}
 
 set failed $tcltest::numTests(Failed)
+# column widths of the table directive
+
+proc widths {headers rows} {
+    regexp {:widths: ([0-9 ]+)} [datasheet::sheet_table $headers $rows] -> widths
+    return $widths
+}
+
+test datasheet-widths-values-and-header-words {a column is as wide as its longest value or header word, plus two} -body {
+    widths {{rise delay} port} {{525.6 VGND} {31.25 A}}
+} -result {7 6}
+
+test datasheet-widths-prose-capped {prose of 39, 40, 41 and 60 characters counts 39, 40, 40 and 40} -body {
+    lmap length {39 40 41 60} {
+        widths {about} [list [list [string range [string repeat "word " 12] 0 [expr {$length - 1}]]]]
+    }
+} -result {41 42 42 42}
+
+test datasheet-widths-long-word-kept {a word longer than 40 characters keeps its whole width} -body {
+    widths {row} [list [list [string repeat x 45]] [list short]]
+} -result 47
+
+test datasheet-widths-table-read-back {the indented table reads back as the simple table it holds} -body {
+    set path $work/widths.rst
+    write_text $path "Size\n----\n\n[datasheet::sheet_table {{width (um)} devices} {{8.16 16}}]\n"
+    second::read_report $path
+} -result {Size {{{width (um)} 8.16 devices 16}}}
+
 cleanupTests
 exit [expr {$failed > 0}]

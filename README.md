@@ -22,7 +22,7 @@ Ports follow the kit's order: inputs, then VGND VNB VPB VPWR, then outputs. The 
 
 ## Views
 
-Liberty for tt_025C_3v30 and ss_100C_3v00 (lib/) comes from the project's characteriser (char/), which simulates with ngspice the netlist that `signoff extract` writes from each layout, with wire resistance and capacitance (tap_1 and fill_1, which have no devices, with capacitance alone). Verilog models (verilog/) carry specify delays taken from the typical Liberty at the library's FO4 point, and doc/datasheets/ has one page a cell.
+Liberty for tt_025C_3v30 and ss_100C_3v00 (lib/) comes from the project's characteriser (char/), which simulates with ngspice the netlist that `signoff extract` writes from each layout, with wire resistance and capacitance (tap_1 and fill_1, which have no devices, with capacitance alone). Verilog models (verilog/) carry specify delays taken from the typical Liberty at the library's FO4 point, and doc/datasheets/ has one page a cell. tests/test_datasheet_pages.py renders each page to A4 with rst2pdf and the style report/datasheet.yaml, and fails one that runs onto a second page.
 
 ## Half-adder study
 
@@ -63,5 +63,7 @@ The build needs PDK_ROOT set to the folder that holds sky130A, and these tools o
 | OpenROAD and OpenSTA | 26Q2, 3.1.0 | the routed block |
 | Tcl | 8.6 with tcllib and tcltest | layout scripts and tests |
 | GNU Make | 4.4 | the build |
+| rst2pdf | 0.105, with the versions of report/requirements.txt, as $RST2PDF or on PATH | the datasheets' page length |
+| poppler-utils | pdfinfo and pdftoppm | counting those pages |
 
-.ci/run installs the Debian packages that the build uses (make, tcl8.6, tcllib, rsync, git), checks that the EDA tools are present, and runs `make test`. It needs no HOME: xschem runs with a home folder under build/.
+.ci/run installs the Debian packages that the build uses (make, tcl8.6, tcllib, rsync, git, poppler-utils) and rst2pdf from PyPI into a virtual environment under $TMPDIR, checks that the EDA tools are present, and runs `make test`. It needs no HOME: xschem runs with a home folder under build/.

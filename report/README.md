@@ -55,10 +55,18 @@ The deck drives A with a straight ramp that lasts the report's slew divided by 0
 
 A gate-width check must be exact, because one nfet of twice the width moves 18.00 to 18.75 um, within 10%.
 
+## Datasheets
+
+report/datasheet.tcl writes build/datasheets/CELL.rst for every cell of the library, from the same views as the comparison, and `make views` copies them to doc/datasheets/. Each page must fit one A4 page as rst2pdf renders it with report/datasheet.yaml (9 pt text, 8 pt tables, margins of 1.5 cm). Every table stands in a table directive whose widths follow the text of each column, so that rst2pdf, which sizes columns by those widths, wraps headers and prose at spaces.
+
+checks/datasheet_pages.py renders the pages into PDF and counts them with pdfinfo. A page fails when rst2pdf or docutils reports anything, when no PDF is written, when the page count cannot be read, or when it is more than one. tests/test_datasheet_pages.py runs it on every built page and on two fixed pages of 40 and 41 paragraphs, which fill one page and spill onto a second, and counts those two a second time with pdftoppm. The check measures length only, so a value that rst2pdf splits inside a narrow column, or a literal block that it shrinks to the page width, still passes.
+
 ## Commands
 
     tclsh report/compare.tcl
     tclsh report/second_sources.tcl [width ha16_energy kit_ha_1]
     tclsh tests/report.test -verbose pe
+    tclsh report/datasheet.tcl -out build/datasheets
+    checks/datasheet_pages.py report/datasheet.yaml build/datasheets/pdf build/datasheets/*.rst
 
 report/report.mk adds both outputs to the make targets, with the kit cells' extraction and characterisation under build/report/kit. The report fails with a list of every missing or unreadable input, and leaves no report behind.
