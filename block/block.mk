@@ -9,7 +9,8 @@ TARGETS += $(BLOCK)/final.gds $(BLOCK)/timing.rpt
 
 block: $(BLOCK)/final.gds
 
-$(BLOCK)/final.odb $(BLOCK)/final.def $(BLOCK)/final.v &: block/flow.tcl block/ivhalf_block.v lef/ivhalf_site.lef $(LEFS) \
+$(BLOCK)/final.odb $(BLOCK)/final.def $(BLOCK)/final.v &: block/flow.tcl block/ivhalf_block.v modules/ivhalf_fa38.v \
+		lef/ivhalf_site.lef $(LEFS) \
 		build/lib/ivhalf__tt_025C_3v30.lib
 	mkdir -p $(BLOCK)
 	rm -f $(BLOCK)/final.odb $(BLOCK)/final.def

@@ -11,6 +11,7 @@ foreach lef [lsort [glob build/lef/ivhalf__*.lef]] {
     read_lef $lef
 }
 read_liberty $liberty
+read_verilog modules/ivhalf_fa38.v
 read_verilog block/ivhalf_block.v
 link_design ivhalf_block
 
@@ -18,8 +19,8 @@ link_design ivhalf_block
 # the core starts on the 0.48 um site grid and one row above the die edge
 # (11 met1 pitches), so track offsets taken from the die origin hold in every row
 initialize_floorplan -site ivhalf_site \
-    -die_area {0 0 42.24 40.70} \
-    -core_area {1.92 4.07 40.32 36.63}
+    -die_area {0 0 51.84 48.84} \
+    -core_area {1.92 4.07 49.92 44.77}
 
 make_tracks li1  -x_offset 0.24 -x_pitch 0.48 -y_offset 0.185 -y_pitch 0.37
 make_tracks met1 -x_offset 0.24 -x_pitch 0.48 -y_offset 0.185 -y_pitch 0.37
@@ -29,9 +30,32 @@ make_tracks met4 -x_offset 0.48 -x_pitch 0.96 -y_offset 0.555 -y_pitch 1.11
 make_tracks met5 -x_offset 1.68 -x_pitch 3.36 -y_offset 1.665 -y_pitch 3.33
 
 # taps and end caps
-# taps land 14 um apart in inner rows and 7 um apart in the outer ones, so no
-# cell is more than about 7 um from a tap in its own row, half the 15 um rule
-tapcell -tapcell_master $tap -endcap_master $tap -distance 7
+# tapcell sets inner-row taps twice the distance apart and outer-row taps one
+# distance apart, each snapped down to the site grid. At 7 um no cell is more
+# than about 7 um from a tap in its own row, half the 15 um rule; the distance
+# grows only when the widest row cell would not fit between inner-row taps.
+set dbu [[ord::get_db_block] getDbUnitsPerMicron]
+set site [[lindex [[ord::get_db_block] getRows] 0] getSite]
+set site_width [expr {[$site getWidth] / double($dbu)}]
+set widest_sites 0
+foreach library [[ord::get_db] getLibs] {
+    foreach master [$library getMasters] {
+        if {[$master getSite] eq "NULL" || [[$master getSite] getName] ne [$site getName]} {
+            continue
+        }
+        set sites [expr {[$master getWidth] / [$site getWidth]}]
+        if {$sites > $widest_sites} {
+            set widest_sites $sites
+            set widest [$master getName]
+        }
+    }
+}
+# a quarter site over the least distance, so that snapping keeps the gap
+set distance [expr {max(7.0, ($widest_sites + 1.5) * $site_width / 2.0)}]
+set inner_gap [expr {int(floor(2.0 * $distance / $site_width + 1e-9)) - 1}]
+puts [format "taps: distance %.2f um, inner-row gap %d sites for the widest row cell %s of %d sites" \
+    $distance $inner_gap $widest $widest_sites]
+tapcell -tapcell_master $tap -endcap_master $tap -distance $distance
 
 # power grid
 add_global_connection -net VPWR -inst_pattern .* -pin_pattern {^VPWR$} -power

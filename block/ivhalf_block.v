@@ -1,13 +1,18 @@
-module ivhalf_block (VPWR, VGND, x, a, b, sum, cout, eq, ne);
+module ivhalf_block (VPWR, VGND, x, a, b, cin, incremented, overflow, eq, ne, sum, cout);
   inout VPWR, VGND;
   input [7:0] x;
   input [3:0] a, b;
-  output [7:0] sum;
-  output cout, eq, ne;
+  input cin;
+  output [7:0] incremented;
+  output overflow, eq, ne;
+  output [3:0] sum;
+  output cout;
   wire [8:0] carry;
   wire [7:0] s;
   wire [3:0] same;
   wire low, equal, lo_pair, hi_pair;
+  wire [3:0] ripple;
+  wire [3:0] total;
 
   // carry in
   ivhalf__conb_1 u_tie (.VGND(VGND), .VNB(VGND), .VPB(VPWR), .VPWR(VPWR), .HI(carry[0]), .LO(low));
@@ -32,15 +37,26 @@ module ivhalf_block (VPWR, VGND, x, a, b, sum, cout, eq, ne);
   ivhalf__nor2_1 u_eq (.A(lo_pair), .B(hi_pair), .VGND(VGND), .VNB(VGND), .VPB(VPWR), .VPWR(VPWR), .Y(equal));
   ivhalf__inv_1 u_ne (.A(equal), .VGND(VGND), .VNB(VGND), .VPB(VPWR), .VPWR(VPWR), .Y(ne));
 
+  // ripple-carry adder of a, b and cin
+  ivhalf_fa38 u_add0 (.A(a[0]), .B(b[0]), .CI(cin), .VGND(VGND), .VPWR(VPWR), .S(total[0]), .CO(ripple[0]));
+  ivhalf_fa38 u_add1 (.A(a[1]), .B(b[1]), .CI(ripple[0]), .VGND(VGND), .VPWR(VPWR), .S(total[1]), .CO(ripple[1]));
+  ivhalf_fa38 u_add2 (.A(a[2]), .B(b[2]), .CI(ripple[1]), .VGND(VGND), .VPWR(VPWR), .S(total[2]), .CO(ripple[2]));
+  ivhalf_fa38 u_add3 (.A(a[3]), .B(b[3]), .CI(ripple[2]), .VGND(VGND), .VPWR(VPWR), .S(total[3]), .CO(ripple[3]));
+
   // output buffers
-  ivhalf__buf_2 u_sum0 (.A(s[0]), .VGND(VGND), .VNB(VGND), .VPB(VPWR), .VPWR(VPWR), .X(sum[0]));
-  ivhalf__buf_2 u_sum1 (.A(s[1]), .VGND(VGND), .VNB(VGND), .VPB(VPWR), .VPWR(VPWR), .X(sum[1]));
-  ivhalf__buf_2 u_sum2 (.A(s[2]), .VGND(VGND), .VNB(VGND), .VPB(VPWR), .VPWR(VPWR), .X(sum[2]));
-  ivhalf__buf_2 u_sum3 (.A(s[3]), .VGND(VGND), .VNB(VGND), .VPB(VPWR), .VPWR(VPWR), .X(sum[3]));
-  ivhalf__buf_2 u_sum4 (.A(s[4]), .VGND(VGND), .VNB(VGND), .VPB(VPWR), .VPWR(VPWR), .X(sum[4]));
-  ivhalf__buf_2 u_sum5 (.A(s[5]), .VGND(VGND), .VNB(VGND), .VPB(VPWR), .VPWR(VPWR), .X(sum[5]));
-  ivhalf__buf_2 u_sum6 (.A(s[6]), .VGND(VGND), .VNB(VGND), .VPB(VPWR), .VPWR(VPWR), .X(sum[6]));
-  ivhalf__buf_2 u_sum7 (.A(s[7]), .VGND(VGND), .VNB(VGND), .VPB(VPWR), .VPWR(VPWR), .X(sum[7]));
-  ivhalf__buf_2 u_cout (.A(carry[8]), .VGND(VGND), .VNB(VGND), .VPB(VPWR), .VPWR(VPWR), .X(cout));
+  ivhalf__buf_2 u_inc0 (.A(s[0]), .VGND(VGND), .VNB(VGND), .VPB(VPWR), .VPWR(VPWR), .X(incremented[0]));
+  ivhalf__buf_2 u_inc1 (.A(s[1]), .VGND(VGND), .VNB(VGND), .VPB(VPWR), .VPWR(VPWR), .X(incremented[1]));
+  ivhalf__buf_2 u_inc2 (.A(s[2]), .VGND(VGND), .VNB(VGND), .VPB(VPWR), .VPWR(VPWR), .X(incremented[2]));
+  ivhalf__buf_2 u_inc3 (.A(s[3]), .VGND(VGND), .VNB(VGND), .VPB(VPWR), .VPWR(VPWR), .X(incremented[3]));
+  ivhalf__buf_2 u_inc4 (.A(s[4]), .VGND(VGND), .VNB(VGND), .VPB(VPWR), .VPWR(VPWR), .X(incremented[4]));
+  ivhalf__buf_2 u_inc5 (.A(s[5]), .VGND(VGND), .VNB(VGND), .VPB(VPWR), .VPWR(VPWR), .X(incremented[5]));
+  ivhalf__buf_2 u_inc6 (.A(s[6]), .VGND(VGND), .VNB(VGND), .VPB(VPWR), .VPWR(VPWR), .X(incremented[6]));
+  ivhalf__buf_2 u_inc7 (.A(s[7]), .VGND(VGND), .VNB(VGND), .VPB(VPWR), .VPWR(VPWR), .X(incremented[7]));
+  ivhalf__buf_2 u_overflow (.A(carry[8]), .VGND(VGND), .VNB(VGND), .VPB(VPWR), .VPWR(VPWR), .X(overflow));
   ivhalf__buf_2 u_eqbuf (.A(equal), .VGND(VGND), .VNB(VGND), .VPB(VPWR), .VPWR(VPWR), .X(eq));
+  ivhalf__buf_2 u_sum0 (.A(total[0]), .VGND(VGND), .VNB(VGND), .VPB(VPWR), .VPWR(VPWR), .X(sum[0]));
+  ivhalf__buf_2 u_sum1 (.A(total[1]), .VGND(VGND), .VNB(VGND), .VPB(VPWR), .VPWR(VPWR), .X(sum[1]));
+  ivhalf__buf_2 u_sum2 (.A(total[2]), .VGND(VGND), .VNB(VGND), .VPB(VPWR), .VPWR(VPWR), .X(sum[2]));
+  ivhalf__buf_2 u_sum3 (.A(total[3]), .VGND(VGND), .VNB(VGND), .VPB(VPWR), .VPWR(VPWR), .X(sum[3]));
+  ivhalf__buf_2 u_cout (.A(ripple[3]), .VGND(VGND), .VNB(VGND), .VPB(VPWR), .VPWR(VPWR), .X(cout));
 endmodule

@@ -12,33 +12,36 @@ from harness import report, failures, run_program  # noqa: E402
 
 WORK = Path("build/tests/block")
 BENCH = "tests/cases/block/block_tb.v"
-VECTORS = 256 + 16 * 16
+MODULES = ["modules/ivhalf_fa38.v"]
+VECTORS = 256 + 16 * 16 * 2
 RESULT = re.compile(r"^block: (\d+) vectors, (\d+) errors$")
+FULL_ADDER_BENCH = "tests/cases/block/fa38_tb.v"
+FULL_ADDER_RESULT = re.compile(r"^fa38: (\d+) vectors, (\d+) errors$")
 
 
-def simulate(name, netlist):
-    """Compile the bench with a block netlist and the cells' models; return (vectors, errors, log)."""
+def simulate(name, sources, bench=BENCH, result=RESULT):
+    """Compile the bench with the sources and the cells' models; return (vectors, errors, log)."""
     models = sorted(glob.glob("build/verilog/ivhalf__*.v"))
     binary = WORK / f"{name}.vvp"
-    status, log = run_program(["iverilog", "-g2012", "-o", binary, BENCH, netlist, *models], timeout=120)
+    status, log = run_program(["iverilog", "-g2012", "-o", binary, bench, *sources, *models], timeout=120)
     if status != 0:
         return None, None, ["iverilog failed"] + log
     status, log = run_program(["vvp", "-n", binary], timeout=300)
-    results = [RESULT.match(line) for line in log]
+    results = [result.match(line) for line in log]
     results = [match for match in results if match]
     if status != 0 or len(results) != 1:
         return None, None, [f"vvp exited {status} with {len(results)} result lines"] + log[-10:]
     return int(results[0].group(1)), int(results[0].group(2)), log
 
 
-def expect_function(name, netlist, correct):
-    vectors, errors, log = simulate(name, netlist)
+def expect_function(name, sources, correct, bench=BENCH, result=RESULT, count=VECTORS):
+    vectors, errors, log = simulate(name, sources, bench, result)
     if vectors is None:
         report(name, False, log)
     elif correct:
-        report(name, vectors == VECTORS and errors == 0, log[-10:])
+        report(name, vectors == count and errors == 0, log[-10:])
     else:
-        report(name, vectors == VECTORS and errors > 0, log[-10:])
+        report(name, vectors == count and errors > 0, log[-10:])
 
 
 def mutated(source, target, old, new):
@@ -51,22 +54,30 @@ def mutated(source, target, old, new):
 
 def main():
     WORK.mkdir(parents=True, exist_ok=True)
-    expect_function("block_source_increments_and_compares", "block/ivhalf_block.v", True)
-    expect_function("block_routed_increments_and_compares", "build/block/final.v", True)
+    expect_function("fa38_adds_every_vector", MODULES, True, FULL_ADDER_BENCH, FULL_ADDER_RESULT, 8)
+    expect_function("block_source_increments_adds_and_compares", ["block/ivhalf_block.v", *MODULES], True)
+    expect_function("block_routed_increments_adds_and_compares", ["build/block/final.v"], True)
 
-    # the bench must see a wrong carry and a wrong equality
+    # the benches must see a wrong carry, a wrong equality and a wrong sum
     cases = [
         ("block_carry_skipped_fails", ".B(carry[3])", ".B(carry[2])"),
         ("block_equality_bit_dropped_fails", ".B(same[3])", ".B(same[2])"),
+        ("block_adder_carry_skipped_fails", ".CI(ripple[1])", ".CI(ripple[0])"),
     ]
     for name, old, new in cases:
         target = mutated("block/ivhalf_block.v", WORK / f"{name}.v", old, new)
         if target is None:
             report(name, False, [f"block/ivhalf_block.v has no {old}"])
             continue
-        expect_function(name, target, False)
+        expect_function(name, [target, *MODULES], False)
+    name = "fa38_second_carry_dropped_fails"
+    target = mutated(MODULES[0], WORK / f"{name}.v", ".B(carry_ci)", ".B(carry_ab)")
+    if target is None:
+        report(name, False, [f"{MODULES[0]} has no .B(carry_ci)"])
+    else:
+        expect_function(name, [target], False, FULL_ADDER_BENCH, FULL_ADDER_RESULT, 8)
 
-    vectors, errors, log = simulate("block_missing_netlist", WORK / "absent.v")
+    vectors, errors, log = simulate("block_missing_netlist", [WORK / "absent.v"])
     report("block_missing_netlist_fails", vectors is None, log)
     return 1 if failures else 0
 

@@ -3,38 +3,48 @@
 module block_tb;
     reg [7:0] x;
     reg [3:0] a, b;
-    wire [7:0] sum;
-    wire cout, eq, ne;
+    reg cin;
+    wire [7:0] incremented;
+    wire [3:0] sum;
+    wire overflow, eq, ne, cout;
     wire VPWR = 1'b1;
     wire VGND = 1'b0;
     integer errors = 0;
     integer checks = 0;
-    integer i, j;
+    integer i, j, k;
 
-    ivhalf_block dut (.VPWR(VPWR), .VGND(VGND), .x(x), .a(a), .b(b),
-                      .sum(sum), .cout(cout), .eq(eq), .ne(ne));
+    ivhalf_block dut (.VPWR(VPWR), .VGND(VGND), .x(x), .a(a), .b(b), .cin(cin),
+                      .incremented(incremented), .overflow(overflow), .eq(eq), .ne(ne),
+                      .sum(sum), .cout(cout));
 
     initial begin
         a = 0;
         b = 0;
+        cin = 0;
         for (i = 0; i < 256; i = i + 1) begin
             x = i;
             #20;
             checks = checks + 1;
-            if ({cout, sum} !== i + 1) begin
+            if ({overflow, incremented} !== i + 1) begin
                 errors = errors + 1;
-                $display("FAIL: increment x=%0d gives cout=%b sum=%0d", i, cout, sum);
+                $display("FAIL: increment x=%0d gives overflow=%b incremented=%0d", i, overflow, incremented);
             end
         end
+
+        // every sum of a, b and cin, with the equality of a and b
         for (i = 0; i < 16; i = i + 1) begin
             for (j = 0; j < 16; j = j + 1) begin
-                a = i;
-                b = j;
-                #20;
-                checks = checks + 1;
-                if (eq !== (i == j) || ne !== (i != j)) begin
-                    errors = errors + 1;
-                    $display("FAIL: equality a=%0d b=%0d gives eq=%b ne=%b", i, j, eq, ne);
+                for (k = 0; k < 2; k = k + 1) begin
+                    a = i;
+                    b = j;
+                    cin = k;
+                    #40;
+                    checks = checks + 1;
+                    if ({cout, sum} !== i + j + k || eq !== (i == j) || ne !== (i != j)) begin
+                        errors = errors + 1;
+                        $display("FAIL: a=%0d b=%0d cin=%0d gives cout=%b sum=%0d eq=%b ne=%b",
+                                 i, j, k, cout, sum, eq, ne);
+                    end
                 end
             end
         end
