@@ -331,7 +331,17 @@ proc char::tables {plan records} {
                         error "$where: $label: $output ends the $half edge at $level V, not settled"
                     }
                     if {$slew <= 0} {
-                        error "$where: $label: a transition time of $slew s"
+                        error "$where: $label: a transition time of $slew s on the $half edge, which is not positive"
+                    }
+
+                    # a ratioed gate under a slow ramp switches before its input reaches the
+                    # delay level, so a small negative delay is real (nor2_1 B to Y at 2.5 ns);
+                    # a crossing before the input starts to move is a wrong measure
+                    if {$delay == 0} {
+                        error "$where: $label: a delay of 0 s on the $half edge"
+                    }
+                    if {$delay <= -$ramp / 2} {
+                        error "$where: $label: a delay of $delay s on the $half edge, so the output crossed before its input started to move"
                     }
                     set middle [expr {$start + $lead + $ramp / 2}]
                     set leak [expr {[dict get $info before] * ($middle - $start)

@@ -18,14 +18,20 @@ proc read_text {path} {
     return $text
 }
 
+proc write_text {path text} {
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
 proc typical {} {
     return [char::find_corner [char::read_corners signoff/ivhalf.limits.toml] tt_025C_3v30]
 }
 
 # the plan of the small runs in tests/cases/char: two slews by two loads
-proc small_plan {} {
-    global cases
-    set cell [char::describe_cell ivhalf__inv_1 $cases/inv_1.spice cells/ivhalf__inv_1/ivhalf__inv_1.func]
+proc small_plan {{netlist tests/cases/char/inv_1.spice}} {
+    set cell [char::describe_cell ivhalf__inv_1 $netlist cells/ivhalf__inv_1/ivhalf__inv_1.func]
     return [char::plan $cell [typical] slews {0.1 0.5} loads {0.004 0.016}]
 }
 
@@ -99,6 +105,45 @@ test settle-just-past {an output 1.03 % of the supply from its rail at the end o
     set text [string map {"1.3411E-10 -1.11599E-15 -4.71176E-09" "1.3411E-10 -1.11599E-15 0.034"} $text]
     parse_case $text
 } -returnCodes error -result {ivhalf__inv_1 tt_025C_3v30: arc A to Y (no side input), slew 0.5 ns, load 0.004 pF: Y ends the first edge at 0.034 V, not settled}
+
+# delays and slews that no measure can give
+
+proc arc_case {from to} {
+    parse_case [string map [list $from $to] [read_text $::cases/inv_1_small.out]]
+}
+
+# the point at 0.5 ns and 4 fF: its ramp lasts 0.8333 ns, so the input starts to move 0.4167 ns
+# before its crossing
+set first_edge "1E-11 1.09577E-10 1.3411E-10"
+
+test delay-negative {a delay as negative as a swapped trigger edge gives stops the run} -body {
+    arc_case $first_edge "1E-11 -6.4E-09 1.3411E-10"
+} -returnCodes error -result {ivhalf__inv_1 tt_025C_3v30: arc A to Y (no side input), slew 0.5 ns, load 0.004 pF: a delay of -6.4E-09 s on the first edge, so the output crossed before its input started to move}
+
+test delay-zero {a delay of exactly zero stops the run} -body {
+    arc_case $first_edge "1E-11 0 1.3411E-10"
+} -returnCodes error -result {ivhalf__inv_1 tt_025C_3v30: arc A to Y (no side input), slew 0.5 ns, load 0.004 pF: a delay of 0 s on the first edge}
+
+test delay-negative-just-inside {a negative delay with the crossing just after the input starts to move is kept} -body {
+    set result [arc_case $first_edge "1E-11 -4.16E-10 1.3411E-10"]
+    format %.4f [dict get [lindex [dict get $result groups] 0] table 1 0 fall delay]
+} -result -0.4160
+
+test delay-negative-just-past {a negative delay with the crossing just before the input starts to move stops the run} -body {
+    arc_case $first_edge "1E-11 -4.17E-10 1.3411E-10"
+} -returnCodes error -match glob -result {*load 0.004 pF: a delay of -4.17E-10 s on the first edge, so the output crossed before*}
+
+test slew-negative {a negative transition time stops the run} -body {
+    arc_case $first_edge "1E-11 1.09577E-10 -1.3411E-10"
+} -returnCodes error -result {ivhalf__inv_1 tt_025C_3v30: arc A to Y (no side input), slew 0.5 ns, load 0.004 pF: a transition time of -1.3411E-10 s on the first edge, which is not positive}
+
+test slew-zero {a zero transition time stops the run} -body {
+    arc_case $first_edge "1E-11 1.09577E-10 0"
+} -returnCodes error -result {ivhalf__inv_1 tt_025C_3v30: arc A to Y (no side input), slew 0.5 ns, load 0.004 pF: a transition time of 0 s on the first edge, which is not positive}
+
+test second-edge-delay-negative {a delay before the input moves on the second edge stops the run} -body {
+    arc_case "1.76385E-10 1.39226E-10 -2.96788E-14" "-2.5E-09 1.39226E-10 -2.96788E-14"
+} -returnCodes error -match glob -result {*load 0.004 pF: a delay of -2.5E-09 s on the second edge, so the output crossed before*}
 
 test step-just-past {a time step longer than 10 ps stops the run} -body {
     set text [read_text $cases/inv_1_small.out]
@@ -178,6 +223,41 @@ test energy-two-outputs {of two outputs on one edge, only the rising one loses i
     format %.4e [char::event_energy 200e-15 0.0 {{output S rising 0} {output CO rising 1}} {S 8e-15 CO 4e-15} 3.3]
 } -result [format %.4e [expr {200e-15 - 4e-15 * 3.3 * 3.3}]]
 
+# the leakage term of an arc's energy, made large enough to matter: 2 uA with A low and
+# 5 uA with A high, against 8.4 fJ from the supply on the first edge
+proc large_leakage_energy {edge} {
+    set text [read_text $::cases/inv_1_small.out]
+    set text [string map {"@leak 0 -6.88394E-12" "@leak 0 -2E-06" "@leak 1 -3.30626E-12" "@leak 1 -5E-06"} $text]
+    set result [parse_case $text]
+    dict get [lindex [dict get $result groups] 0] table 0 1 $edge energy
+}
+
+# at 0.1 ns and 16 fF: the ramp lasts 0.16667 ns and starts 20 ps into each half; the
+# first half runs to 1.45484 ns, the second from there to 3.13641 ns
+test energy-large-leakage-input-rising {the A-rising energy is the supply's, less 6.6 uW before the input's crossing and 16.5 uW after it} -body {
+    set supplied [expr {-2.55063e-15 * 3.3}]
+    set middle [expr {20e-12 + 0.1e-9 / 0.6 / 2}]
+    set leakage [expr {6.6e-6 * $middle + 16.5e-6 * (1.45484e-9 - $middle)}]
+    set hand [expr {($supplied - $leakage) * 1e12}]
+    set table [large_leakage_energy fall]
+    if {abs($table - $hand) > 1e-6 * abs($hand)} {
+        error "table $table pJ, hand calculation $hand pJ"
+    }
+    format %.5f $table
+} -result -0.03140
+
+test energy-large-leakage-input-falling {the A-falling energy is the supply's, less 16.5 uW before the crossing, 6.6 uW after it and the load's CV^2} -body {
+    set supplied [expr {6.48587e-14 * 3.3}]
+    set middle [expr {1.45484e-9 + 20e-12 + 0.1e-9 / 0.6 / 2}]
+    set leakage [expr {16.5e-6 * ($middle - 1.45484e-9) + 6.6e-6 * (3.13641e-9 - $middle)}]
+    set hand [expr {($supplied - $leakage - 16e-15 * 3.3 * 3.3) * 1e12}]
+    set table [large_leakage_energy rise]
+    if {abs($table - $hand) > 1e-6 * abs($hand)} {
+        error "table $table pJ, hand calculation $hand pJ"
+    }
+    format %.5f $table
+} -result 0.02767
+
 # arcs from the function
 
 test half-adder-arcs {an XOR output has an arc for each side state, an AND output one} -body {
@@ -210,6 +290,35 @@ test slowest-state-first {the slower state wins when it comes first} -body {
     dict get $table 0 0 fall
 } -result {delay 0.3 slew 0.04 energy 0.0}
 
+# Liberty text read back
+
+proc written_liberty {} {
+    global work
+    set plan [small_plan]
+    set result [char::tables $plan [char::parse_output $plan [read_text $::cases/inv_1_small.out] ""]]
+    dict set result capacitance A rise_range {0.00411 0.00452}
+    dict set result capacitance A fall_range {0.00433 0.00467}
+    set entry [dict create cell [dict get $plan cell] result $result area 12.21]
+    set text [char::liberty_text ivhalf "written by tests/char.test" [typical] \
+        [dict get $plan slews] [dict get $plan loads] [list $entry]]
+    set path $work/liberty/ivhalf__tt_025C_3v30.lib
+    write_text $path $text
+    return [char::read_liberty $path]
+}
+
+test liberty-slew-thresholds {the written slew thresholds read back as 20 % and 80 % for both edges} -body {
+    set library [written_liberty]
+    lmap name {slew_lower_threshold_pct_rise slew_lower_threshold_pct_fall
+        slew_upper_threshold_pct_rise slew_upper_threshold_pct_fall} {
+        char::liberty_attribute $library $name
+    }
+} -result {20.0 20.0 80.0 80.0}
+
+test liberty-capacitance-ranges {a pin's rise and fall capacitance ranges read back apart and in order} -body {
+    set pin [char::liberty_find [char::liberty_find [written_liberty] cell ivhalf__inv_1] pin A]
+    list [char::liberty_attribute $pin rise_capacitance_range] [char::liberty_attribute $pin fall_capacitance_range]
+} -result {{0.00411 0.00452} {0.00433 0.00467}}
+
 # one table entry against a plain ngspice deck
 
 proc hand_deck_delay {} {
@@ -231,6 +340,35 @@ proc liberty_inv_delay {kind} {
     set table [char::liberty_table [lindex [char::liberty_groups $timing $kind] 0]]
     return [char::interpolate $table 0.1 0.016]
 }
+
+# a small deck built and run, its delay against a plain ngspice deck
+
+proc small_deck_result {} {
+    global work
+    set netlist [file normalize build/extracted/ivhalf__inv_1.spice]
+    set plan [small_plan $netlist]
+    set folder $work/small_deck
+    file delete -force $folder
+    write_text $folder/.spiceinit "set num_threads=1\n"
+    write_text $folder/deck.sp [char::deck $plan $netlist [char::models]]
+    set here [pwd]
+    cd $folder
+    set status [catch {exec ngspice -b deck.sp 2> stderr.txt} stdout]
+    cd $here
+    if {$status} {
+        error "ngspice failed: [string range $stdout end-400 end]"
+    }
+    return [char::tables $plan [char::parse_output $plan $stdout [read_text $folder/stderr.txt]]]
+}
+
+test small-deck-fall-delay {inv_1 A to Y fall delay at 0.1 ns and 16 fF from a 2 by 2 deck agrees with a plain deck within 1 %} -body {
+    set hand [hand_deck_delay]
+    set table [dict get [lindex [dict get [small_deck_result] groups] 0] table 0 1 fall delay]
+    if {![close_to $table $hand 0.01]} {
+        error "small deck $table ns, hand-built deck $hand ns"
+    }
+    return ok
+} -result ok
 
 test hand-deck-fall-delay {inv_1 A to Y fall delay at 0.1 ns and 16 fF agrees with a plain deck within 10 %} -body {
     set hand [hand_deck_delay]
