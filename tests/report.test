@@ -436,6 +436,34 @@ test width-just-past {a width 0.01 um off the hand calculation, the least that t
     verdicts [second::check_widths [second::read_report $folder/comparison.rst]]
 } -result {0 1 1 1 1 1}
 
+# a whole run of report/second_sources.tcl: its exit status and its last line
+
+proc second_sources_run {folder args} {
+    set log $folder/second_sources.txt
+    if {[catch {exec tclsh report/second_sources.tcl {*}$args > $log} message options]} {
+        lassign [dict get $options -errorcode] kind process status
+        if {$kind ne "CHILDSTATUS"} {
+            error $message
+        }
+    } else {
+        set status 0
+    }
+    return [list $status [lindex [split [string trim [read_text $log]] \n] end]]
+}
+
+test count-all-agree {a run in which every width agrees prints 6 of 6 and exits 0} -body {
+    set folder [case_folder count_all_agree]
+    run_report $folder
+    second_sources_run $folder -report $folder/comparison.rst width
+} -result {0 {second sources: 6 of 6 agree}}
+
+test count-one-disagrees {a run in which one width of six disagrees prints 5 of 6 and exits 1} -body {
+    set folder [case_folder count_one_disagrees]
+    run_report $folder
+    edit $folder/comparison.rst "tt_025C_3v30  19.536          16       18.00" "tt_025C_3v30  19.536          16       18.01"
+    second_sources_run $folder -report $folder/comparison.rst width
+} -result {1 {second sources: 5 of 6 agree}}
+
 # the 10 % agreement, from either side
 
 test agreement-just-inside {9.9 % above and below the deck agree} -body {
