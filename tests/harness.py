@@ -1,4 +1,5 @@
 """Reporting shared by the Python test programs: one 'PASS: name' or 'FAIL: name' line a case."""
+import contextlib
 import subprocess
 import sys
 import traceback
@@ -9,11 +10,23 @@ cases = []
 
 def report(name, passed, detail=()):
     if not passed:
-        for line in detail:
-            print(f"    {line}")
+        for item in detail:
+            for line in str(item).splitlines() or [""]:
+                print(f"    {line}")
         failures.append(name)
     print(f"{'PASS' if passed else 'FAIL'}: {name}")
     sys.stdout.flush()
+
+
+@contextlib.contextmanager
+def guarded(name, expected=(AssertionError,)):
+    """Code of one case: an exception in it is the case's FAIL line, and the program goes on.
+    An error of the expected kinds prints its text, any other a traceback."""
+    try:
+        yield
+    except Exception as error:
+        detail = str(error) if isinstance(error, expected) else traceback.format_exc(limit=-4)
+        report(name, False, [detail.rstrip() or type(error).__name__])
 
 
 def run_program(arguments, timeout=60):
@@ -33,17 +46,15 @@ def case(function):
 
 def expect(condition, text=""):
     if not condition:
+        if isinstance(text, (list, tuple)):
+            text = "\n".join(str(line) for line in text)
         raise AssertionError(text)
 
 
 def run_cases(expected=(AssertionError,)):
-    """Run every function marked @case; an error of the expected kinds prints its text, others a traceback."""
+    """Run every function marked @case, each under guarded()."""
     for function in cases:
-        try:
+        with guarded(function.__name__, expected):
             function()
-        except Exception as error:
-            detail = str(error) if isinstance(error, expected) else traceback.format_exc(limit=3)
-            report(function.__name__, False, [detail.rstrip()])
-        else:
             report(function.__name__, True)
     return 1 if failures else 0

@@ -8,7 +8,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 os.chdir(ROOT)
 sys.path.insert(0, str(ROOT / "tests"))
-from harness import report, failures, run_program  # noqa: E402
+from harness import failures, guarded, report, run_program  # noqa: E402
 
 WORK = Path("build/tests/block")
 BENCH = "tests/cases/block/block_tb.v"
@@ -32,13 +32,14 @@ def simulate(name, netlist):
 
 
 def expect_function(name, netlist, correct):
-    vectors, errors, log = simulate(name, netlist)
-    if vectors is None:
-        report(name, False, log)
-    elif correct:
-        report(name, vectors == VECTORS and errors == 0, log[-10:])
-    else:
-        report(name, vectors == VECTORS and errors > 0, log[-10:])
+    with guarded(name):
+        vectors, errors, log = simulate(name, netlist)
+        if vectors is None:
+            report(name, False, log)
+        elif correct:
+            report(name, vectors == VECTORS and errors == 0, log[-10:])
+        else:
+            report(name, vectors == VECTORS and errors > 0, log[-10:])
 
 
 def mutated(source, target, old, new):
@@ -60,14 +61,16 @@ def main():
         ("block_equality_bit_dropped_fails", ".B(same[3])", ".B(same[2])"),
     ]
     for name, old, new in cases:
-        target = mutated("block/ivhalf_block.v", WORK / f"{name}.v", old, new)
-        if target is None:
-            report(name, False, [f"block/ivhalf_block.v has no {old}"])
-            continue
-        expect_function(name, target, False)
+        with guarded(name):
+            target = mutated("block/ivhalf_block.v", WORK / f"{name}.v", old, new)
+            if target is None:
+                report(name, False, [f"block/ivhalf_block.v has no {old}"])
+                continue
+            expect_function(name, target, False)
 
-    vectors, errors, log = simulate("block_missing_netlist", WORK / "absent.v")
-    report("block_missing_netlist_fails", vectors is None, log)
+    with guarded("block_missing_netlist_fails"):
+        vectors, errors, log = simulate("block_missing_netlist", WORK / "absent.v")
+        report("block_missing_netlist_fails", vectors is None, log)
     return 1 if failures else 0
 
 

@@ -10,7 +10,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 os.chdir(ROOT)
 sys.path.insert(0, str(ROOT / "tests"))
-from harness import failures, report  # noqa: E402
+from harness import failures, guarded, report  # noqa: E402
 
 CHECK = "checks/datasheet_pages.py"
 STYLE = "report/datasheet.yaml"
@@ -27,15 +27,16 @@ def run_check(pages, style=STYLE, **tools):
 
 
 def expect(name, pages, passes, needle=None, style=STYLE, **tools):
-    status, lines = run_check(pages, style, **tools)
-    last = lines[-1] if lines else ""
-    if passes:
-        good = status == 0 and last == f"datasheet pages pass ({len(pages)} pages)"
-    else:
-        good = status == 1 and last.startswith("datasheet pages fail (")
-    if needle is not None:
-        good = good and any(needle in line for line in lines[:-1])
-    report(name, good, [f"exit {status}"] + lines)
+    with guarded(name):
+        status, lines = run_check(pages, style, **tools)
+        last = lines[-1] if lines else ""
+        if passes:
+            good = status == 0 and last == f"datasheet pages pass ({len(pages)} pages)"
+        else:
+            good = status == 1 and last.startswith("datasheet pages fail (")
+        if needle is not None:
+            good = good and any(needle in line for line in lines[:-1])
+        report(name, good, [f"exit {status}"] + lines)
 
 
 def script(name, text):
@@ -70,8 +71,10 @@ expect("datasheet_pages_full_page_passes", [CASES / "full_page.rst"], True, "ful
 expect("datasheet_pages_over_page_fails", [CASES / "over_page.rst"], False, "over_page: 2 pages, at most 1 allowed")
 for case, count in (("full_page", 1), ("over_page", 2)):
     # the same two PDFs, counted by another tool
-    pictures = rendered_pages(WORK / "pdf" / f"{case}.pdf")
-    report(f"datasheet_pages_{case}_pdftoppm_draws_{count}", pictures == count, [f"pdftoppm drew {pictures}"])
+    name = f"datasheet_pages_{case}_pdftoppm_draws_{count}"
+    with guarded(name):
+        pictures = rendered_pages(WORK / "pdf" / f"{case}.pdf")
+        report(name, pictures == count, [f"pdftoppm drew {pictures}"])
 expect("datasheet_pages_one_long_page_fails_among_short_ones",
        [CASES / "full_page.rst", CASES / "over_page.rst", f"build/datasheets/{cells[0]}.rst"], False,
        "over_page: 2 pages")
@@ -85,16 +88,18 @@ expect("datasheet_pages_docutils_warning_fails", [CASES / "short_underline.rst"]
        "Title underline too short")
 expect("datasheet_pages_missing_style_fails", [CASES / "full_page.rst"], False, "not found",
        style=CASES / "absent.yaml")
-status, lines = run_check([])
-report("datasheet_pages_no_page_is_a_usage_error", status == 2, [f"exit {status}"] + lines)
+with guarded("datasheet_pages_no_page_is_a_usage_error"):
+    status, lines = run_check([])
+    report("datasheet_pages_no_page_is_a_usage_error", status == 2, [f"exit {status}"] + lines)
 
 # tools that are missing or answer wrongly
 expect("datasheet_pages_missing_rst2pdf_fails", [CASES / "full_page.rst"], False, "not found",
        RST2PDF=str(WORK / "absent" / "rst2pdf"))
 expect("datasheet_pages_missing_pdfinfo_fails", [CASES / "full_page.rst"], False, "pdfinfo not found",
        PDFINFO=str(WORK / "absent" / "pdfinfo"))
-expect("datasheet_pages_rst2pdf_writing_nothing_fails", [CASES / "full_page.rst"], False, "wrote no",
-       RST2PDF=script("silent_rst2pdf", "exit 0\n"))
+with guarded("datasheet_pages_rst2pdf_writing_nothing_fails"):
+    expect("datasheet_pages_rst2pdf_writing_nothing_fails", [CASES / "full_page.rst"], False, "wrote no",
+           RST2PDF=script("silent_rst2pdf", "exit 0\n"))
 answers = {
     "a_word": "Pages:          two\n",
     "no_line": "Title:          x\n",
@@ -102,10 +107,12 @@ answers = {
     "zero": "Pages:          0\n",
 }
 for answer, text in answers.items():
-    fake = script(f"pdfinfo_{answer}", f"cat <<'END'\n{text}END\n")
-    expect(f"datasheet_pages_pdfinfo_{answer}_fails", [CASES / "full_page.rst"], False,
-           "cannot read a page count", PDFINFO=fake)
-expect("datasheet_pages_pdfinfo_failing_fails", [CASES / "full_page.rst"], False, "status 1",
-       PDFINFO=script("pdfinfo_failing", "echo 'Pages: 1'\nexit 1\n"))
+    name = f"datasheet_pages_pdfinfo_{answer}_fails"
+    with guarded(name):
+        fake = script(f"pdfinfo_{answer}", f"cat <<'END'\n{text}END\n")
+        expect(name, [CASES / "full_page.rst"], False, "cannot read a page count", PDFINFO=fake)
+with guarded("datasheet_pages_pdfinfo_failing_fails"):
+    expect("datasheet_pages_pdfinfo_failing_fails", [CASES / "full_page.rst"], False, "status 1",
+           PDFINFO=script("pdfinfo_failing", "echo 'Pages: 1'\nexit 1\n"))
 
 sys.exit(1 if failures else 0)

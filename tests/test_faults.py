@@ -12,7 +12,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 os.chdir(ROOT)
 sys.path.insert(0, str(ROOT / "tests"))
-from harness import failures, report, run_program  # noqa: E402
+from harness import failures, guarded, report, run_program  # noqa: E402
 
 CONFIG = Path(sys.argv[1] if len(sys.argv) > 1 else "signoff/ivhalf.toml")
 WORK = Path("build/ha16")
@@ -137,18 +137,24 @@ def main():
     if failures:
         return 1
 
-    folder = copy_project()
-    status, lines, seconds = run(" ".join(["make"] + [str(view) for view in VIEWS]), folder)
-    print(f"clean views took {seconds:.1f} s")
-    report("clean views build", status == 0, [f"exit {status}"] + lines)
-    if status != 0:
-        print(f"copy kept in {folder.parent}")
+    clean = None
+    with guarded("clean views build"):
+        folder = copy_project()
+        status, lines, seconds = run(" ".join(["make"] + [str(view) for view in VIEWS]), folder)
+        print(f"clean views took {seconds:.1f} s")
+        report("clean views build", status == 0, [f"exit {status}"] + lines)
+        if status != 0:
+            print(f"copy kept in {folder.parent}")
+            return 1
+        clean = (folder / NETLIST).read_text()
+    if clean is None:
         return 1
-    clean = (folder / NETLIST).read_text()
 
-    check_swap(entries["ha16_swap_s_co"], folder, clean)
-    (folder / NETLIST).write_text(clean)
-    check_cut(entries["ha16_cut_a_bar"], folder, clean)
+    with guarded("ha16_swap_s_co"):
+        check_swap(entries["ha16_swap_s_co"], folder, clean)
+    with guarded("ha16_cut_a_bar"):
+        (folder / NETLIST).write_text(clean)
+        check_cut(entries["ha16_cut_a_bar"], folder, clean)
 
     if failures:
         print(f"copy kept in {folder.parent}")
