@@ -60,7 +60,7 @@ def library(config_path):
     missing = [cell for cell in cells if cell not in sizes]
     if missing:
         raise RowError(f"{config_path}: no LEF SIZE for {', '.join(missing)}")
-    return cells, sizes
+    return sizes
 
 
 # DEF
@@ -207,7 +207,7 @@ def runs(indices):
         yield start, previous + 1
 
 
-def check_rows(def_path, sizes, cells):
+def check_rows(def_path, sizes):
     """Problems of the placement in def_path; an empty list is a pass."""
     units, rows, components = read_def(def_path)
     occupancy, problems = site_map(units, rows, components, sizes)
@@ -220,10 +220,6 @@ def check_rows(def_path, sizes, cells):
         for index, names in enumerate(sites):
             if len(names) > 1:
                 problems.append(f"{row['name']}: site {index} holds {', '.join(names)}")
-    used = {component["master"] for component in components}
-    for cell in cells:
-        if cell not in used:
-            problems.append(f"row cell {cell} is not used")
     return problems
 
 
@@ -322,8 +318,8 @@ def main(argv):
         return 2
     config_path, def_path = argv[1], argv[2]
     try:
-        cells, sizes = library(config_path)
-        problems = check_rows(def_path, sizes, cells)
+        sizes = library(config_path)
+        problems = check_rows(def_path, sizes)
         if len(argv) == 4:
             height, bands = template_bands()
             problems += check_bands(argv[3], def_path, height, bands)
@@ -336,8 +332,7 @@ def main(argv):
     if problems:
         print(f"rows: failed: {len(problems)} problems in {def_path}")
         return 1
-    print(f"rows: every site filled, {len(cells)} row cells used"
-          + (", marker bands whole" if len(argv) == 4 else "") + f" in {def_path}")
+    print("rows: every site filled" + (", marker bands whole" if len(argv) == 4 else "") + f" in {def_path}")
     return 0
 
 

@@ -36,7 +36,7 @@ Findings R1 to R14 come from the design review of the plan, held before any layo
      - The final block places no inv_1, so signoff's routed check fails once it replaces the first block.
      - serious
      - inv_1 gives the not-equal output of the final block.
-     - The final block (block/ivhalf_block.v) takes its not-equal output from inv_1. tests/test_rows.py: the routed block uses every row cell, and a DEF without inv_1 must fail; signoff routed.
+     - The final block (block/ivhalf_block.v) takes its not-equal output from inv_1. signoff's routed check requires the routed block to use every row cell as it is now drawn, and the project does not repeat it.
    * - R6
      - The planted faults cannot be caught by an ordinary build: the cut fault stops characterisation, and the swap fault fails inside extraction.
      - serious

@@ -8,7 +8,7 @@ import klayout.db as db
 ROOT = Path(__file__).resolve().parent.parent
 os.chdir(ROOT)
 sys.path.insert(0, str(ROOT / "tests"))
-from harness import failures, report, run_program  # noqa: E402
+from harness import failures, guarded, report, run_program  # noqa: E402
 sys.path.insert(0, str(ROOT / "checks"))
 import rows  # noqa: E402
 
@@ -22,35 +22,31 @@ def program(*arguments):
 
 
 def expect_rows(name, def_path, passes, needle=None):
-    status, lines = program(LIBRARY, def_path)
-    if passes:
-        good = status == 0 and lines[-1:] and lines[-1].startswith("rows: every site filled")
-    else:
-        good = status == 1 and lines[-1:] and lines[-1].startswith("rows: failed") \
-            and (needle is None or any(needle in line for line in lines))
-    report(name, bool(good), [f"exit {status}"] + lines)
+    with guarded(name):
+        status, lines = program(LIBRARY, def_path)
+        if passes:
+            good = status == 0 and lines[-1:] and lines[-1].startswith("rows: every site filled")
+        else:
+            good = status == 1 and lines[-1:] and lines[-1].startswith("rows: failed") \
+                and (needle is None or any(needle in line for line in lines))
+        report(name, bool(good), [f"exit {status}"] + lines)
 
 
 def expect_problems(name, function, wanted):
     """The function must return problems, one of which contains wanted."""
-    try:
+    with guarded(name):
         problems = function()
-    except Exception as error:
-        report(name, False, [f"{type(error).__name__}: {error}"])
-        return
-    report(name, any(wanted in problem for problem in problems), problems or ["no problem found"])
+        report(name, any(wanted in problem for problem in problems), problems or ["no problem found"])
 
 
 def expect_error(name, function):
-    try:
-        problems = function()
-    except rows.RowError:
-        report(name, True)
-        return
-    except Exception as error:
-        report(name, False, [f"{type(error).__name__} instead of RowError: {error}"])
-        return
-    report(name, False, problems or ["passed"])
+    with guarded(name):
+        try:
+            problems = function()
+        except rows.RowError:
+            report(name, True)
+            return
+        report(name, False, problems or ["passed"])
 
 
 # synthetic GDS of the two rows of the DEF cases, with every band drawn
@@ -87,56 +83,54 @@ def main():
     expect_rows("rows_full_passes", CASES / "full.def", True)
     expect_rows("rows_one_site_gap_fails", CASES / "gap.def", False, "ROW_1: gap of 1 site at x = 2.400 um")
     expect_rows("rows_gap_at_row_end_fails", CASES / "end_gap.def", False, "ROW_0: gap of 1 site at x = 4.320 um")
-    expect_rows("rows_unused_cell_fails", CASES / "unused.def", False, "row cell ivhalf__inv_1 is not used")
     expect_rows("rows_overlap_fails", CASES / "overlap.def", False, "site 1 holds i0, t8")
     expect_rows("rows_off_grid_fails", CASES / "off_grid.def", False, "i0: off the site grid")
     expect_rows("rows_foreign_cell_fails", CASES / "foreign.def", False, "not a row cell of the library")
     expect_rows("rows_garbled_def_fails", CASES / "garbled.def", False, "no complete COMPONENTS section")
     expect_rows("rows_missing_def_fails", CASES / "absent.def", False)
-    binary = WORK / "binary.def"
-    binary.write_bytes(bytes(range(256)))
-    expect_rows("rows_binary_def_fails", binary, False)
-    status, lines = program(LIBRARY)
-    report("rows_usage_fails", status == 2, [f"exit {status}"] + lines)
-
-    # library taken from the configuration
-    cells, sizes = rows.library(str(LIBRARY))
-    expect_problems("rows_cell_list_longer_than_block_fails",
-                    lambda: rows.check_rows(CASES / "full.def", sizes, cells + ["ivhalf__tap_1_extra"]),
-                    "row cell ivhalf__tap_1_extra is not used")
-    status, lines = program(CASES / "absent.toml", CASES / "full.def")
-    report("rows_missing_config_fails", status == 1 and lines[-1:] and lines[-1].startswith("rows: failed"),
-           [f"exit {status}"] + lines)
+    with guarded("rows_binary_def_fails"):
+        binary = WORK / "binary.def"
+        binary.write_bytes(bytes(range(256)))
+        expect_rows("rows_binary_def_fails", binary, False)
+    with guarded("rows_usage_fails"):
+        status, lines = program(LIBRARY)
+        report("rows_usage_fails", status == 2, [f"exit {status}"] + lines)
+    with guarded("rows_missing_config_fails"):
+        status, lines = program(CASES / "absent.toml", CASES / "full.def")
+        report("rows_missing_config_fails", status == 1 and lines[-1:] and lines[-1].startswith("rows: failed"),
+               [f"exit {status}"] + lines)
 
     # marker bands
     full = CASES / "full.def"
-    height, bands = rows.template_bands()
-    whole = band_gds(WORK / "whole.gds")
-    try:
-        problems = rows.check_bands(whole, full, height, bands)
+
+    def bands_of(name, **options):
+        height, bands = rows.template_bands()
+        return rows.check_bands(band_gds(WORK / f"{name}.gds", **options), full, height, bands)
+
+    with guarded("bands_whole_pass"):
+        problems = bands_of("whole")
         report("bands_whole_pass", not problems, problems)
-    except Exception as error:
-        report("bands_whole_pass", False, [f"{type(error).__name__}: {error}"])
     # one 5 nm notch, the GDS grid, in the mirrored row
-    notch = band_gds(WORK / "notch.gds", cut=("HVNTM", db.DBox(2.0, 4.07, 2.005, 8.14)))
     expect_problems("bands_hvntm_notch_in_mirrored_row_fails",
-                    lambda: rows.check_bands(notch, full, height, bands), "ROW_1: HVNTM missing")
-    split = band_gds(WORK / "split.gds", cut=("NSDM", db.DBox(2.4, 0, 2.405, 8.14)))
+                    lambda: bands_of("notch", cut=("HVNTM", db.DBox(2.0, 4.07, 2.005, 8.14))), "ROW_1: HVNTM missing")
     expect_problems("bands_upper_implant_split_fails",
-                    lambda: rows.check_bands(split, full, height, bands), "PSDM|NSDM missing")
-    unmirrored = band_gds(WORK / "unmirrored.gds", mirror_second=False)
+                    lambda: bands_of("split", cut=("NSDM", db.DBox(2.4, 0, 2.405, 8.14))), "PSDM|NSDM missing")
     expect_problems("bands_unmirrored_row_fails",
-                    lambda: rows.check_bands(unmirrored, full, height, bands), "ROW_1: HVNTM missing")
-    expect_error("bands_missing_gds_fails",
-                 lambda: rows.check_bands(WORK / "absent.gds", full, height, bands))
-    garbled = WORK / "garbled.gds"
-    garbled.write_text("not a GDS stream\n")
-    expect_error("bands_garbled_gds_fails", lambda: rows.check_bands(garbled, full, height, bands))
+                    lambda: bands_of("unmirrored", mirror_second=False), "ROW_1: HVNTM missing")
+    with guarded("bands_missing_gds_fails"):
+        height, bands = rows.template_bands()
+        expect_error("bands_missing_gds_fails", lambda: rows.check_bands(WORK / "absent.gds", full, height, bands))
+    with guarded("bands_garbled_gds_fails"):
+        height, bands = rows.template_bands()
+        garbled = WORK / "garbled.gds"
+        garbled.write_text("not a GDS stream\n")
+        expect_error("bands_garbled_gds_fails", lambda: rows.check_bands(garbled, full, height, bands))
     expect_error("bands_missing_template_fails", lambda: rows.template_bands("tech/absent.tcl"))
 
     # the routed block itself
-    status, lines = program("signoff/ivhalf.toml", "build/block/final.def", "build/block/final.gds")
-    report("routed_block_rows_and_bands", status == 0, [f"exit {status}"] + lines)
+    with guarded("routed_block_rows_and_bands"):
+        status, lines = program("signoff/ivhalf.toml", "build/block/final.def", "build/block/final.gds")
+        report("routed_block_rows_and_bands", status == 0, [f"exit {status}"] + lines)
 
     return 1 if failures else 0
 

@@ -1,4 +1,4 @@
-# every site of both rows covered, both row cells used
+# every site of both rows covered
 VERSION 5.8 ;
 DIVIDERCHAR "/" ;
 BUSBITCHARS "[]" ;
