@@ -7,7 +7,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 os.chdir(ROOT)
 sys.path.insert(0, str(ROOT / "tests"))
-from harness import failures, report, run_program  # noqa: E402
+from harness import failures, guarded, report, run_program  # noqa: E402
 
 CHECK = "checks/device_count.py"
 CASES = Path("tests/cases/device_count")
@@ -19,16 +19,17 @@ def run_check(*arguments):
 
 def expect(name, netlist, cell, passes, needle=None, width=None):
     """Run the check on one netlist; needle is text that a line must hold."""
-    status, lines = run_check("--netlist", netlist, cell)
-    if passes:
-        good = status == 0 and f"{cell}: device count pass" in lines
-    else:
-        good = status == 1 and f"{cell}: device count fail" in lines
-    if needle is not None:
-        good = good and any(needle in line for line in lines)
-    if width is not None:
-        good = good and any(re.fullmatch(rf"{cell}: \d+ devices, gate width {width} um", line) for line in lines)
-    report(name, good, [f"exit {status}"] + lines)
+    with guarded(name):
+        status, lines = run_check("--netlist", netlist, cell)
+        if passes:
+            good = status == 0 and f"{cell}: device count pass" in lines
+        else:
+            good = status == 1 and f"{cell}: device count fail" in lines
+        if needle is not None:
+            good = good and any(needle in line for line in lines)
+        if width is not None:
+            good = good and any(re.fullmatch(rf"{cell}: \d+ devices, gate width {width} um", line) for line in lines)
+        report(name, good, [f"exit {status}"] + lines)
 
 
 expect("built ivhalf__ha16_1 has 16 devices and 18 um of gate", f"build/extracted/{HA16}.spice", HA16,
@@ -39,12 +40,29 @@ expect("a thin-oxide nfet fails", CASES / "ha16_thin.spice", HA16, False, "sky13
 expect("W on a continuation line is read", CASES / "ha16_continuation.spice", HA16, True,
        f"{HA16}: 16 devices", "18.000")
 expect("an unreadable W fails", CASES / "ha16_garbled.spice", HA16, False, "cannot read W=1.5.0")
+expect("W in quotes and braces is read", CASES / "ha16_quoted.spice", HA16, True, f"{HA16}: 16 devices", "18.000")
+expect("W with a suffix n or u is read", CASES / "ha16_suffix.spice", HA16, True, f"{HA16}: 16 devices", "18.000")
+
+# multiplier
+expect("m=2 counts twice", CASES / "ha16_m2.spice", HA16, True, f"{HA16}: 16 devices", "18.000")
+expect("m=0 is refused", CASES / "ha16_m0.spice", HA16, False, "cannot read m=0 of X3")
+expect("m=1.5 is refused", CASES / "ha16_m_fraction.spice", HA16, False, "cannot read m=1.5 of X3")
+expect("nf=2 counts once and keeps W", CASES / "ha16_nf2.spice", HA16, True, f"{HA16}: 16 devices", "18.000")
+
+# widths read as um lie from 0.1 to 100
+expect("W of 0.15 um passes", CASES / "ha16_width_0.15.spice", HA16, True, f"{HA16}: 16 devices", "17.400")
+expect("W of 0.1 um passes", CASES / "ha16_width_0.1.spice", HA16, True, f"{HA16}: 16 devices", "17.350")
+expect("W of 0.0999 um fails", CASES / "ha16_width_0.0999.spice", HA16, False, "W=0.0999 of X0 is no width in um")
+expect("W of 100 um passes", CASES / "ha16_width_100.spice", HA16, True, f"{HA16}: 16 devices", "117.250")
+expect("W of 100.001 um fails", CASES / "ha16_width_100.001.spice", HA16, False,
+       "W=100.001 of X0 is no width in um")
 expect("a netlist without .ends fails", CASES / "ha16_truncated.spice", HA16, False, "has no .ends")
 expect("a missing netlist fails", CASES / "absent.spice", HA16, False, "not found")
 expect("ivhalf__ha18_1 expects 18", CASES / "ha18_16.spice", "ivhalf__ha18_1", False, "16 devices, 18 expected")
 expect("the wrong cell's netlist fails", CASES / "ha18_16.spice", HA16, False, f"has no .subckt {HA16}")
 
-status, lines = run_check("--netlist", CASES / "ha16_15.spice", "ivhalf__inv_1")
-report("a cell outside the table is refused", status == 2, [f"exit {status}"] + lines)
+with guarded("a cell outside the table is refused"):
+    status, lines = run_check("--netlist", CASES / "ha16_15.spice", "ivhalf__inv_1")
+    report("a cell outside the table is refused", status == 2, [f"exit {status}"] + lines)
 
 sys.exit(1 if failures else 0)
