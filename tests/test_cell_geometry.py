@@ -11,7 +11,7 @@ import klayout.db as db
 ROOT = Path(__file__).resolve().parent.parent
 os.chdir(ROOT)
 sys.path.insert(0, str(ROOT / "tests"))
-from harness import failures, report, run_program  # noqa: E402
+from harness import failures, guarded, report, run_program  # noqa: E402
 sys.path.insert(0, str(ROOT / "checks"))
 import cell_geometry  # noqa: E402
 
@@ -27,31 +27,29 @@ def run_check(cell, gds, lef):
 
 
 def expect_program(name, cell, gds, lef, passes, needle=None):
-    status, lines = run_check(cell, gds, lef)
-    last = lines[-1] if lines else ""
-    if passes:
-        good = status == 0 and last == f"{cell}: geometry pass"
-    else:
-        good = (status == 1 and re.fullmatch(rf"{re.escape(cell)}: geometry fail \(\d+ findings\)", last)
-                and (needle is None or any(needle in line for line in lines[:-1])))
-    report(name, bool(good), [f"exit {status}"] + lines)
+    with guarded(name):
+        status, lines = run_check(cell, gds, lef)
+        last = lines[-1] if lines else ""
+        if passes:
+            good = status == 0 and last == f"{cell}: geometry pass"
+        else:
+            good = (status == 1 and re.fullmatch(rf"{re.escape(cell)}: geometry fail \(\d+ findings\)", last)
+                    and (needle is None or any(needle in line for line in lines[:-1])))
+        report(name, bool(good), [f"exit {status}"] + lines)
 
 
 def expect_findings(name, cell, gds, lef, wanted=None, unwanted=None):
     """wanted: text that some finding must contain; unwanted: prefixes that none may have."""
-    try:
+    with guarded(name):
         findings = cell_geometry.check(cell, str(gds), str(lef))
-    except Exception as error:
-        report(name, False, [f"{type(error).__name__}: {error}"])
-        return
-    good = True
-    if wanted is not None:
-        good = any(wanted in finding for finding in findings)
-    elif unwanted is None:
-        good = not findings
-    if unwanted is not None:
-        good = good and not any(finding.startswith(unwanted) for finding in findings)
-    report(name, good, findings or ["no findings"])
+        good = True
+        if wanted is not None:
+            good = any(wanted in finding for finding in findings)
+        elif unwanted is None:
+            good = not findings
+        if unwanted is not None:
+            good = good and not any(finding.startswith(unwanted) for finding in findings)
+        report(name, good, findings or ["no findings"])
 
 
 # built views
@@ -177,6 +175,11 @@ def resize(dwidth, dheight):
     return change
 
 
+def written(path, data):
+    Path(path).write_bytes(data)
+    return path
+
+
 def main():
     WORK.mkdir(parents=True, exist_ok=True)
     cells = library_cells()
@@ -188,7 +191,9 @@ def main():
         else:
             report(f"geometry_{cell}", False, ["make failed"] + log)
 
-    errors = build_magic_cases()
+    errors = {case: "the magic cases were not drawn" for case in MAGIC_CASES}
+    with guarded("geometry_magic_cases_drawn"):
+        errors = build_magic_cases()
     cases = [
         ("geometry_area_diffusion_0.180_fails", "edge_180", "area: HVI 75/20 crosses the left edge by 0.005 um",
          ("error:",)),
@@ -210,76 +215,91 @@ def main():
     # LEF size against the boundary
     for name, dwidth, dheight in [("wider_0.005", 0.005, 0), ("narrower_0.005", -0.005, 0),
                                   ("taller_0.005", 0, 0.005), ("wider_0.001", 0.001, 0)]:
-        lef = edit_lef(inv_lef, WORK / f"size_{name}.lef", resize(dwidth, dheight))
-        expect_program(f"geometry_lef_size_{name}_fails", INV, inv_gds, lef, False, "area: LEF SIZE")
-    lef = edit_lef(inv_lef, WORK / "origin_offset.lef",
-                   lambda text: text.replace("ORIGIN 0.000 0.000 ;", "ORIGIN 0.005 0.000 ;"))
-    expect_program("geometry_lef_origin_offset_fails", INV, inv_gds, lef, False, "area: LEF ORIGIN")
+        with guarded(f"geometry_lef_size_{name}_fails"):
+            lef = edit_lef(inv_lef, WORK / f"size_{name}.lef", resize(dwidth, dheight))
+            expect_program(f"geometry_lef_size_{name}_fails", INV, inv_gds, lef, False, "area: LEF SIZE")
+    with guarded("geometry_lef_origin_offset_fails"):
+        lef = edit_lef(inv_lef, WORK / "origin_offset.lef",
+                       lambda text: text.replace("ORIGIN 0.000 0.000 ;", "ORIGIN 0.005 0.000 ;"))
+        expect_program("geometry_lef_origin_offset_fails", INV, inv_gds, lef, False, "area: LEF ORIGIN")
 
     # input errors
-    text_file = WORK / "garbled.gds"
-    text_file.write_text("this is not a GDS stream\n")
-    empty = WORK / "empty.gds"
-    empty.write_bytes(b"")
-    no_boundary = edit_gds(inv_gds, WORK / "no_boundary.gds", clear=[(235, 4)])
-    two_tops = edit_gds(inv_gds, WORK / "two_tops.gds", extra_top=True)
-    renamed = edit_gds(inv_gds, WORK / "renamed.gds", rename="ivhalf__other_1")
-    no_size = edit_lef(inv_lef, WORK / "no_size.lef", lambda text: re.sub(r"\n *SIZE [^\n]*", "", text))
-    garbled_size = edit_lef(inv_lef, WORK / "garbled_size.lef",
-                            lambda text: re.sub(r"SIZE ([\d.]+) BY", r"SIZE \1 B", text))
-    letter_size = edit_lef(inv_lef, WORK / "letter_size.lef",
-                           lambda text: re.sub(r"SIZE 1", r"SIZE l", text))
-    two_sizes = edit_lef(inv_lef, WORK / "two_sizes.lef",
-                         lambda text: re.sub(r"(\n *SIZE [^\n]*)", r"\1\1", text))
-    no_macro = edit_lef(inv_lef, WORK / "no_macro.lef", lambda text: text.replace(INV, "ivhalf__other_1"))
-    no_end = edit_lef(inv_lef, WORK / "no_end.lef", lambda text: text.replace(f"END {INV}", "END"))
-    garbled_origin = edit_lef(inv_lef, WORK / "garbled_origin.lef",
-                              lambda text: text.replace("ORIGIN 0.000 0.000 ;", "ORIGIN 0.000 ;"))
     absent = WORK / "absent"
     inputs = [
-        ("missing_gds", absent / f"{INV}.gds", inv_lef),
-        ("garbled_gds", text_file, inv_lef),
-        ("empty_gds", empty, inv_lef),
-        ("gds_without_boundary", no_boundary, inv_lef),
-        ("gds_with_two_top_cells", two_tops, inv_lef),
-        ("gds_of_another_cell", renamed, inv_lef),
-        ("missing_lef", inv_gds, absent / f"{INV}.lef"),
-        ("lef_without_macro", inv_gds, no_macro),
-        ("lef_without_end", inv_gds, no_end),
-        ("lef_without_size", inv_gds, no_size),
-        ("lef_with_garbled_size", inv_gds, garbled_size),
-        ("lef_with_letter_in_size", inv_gds, letter_size),
-        ("lef_with_two_sizes", inv_gds, two_sizes),
-        ("lef_with_garbled_origin", inv_gds, garbled_origin),
-        ("gds_directory", WORK, inv_lef),
+        ("missing_gds", lambda: absent / f"{INV}.gds", lambda: inv_lef),
+        ("garbled_gds", lambda: written(WORK / "garbled.gds", b"this is not a GDS stream\n"), lambda: inv_lef),
+        ("empty_gds", lambda: written(WORK / "empty.gds", b""), lambda: inv_lef),
+        ("gds_without_boundary", lambda: edit_gds(inv_gds, WORK / "no_boundary.gds", clear=[(235, 4)]),
+         lambda: inv_lef),
+        ("gds_with_two_top_cells", lambda: edit_gds(inv_gds, WORK / "two_tops.gds", extra_top=True),
+         lambda: inv_lef),
+        ("gds_of_another_cell", lambda: edit_gds(inv_gds, WORK / "renamed.gds", rename="ivhalf__other_1"),
+         lambda: inv_lef),
+        ("missing_lef", lambda: inv_gds, lambda: absent / f"{INV}.lef"),
+        ("lef_without_macro", lambda: inv_gds,
+         lambda: edit_lef(inv_lef, WORK / "no_macro.lef", lambda text: text.replace(INV, "ivhalf__other_1"))),
+        ("lef_without_end", lambda: inv_gds,
+         lambda: edit_lef(inv_lef, WORK / "no_end.lef", lambda text: text.replace(f"END {INV}", "END"))),
+        ("lef_without_size", lambda: inv_gds,
+         lambda: edit_lef(inv_lef, WORK / "no_size.lef", lambda text: re.sub(r"\n *SIZE [^\n]*", "", text))),
+        ("lef_with_garbled_size", lambda: inv_gds,
+         lambda: edit_lef(inv_lef, WORK / "garbled_size.lef",
+                          lambda text: re.sub(r"SIZE ([\d.]+) BY", r"SIZE \1 B", text))),
+        ("lef_with_letter_in_size", lambda: inv_gds,
+         lambda: edit_lef(inv_lef, WORK / "letter_size.lef", lambda text: re.sub(r"SIZE 1", r"SIZE l", text))),
+        ("lef_with_two_sizes", lambda: inv_gds,
+         lambda: edit_lef(inv_lef, WORK / "two_sizes.lef",
+                          lambda text: re.sub(r"(\n *SIZE [^\n]*)", r"\1\1", text))),
+        ("lef_with_garbled_origin", lambda: inv_gds,
+         lambda: edit_lef(inv_lef, WORK / "garbled_origin.lef",
+                          lambda text: text.replace("ORIGIN 0.000 0.000 ;", "ORIGIN 0.000 ;"))),
+        ("gds_directory", lambda: WORK, lambda: inv_lef),
     ]
     for name, gds, lef in inputs:
-        expect_program(f"geometry_{name}_fails", INV, gds, lef, False, ": error:")
+        with guarded(f"geometry_{name}_fails"):
+            expect_program(f"geometry_{name}_fails", INV, gds(), lef(), False, ": error:")
 
-    # layers past the box
+    # layers past the box, each named with its GDS number
     width = 1.44
     overhangs = [
-        ("poly_right_0.005_on_inv_fails", INV, inv_gds, inv_lef, (66, 20, (1.2, 1.0, width + 0.005, 1.2)), "right"),
-        ("diff_left_0.001_on_inv_fails", INV, inv_gds, inv_lef, (65, 20, (-0.001, 1.0, 0.3, 1.2)), "left"),
-        ("poly_bottom_on_tap_fails", TAP, tap_gds, tap_lef, (66, 20, (0.1, -0.005, 0.3, 0.2)), "bottom"),
-        ("met1_below_rail_band_fails", INV, inv_gds, inv_lef, (68, 20, (0.2, -0.26, 0.4, 0.0)), "bottom"),
-        ("li1_above_rail_band_fails", INV, inv_gds, inv_lef, (67, 20, (0.2, 4.0, 0.4, 4.33)), "top"),
-        ("met1_rail_past_right_edge_fails", INV, inv_gds, inv_lef, (68, 20, (1.3, -0.2, width + 0.005, 0.2)), "right"),
-        ("li1_pin_left_of_box_fails", INV, inv_gds, inv_lef, (67, 16, (-0.005, 2.0, 0.2, 2.2)), "left"),
-        ("nwell_left_on_inv_fails", INV, inv_gds, inv_lef, (64, 20, (-0.005, 2.0, 0.2, 3.0)), "left"),
-        ("hvi_top_on_inv_fails", INV, inv_gds, inv_lef, (75, 20, (0.2, 4.0, 0.4, 4.075)), "top"),
-        ("psdm_right_on_inv_fails", INV, inv_gds, inv_lef, (94, 20, (1.2, 3.0, width + 0.3, 3.5)), "right"),
+        ("poly_right_0.005_on_inv_fails", INV, inv_gds, inv_lef, (66, 20, (1.2, 1.0, width + 0.005, 1.2)),
+         "poly 66/20 crosses the right edge by 0.005 um"),
+        ("diff_left_0.001_on_inv_fails", INV, inv_gds, inv_lef, (65, 20, (-0.001, 1.0, 0.3, 1.2)),
+         "diff 65/20 crosses the left edge by 0.001 um"),
+        ("licon_left_0.005_on_inv_fails", INV, inv_gds, inv_lef, (66, 44, (-0.005, 1.0, 0.165, 1.17)),
+         "licon 66/44 crosses the left edge by 0.005 um"),
+        ("poly_bottom_on_tap_fails", TAP, tap_gds, tap_lef, (66, 20, (0.1, -0.005, 0.3, 0.2)),
+         "poly 66/20 crosses the bottom edge by 0.005 um"),
+        ("met1_below_rail_band_fails", INV, inv_gds, inv_lef, (68, 20, (0.2, -0.26, 0.4, 0.0)),
+         "met1 68/20 crosses the bottom edge by 0.260 um beyond its rail band"),
+        ("li1_above_rail_band_fails", INV, inv_gds, inv_lef, (67, 20, (0.2, 4.0, 0.4, 4.33)),
+         "li1 67/20 crosses the top edge by 0.260 um beyond its rail band"),
+        ("met1_rail_past_right_edge_fails", INV, inv_gds, inv_lef, (68, 20, (1.3, -0.2, width + 0.005, 0.2)),
+         "met1 68/20 crosses the right edge by 0.005 um beyond its rail band"),
+        ("li1_pin_left_of_box_fails", INV, inv_gds, inv_lef, (67, 16, (-0.005, 2.0, 0.2, 2.2)),
+         "li1 pin 67/16 crosses the left edge by 0.005 um"),
+        ("nwell_left_on_inv_fails", INV, inv_gds, inv_lef, (64, 20, (-0.005, 2.0, 0.2, 3.0)),
+         "nwell 64/20 crosses the left edge by 0.005 um"),
+        ("hvi_top_on_inv_fails", INV, inv_gds, inv_lef, (75, 20, (0.2, 4.0, 0.4, 4.075)),
+         "HVI 75/20 crosses the top edge by 0.005 um"),
+        ("psdm_right_on_inv_fails", INV, inv_gds, inv_lef, (94, 20, (1.2, 3.0, width + 0.3, 3.5)),
+         "PSDM 94/20 crosses the right edge by 0.300 um"),
+        ("unnamed_layer_right_on_inv_fails", INV, inv_gds, inv_lef, (81, 4, (1.2, 1.0, width + 0.005, 1.2)),
+         "area: 81/4 crosses the right edge by 0.005 um"),
     ]
-    for name, cell, gds, lef, (layer, datatype, box), edge in overhangs:
-        edited = edit_gds(gds, WORK / f"{name}.gds", add=[(layer, datatype, box)])
-        expect_findings(f"geometry_{name}", cell, edited, lef, f"crosses the {edge} edge")
+    for name, cell, gds, lef, (layer, datatype, box), wanted in overhangs:
+        with guarded(f"geometry_{name}"):
+            edited = edit_gds(gds, WORK / f"{name}.gds", add=[(layer, datatype, box)])
+            expect_findings(f"geometry_{name}", cell, edited, lef, wanted)
 
-    edited = edit_gds(inv_gds, WORK / "label_below_rail_band.gds", labels=[(68, 5, "VGND", 0.72, -0.26)])
-    expect_findings("geometry_met1_label_below_rail_band_fails", INV, edited, inv_lef,
-                    "met1 label 68/5 crosses the bottom edge by 0.260 um")
-    edited = edit_gds(inv_gds, WORK / "label_right_of_box.gds", labels=[(67, 5, "Y", width + 0.001, 2.0)])
-    expect_findings("geometry_li1_label_right_of_box_fails", INV, edited, inv_lef,
-                    "li1 label 67/5 crosses the right edge by 0.001 um")
+    with guarded("geometry_met1_label_below_rail_band_fails"):
+        edited = edit_gds(inv_gds, WORK / "label_below_rail_band.gds", labels=[(68, 5, "VGND", 0.72, -0.26)])
+        expect_findings("geometry_met1_label_below_rail_band_fails", INV, edited, inv_lef,
+                        "met1 label 68/5 crosses the bottom edge by 0.260 um")
+    with guarded("geometry_li1_label_right_of_box_fails"):
+        edited = edit_gds(inv_gds, WORK / "label_right_of_box.gds", labels=[(67, 5, "Y", width + 0.001, 2.0)])
+        expect_findings("geometry_li1_label_right_of_box_fails", INV, edited, inv_lef,
+                        "li1 label 67/5 crosses the right edge by 0.001 um")
 
     excused = [
         ("nwell_left_on_tap_passes", (64, 20, (-0.215, 2.0, 0.2, 3.0))),
@@ -288,16 +308,20 @@ def main():
         ("nsdm_bottom_on_tap_passes", (93, 44, (0.1, -0.1, 0.3, 0.2))),
     ]
     for name, (layer, datatype, box) in excused:
-        edited = edit_gds(tap_gds, WORK / f"{name}.gds", add=[(layer, datatype, box)])
-        expect_findings(f"geometry_{name}", TAP, edited, tap_lef)
-    edited = edit_gds(tap_gds, WORK / "nwell_past_overhang.gds", add=[(64, 20, (-0.22, 2.0, 0.2, 3.0))])
-    expect_findings("geometry_nwell_past_overhang_on_tap_fails", TAP, edited, tap_lef,
-                    "nwell 64/20 crosses the left edge by 0.220 um beyond the 0.215 um")
-    edited = edit_gds(tap_gds, WORK / "hvi_past_overhang.gds", add=[(75, 20, (0.1, 4.0, 0.3, 4.29))])
-    expect_findings("geometry_hvi_past_overhang_on_tap_fails", TAP, edited, tap_lef,
-                    "HVI 75/20 crosses the top edge by 0.220 um beyond the 0.215 um")
-    edited = edit_gds(inv_gds, WORK / "met1_at_rail_band_limit.gds", add=[(68, 20, (0.2, -0.255, 0.4, 0.0))])
-    expect_findings("geometry_met1_at_rail_band_limit_passes", INV, edited, inv_lef)
+        with guarded(f"geometry_{name}"):
+            edited = edit_gds(tap_gds, WORK / f"{name}.gds", add=[(layer, datatype, box)])
+            expect_findings(f"geometry_{name}", TAP, edited, tap_lef)
+    with guarded("geometry_nwell_past_overhang_on_tap_fails"):
+        edited = edit_gds(tap_gds, WORK / "nwell_past_overhang.gds", add=[(64, 20, (-0.22, 2.0, 0.2, 3.0))])
+        expect_findings("geometry_nwell_past_overhang_on_tap_fails", TAP, edited, tap_lef,
+                        "nwell 64/20 crosses the left edge by 0.220 um beyond the 0.215 um")
+    with guarded("geometry_hvi_past_overhang_on_tap_fails"):
+        edited = edit_gds(tap_gds, WORK / "hvi_past_overhang.gds", add=[(75, 20, (0.1, 4.0, 0.3, 4.29))])
+        expect_findings("geometry_hvi_past_overhang_on_tap_fails", TAP, edited, tap_lef,
+                        "HVI 75/20 crosses the top edge by 0.220 um beyond the 0.215 um")
+    with guarded("geometry_met1_at_rail_band_limit_passes"):
+        edited = edit_gds(inv_gds, WORK / "met1_at_rail_band_limit.gds", add=[(68, 20, (0.2, -0.255, 0.4, 0.0))])
+        expect_findings("geometry_met1_at_rail_band_limit_passes", INV, edited, inv_lef)
 
     # markers at the side edges
     markers = [
@@ -308,14 +332,16 @@ def main():
         ("psdm_off_left_edge_fails", [(94, 20, (0, 0, 0.001, 4.07))], "PSDM 94/20 is absent from the left"),
     ]
     for name, cuts, wanted in markers:
-        edited = edit_gds(inv_gds, WORK / f"{name}.gds", cut=cuts)
-        expect_findings(f"geometry_{name}", INV, edited, inv_lef, wanted)
-    edited = edit_gds(tap_gds, WORK / "psdm_right_on_tap.gds", add=[(94, 20, (0.3, 3.0, 0.68, 3.5))])
-    expect_findings("geometry_psdm_right_on_tap_fails_markers_only", TAP, edited, tap_lef,
-                    "PSDM 94/20 covers y 0.000 to 0.570, 3.690 to 4.070 on the left edge but", ("area:", "error:"))
-    edited = edit_gds(tap_gds, WORK / "hvntm_off_tap_edges.gds", clear=[(125, 20)])
-    expect_findings("geometry_hvntm_missing_on_tap_fails", TAP, edited, tap_lef, "HVNTM 125/20 is absent")
-
+        with guarded(f"geometry_{name}"):
+            edited = edit_gds(inv_gds, WORK / f"{name}.gds", cut=cuts)
+            expect_findings(f"geometry_{name}", INV, edited, inv_lef, wanted)
+    with guarded("geometry_psdm_right_on_tap_fails_markers_only"):
+        edited = edit_gds(tap_gds, WORK / "psdm_right_on_tap.gds", add=[(94, 20, (0.3, 3.0, 0.68, 3.5))])
+        expect_findings("geometry_psdm_right_on_tap_fails_markers_only", TAP, edited, tap_lef,
+                        "PSDM 94/20 covers y 0.000 to 0.570, 3.690 to 4.070 on the left edge but", ("area:", "error:"))
+    with guarded("geometry_hvntm_missing_on_tap_fails"):
+        edited = edit_gds(tap_gds, WORK / "hvntm_off_tap_edges.gds", clear=[(125, 20)])
+        expect_findings("geometry_hvntm_missing_on_tap_fails", TAP, edited, tap_lef, "HVNTM 125/20 is absent")
 
     # pin access
     pin_a = "RECT 0.635 1.655 0.805 2.145 ;"
@@ -334,12 +360,13 @@ def main():
                 head, tail = text.split("PIN A", 1)
                 return head + "PIN A" + tail.replace("LAYER li1", "LAYER met2", 1)
             return text.replace(pin_a, rect, 1)
-        edited = edit_lef(inv_lef, WORK / f"{name}.lef", change)
-        if pin_a not in inv_lef.read_text():
-            report(f"geometry_{name}", False, [f"{inv_lef} has no {pin_a}"])
-            continue
-        unwanted = ("pins:", "error:") if wanted is None else ()
-        expect_findings(f"geometry_{name}", INV, inv_gds, edited, wanted, unwanted)
+        with guarded(f"geometry_{name}"):
+            edited = edit_lef(inv_lef, WORK / f"{name}.lef", change)
+            if pin_a not in inv_lef.read_text():
+                report(f"geometry_{name}", False, [f"{inv_lef} has no {pin_a}"])
+                continue
+            unwanted = ("pins:", "error:") if wanted is None else ()
+            expect_findings(f"geometry_{name}", INV, inv_gds, edited, wanted, unwanted)
 
 
 if __name__ == "__main__":
