@@ -11,6 +11,7 @@ os.chdir(ROOT)
 sys.path.insert(0, os.path.join(ROOT, "tests"))
 from harness import case, expect, run_cases  # noqa: E402
 
+import common
 import energy
 import liberty
 import pincap
@@ -314,6 +315,44 @@ def energy_when_picks_the_side_state():
     low = energy.power_group(library, "case__ha", "S", energy.Event("case__ha", "A", side={"B": 0}))
     expect(high.attributes["when"] == "B" and low.attributes["when"] == "!B")
     expect(fails(energy.power_group, library, "case__ha", "S", energy.Event("case__ha", "A", side={})))
+
+
+SWITCHED = f"{CASES}/switch_inverter.spice"
+SWITCHED_SHARES = {"rise": 0.8, "fall": 0.8, "derate": 1.0}
+
+
+@case
+def energy_deck_time_step_is_10_ps():
+    event = energy.Event("case__switch_inv", "A")
+    ports, _, _ = common.read_subckt(SWITCHED, event.cell)
+    deck, _, _ = energy.write_deck(event, ports, ["Y"], SWITCHED, common.corner("tt_025C_3v30"), 100e-12,
+                                   {"Y": 10 * FF}, SWITCHED_SHARES)
+    lines = [line.split() for line in deck.splitlines() if line.startswith(".tran")]
+    expect(len(lines) == 1 and len(lines[0]) == 5, f"no .tran STEP STOP 0 MAXSTEP line in the deck:\n{deck}")
+    step, maximum = float(lines[0][1]), float(lines[0][4])
+    expect(abs(step - 10e-12) < 1e-18 and abs(maximum - 10e-12) < 1e-18,
+           f"step {step:g} s, largest step {maximum:g} s, not 10 ps")
+
+
+@case
+def energy_switched_load_against_hand_calculation():
+    # The ideal-switch inverter charges its 10 fF load through 10 kohm from VPWR, so VPWR gives
+    # C*V^2 = 10 fF * (3.3 V)^2 = 108.9 fJ on the rising output and nothing on the falling one, once
+    # the leak through 1 Mohm (3.3 uA) is taken off. The internal energy, which takes C*V^2 off the
+    # rising output, is zero on both edges.
+    hand = 10 * FF * 3.3 ** 2
+    event = energy.Event("case__switch_inv", "A")
+    results = energy.simulate(event, "tt_025C_3v30", SWITCHED, SWITCHED, 100e-12, 10 * FF, SWITCHED_SHARES,
+                              f"{WORK}/switched")
+    # keyed by the input edge
+    rising, falling = results["fall"], results["rise"]
+    shown = [f"{edge} input: {result['direction']} output, VPWR {result['supplies']['VPWR'] / FF:.3f} fJ, "
+             f"internal {result['energy'] / FF:.3f} fJ" for edge, result in results.items()]
+    print(f"    {shown[0]}\n    {shown[1]}\n    hand calculation {hand / FF:.3f} fJ")
+    expect(rising["direction"] == "rise" and falling["direction"] == "fall", shown)
+    expect(abs(rising["supplies"]["VPWR"] / hand - 1) <= 0.02, shown)
+    expect(abs(falling["supplies"]["VPWR"]) <= 0.02 * hand, shown)
+    expect(abs(rising["energy"]) <= 0.02 * hand and abs(falling["energy"]) <= 0.02 * hand, shown)
 
 
 @case
