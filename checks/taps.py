@@ -25,10 +25,11 @@ class TapError(Exception):
 def configuration(config_path):
     """Row cells, LEF sizes, the tap cell and the layout pattern of the configuration."""
     try:
-        cells, sizes = rows.library(config_path)
+        sizes = rows.library(config_path)
     except rows.RowError as error:
         raise TapError(str(error)) from None
     section = tomllib.loads(Path(config_path).read_text())["library"]
+    cells = section["cells"]
     tap = section.get("tap")
     if not tap or tap not in cells:
         raise TapError(f"{config_path}: [library] tap names no row cell")

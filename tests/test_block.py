@@ -8,7 +8,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 os.chdir(ROOT)
 sys.path.insert(0, str(ROOT / "tests"))
-from harness import report, failures, run_program  # noqa: E402
+from harness import failures, guarded, report, run_program  # noqa: E402
 
 WORK = Path("build/tests/block")
 BENCH = "tests/cases/block/block_tb.v"
@@ -35,13 +35,14 @@ def simulate(name, sources, bench=BENCH, result=RESULT):
 
 
 def expect_function(name, sources, correct, bench=BENCH, result=RESULT, count=VECTORS):
-    vectors, errors, log = simulate(name, sources, bench, result)
-    if vectors is None:
-        report(name, False, log)
-    elif correct:
-        report(name, vectors == count and errors == 0, log[-10:])
-    else:
-        report(name, vectors == count and errors > 0, log[-10:])
+    with guarded(name):
+        vectors, errors, log = simulate(name, sources, bench, result)
+        if vectors is None:
+            report(name, False, log)
+        elif correct:
+            report(name, vectors == count and errors == 0, log[-10:])
+        else:
+            report(name, vectors == count and errors > 0, log[-10:])
 
 
 def mutated(source, target, old, new):
@@ -65,20 +66,23 @@ def main():
         ("block_adder_carry_skipped_fails", ".CI(ripple[1])", ".CI(ripple[0])"),
     ]
     for name, old, new in cases:
-        target = mutated("block/ivhalf_block.v", WORK / f"{name}.v", old, new)
-        if target is None:
-            report(name, False, [f"block/ivhalf_block.v has no {old}"])
-            continue
-        expect_function(name, [target, *MODULES], False)
+        with guarded(name):
+            target = mutated("block/ivhalf_block.v", WORK / f"{name}.v", old, new)
+            if target is None:
+                report(name, False, [f"block/ivhalf_block.v has no {old}"])
+                continue
+            expect_function(name, [target, *MODULES], False)
     name = "fa38_second_carry_dropped_fails"
-    target = mutated(MODULES[0], WORK / f"{name}.v", ".B(carry_ci)", ".B(carry_ab)")
-    if target is None:
-        report(name, False, [f"{MODULES[0]} has no .B(carry_ci)"])
-    else:
-        expect_function(name, [target], False, FULL_ADDER_BENCH, FULL_ADDER_RESULT, 8)
+    with guarded(name):
+        target = mutated(MODULES[0], WORK / f"{name}.v", ".B(carry_ci)", ".B(carry_ab)")
+        if target is None:
+            report(name, False, [f"{MODULES[0]} has no .B(carry_ci)"])
+        else:
+            expect_function(name, [target], False, FULL_ADDER_BENCH, FULL_ADDER_RESULT, 8)
 
-    vectors, errors, log = simulate("block_missing_netlist", [WORK / "absent.v"])
-    report("block_missing_netlist_fails", vectors is None, log)
+    with guarded("block_missing_netlist_fails"):
+        vectors, errors, log = simulate("block_missing_netlist", [WORK / "absent.v"])
+        report("block_missing_netlist_fails", vectors is None, log)
     return 1 if failures else 0
 
 

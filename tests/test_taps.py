@@ -8,7 +8,7 @@ import klayout.db as db
 ROOT = Path(__file__).resolve().parent.parent
 os.chdir(ROOT)
 sys.path.insert(0, str(ROOT / "tests"))
-from harness import failures, report, run_program  # noqa: E402
+from harness import failures, guarded, report, run_program  # noqa: E402
 
 CASES = Path("tests/cases/taps")
 WORK = Path("build/tests/taps")
@@ -63,13 +63,14 @@ def write_def(name, placements):
 
 
 def expect(name, def_path, passes, needle=None, library=LIBRARY):
-    status, lines = run_program([sys.executable, CHECK, library, def_path], timeout=120)
-    if passes:
-        good = status == 0 and lines[-1:] and lines[-1].startswith("taps: every row cell fits")
-    else:
-        good = status == 1 and lines[-1:] and lines[-1].startswith("taps: failed") \
-            and (needle is None or any(needle in line for line in lines))
-    report(name, bool(good), [f"exit {status}"] + lines)
+    with guarded(name):
+        status, lines = run_program([sys.executable, CHECK, library, def_path], timeout=120)
+        if passes:
+            good = status == 0 and lines[-1:] and lines[-1].startswith("taps: every row cell fits")
+        else:
+            good = status == 1 and lines[-1:] and lines[-1].startswith("taps: failed") \
+                and (needle is None or any(needle in line for line in lines))
+        report(name, bool(good), [f"exit {status}"] + lines)
 
 
 def placement(name, passes, row, needle=None):
