@@ -4,12 +4,17 @@ import re
 import sys
 from pathlib import Path
 
-# transistors expected in each extracted half adder
+from picks import PickError, instances
+
+# transistors expected in each extracted adder cell, and in each module as the sum of its cells
 EXPECTED = {
     "ivhalf__ha16_1": 16,
     "ivhalf__ha18_1": 18,
     "ivhalf__haxs_1": 18,
+    "ivhalf__or2_1": 6,
+    "ivhalf_fa38": 38,
 }
+MODULES = {"ivhalf_fa38": "modules/ivhalf_fa38.v"}
 KINDS = ("sky130_fd_pr__nfet_g5v0d10v5", "sky130_fd_pr__pfet_g5v0d10v5")
 NETLIST = "build/extracted/{cell}.spice"
 
@@ -154,32 +159,60 @@ def check(cell, path, expected):
         if model.lower() not in KINDS:
             findings.append(f"{name} is a {model}, not a g5v0d10v5 transistor")
     count = sum(multiplier for _, _, _, multiplier in devices)
-    if count != expected:
+    if expected is not None and count != expected:
         findings.append(f"{count} devices, {expected} expected")
     width = sum(width for _, _, width, _ in devices)
     return findings, count, width
 
 
+def check_module(module, verilog, pattern, expected):
+    """The sums over the module's instances of their extracted cells' counts and widths."""
+    try:
+        parts = instances(verilog, module)
+    except PickError as error:
+        return [f"error: {error}"], None, None
+    findings = []
+    count = 0
+    width = 0.0
+    for name, cell, _ in parts:
+        cell_findings, cell_count, cell_width = check(cell, pattern.replace("{cell}", cell), EXPECTED.get(cell))
+        findings += [f"{name} ({cell}): {finding}" for finding in cell_findings]
+        if cell_count is None:
+            return findings, None, None
+        count += cell_count
+        width += cell_width
+    if count != expected:
+        findings.append(f"{count} devices, {expected} expected")
+    return findings, count, width
+
+
 def main(arguments):
+    usage = "usage: device_count.py [--netlist PATTERN] [--module-file VERILOG] [CELL ...]"
     pattern = NETLIST
-    if arguments[:1] == ["--netlist"]:
+    modules = dict(MODULES)
+    while arguments[:1] in (["--netlist"], ["--module-file"]):
         if len(arguments) < 2:
-            print("usage: device_count.py [--netlist PATTERN] [CELL ...]", file=sys.stderr)
+            print(usage, file=sys.stderr)
             return 2
-        pattern = arguments[1]
+        if arguments[0] == "--netlist":
+            pattern = arguments[1]
+        else:
+            modules = {module: arguments[1] for module in MODULES}
         arguments = arguments[2:]
     cells = arguments or list(EXPECTED)
     unknown = [cell for cell in cells if cell not in EXPECTED]
     if unknown or any(argument.startswith("-") for argument in cells):
-        print(f"usage: device_count.py [--netlist PATTERN] [CELL ...], with CELL one of {' '.join(EXPECTED)}",
-              file=sys.stderr)
+        print(f"{usage}, with CELL one of {' '.join(EXPECTED)}", file=sys.stderr)
         return 2
 
     failed = 0
     for cell in cells:
         path = pattern.replace("{cell}", cell)
         try:
-            findings, count, width = check(cell, path, EXPECTED[cell])
+            if cell in modules:
+                findings, count, width = check_module(cell, modules[cell], pattern, EXPECTED[cell])
+            else:
+                findings, count, width = check(cell, path, EXPECTED[cell])
         except Exception as error:
             # a crash is a failure, never a pass
             findings, count, width = [f"error: {type(error).__name__}: {error}"], None, None

@@ -61,6 +61,30 @@ expect("a missing netlist fails", CASES / "absent.spice", HA16, False, "not foun
 expect("ivhalf__ha18_1 expects 18", CASES / "ha18_16.spice", "ivhalf__ha18_1", False, "16 devices, 18 expected")
 expect("the wrong cell's netlist fails", CASES / "ha18_16.spice", HA16, False, f"has no .subckt {HA16}")
 
+# every adder cell and module as built
+for cell, count, width in (("ivhalf__ha18_1", 18, "20.250"), ("ivhalf__haxs_1", 18, "20.250"),
+                           ("ivhalf__or2_1", 6, "6.750"), ("ivhalf_fa38", 38, "42.750")):
+    expect(f"built {cell} has {count} devices and {width} um of gate", f"build/extracted/{{cell}}.spice", cell,
+           True, f"{cell}: {count} devices", width)
+
+
+def expect_module(name, module_file, passes, needle):
+    with guarded(name):
+        status, lines = run_check("--module-file", module_file, "ivhalf_fa38")
+        verdict = "pass" if passes else "fail"
+        good = status == (0 if passes else 1) and f"ivhalf_fa38: device count {verdict}" in lines \
+            and any(needle in line for line in lines)
+        report(name, good, [f"exit {status}"] + lines)
+
+
+expect_module("a module with an ha18_1 in place of an ha16_1 counts 40", CASES / "fa38_ha18.v", False,
+              "40 devices, 38 expected")
+expect_module("a module cell with no netlist fails", CASES / "fa38_absent_cell.v", False,
+              "u_carry (ivhalf__or3_1): error: netlist build/extracted/ivhalf__or3_1.spice not found")
+expect_module("a module connected by position fails", CASES / "fa38_positional.v", False,
+              "not by name")
+expect_module("a missing module file fails", CASES / "absent.v", False, "no such Verilog file")
+
 with guarded("a cell outside the table is refused"):
     status, lines = run_check("--netlist", CASES / "ha16_15.spice", "ivhalf__inv_1")
     report("a cell outside the table is refused", status == 2, [f"exit {status}"] + lines)
