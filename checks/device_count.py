@@ -9,6 +9,7 @@ EXPECTED = {
     "ivhalf__ha16_1": 16,
     "ivhalf__ha18_1": 18,
     "ivhalf__haxs_1": 18,
+    "ivhalf__fa28_1": 28,
 }
 KINDS = ("sky130_fd_pr__nfet_g5v0d10v5", "sky130_fd_pr__pfet_g5v0d10v5")
 NETLIST = "build/extracted/{cell}.spice"
