@@ -12,6 +12,7 @@ EXPECTED = {
     "ivhalf__ha18_1": 18,
     "ivhalf__haxs_1": 18,
     "ivhalf__or2_1": 6,
+    "ivhalf__fa28_1": 28,
     "ivhalf_fa38": 38,
 }
 MODULES = {"ivhalf_fa38": "modules/ivhalf_fa38.v"}
