@@ -63,7 +63,8 @@ expect("the wrong cell's netlist fails", CASES / "ha18_16.spice", HA16, False, f
 
 # every adder cell and module as built
 for cell, count, width in (("ivhalf__ha18_1", 18, "20.250"), ("ivhalf__haxs_1", 18, "20.250"),
-                           ("ivhalf__or2_1", 6, "6.750"), ("ivhalf_fa38", 38, "42.750")):
+                           ("ivhalf__or2_1", 6, "6.750"), ("ivhalf__fa28_1", 28, "31.500"),
+                           ("ivhalf_fa38", 38, "42.750")):
     expect(f"built {cell} has {count} devices and {width} um of gate", f"build/extracted/{{cell}}.spice", cell,
            True, f"{cell}: {count} devices", width)
 
