@@ -37,10 +37,10 @@ module ivhalf_block (VPWR, VGND, x, a, b, cin, incremented, overflow, eq, ne, su
   ivhalf__nor2_1 u_eq (.A(lo_pair), .B(hi_pair), .VGND(VGND), .VNB(VGND), .VPB(VPWR), .VPWR(VPWR), .Y(equal));
   ivhalf__inv_1 u_ne (.A(equal), .VGND(VGND), .VNB(VGND), .VPB(VPWR), .VPWR(VPWR), .Y(ne));
 
-  // ripple-carry adder of a, b and cin
-  ivhalf_fa38 u_add0 (.A(a[0]), .B(b[0]), .CI(cin), .VGND(VGND), .VPWR(VPWR), .S(total[0]), .CO(ripple[0]));
+  // ripple-carry adder of a, b and cin, alternating fa28_1 and ivhalf_fa38
+  ivhalf__fa28_1 u_add0 (.A(a[0]), .B(b[0]), .CI(cin), .VGND(VGND), .VNB(VGND), .VPB(VPWR), .VPWR(VPWR), .S(total[0]), .CO(ripple[0]));
   ivhalf_fa38 u_add1 (.A(a[1]), .B(b[1]), .CI(ripple[0]), .VGND(VGND), .VPWR(VPWR), .S(total[1]), .CO(ripple[1]));
-  ivhalf_fa38 u_add2 (.A(a[2]), .B(b[2]), .CI(ripple[1]), .VGND(VGND), .VPWR(VPWR), .S(total[2]), .CO(ripple[2]));
+  ivhalf__fa28_1 u_add2 (.A(a[2]), .B(b[2]), .CI(ripple[1]), .VGND(VGND), .VNB(VGND), .VPB(VPWR), .VPWR(VPWR), .S(total[2]), .CO(ripple[2]));
   ivhalf_fa38 u_add3 (.A(a[3]), .B(b[3]), .CI(ripple[2]), .VGND(VGND), .VPWR(VPWR), .S(total[3]), .CO(ripple[3]));
 
   // output buffers
