@@ -16,7 +16,8 @@ endif
 
 .PHONY: char-views
 
-# one run for every cell and corner, one ngspice process each, in parallel up to the core count
+# one run for every cell and corner, split into an ngspice process for each arc block and one
+# for the leakage and capacitance runs, in parallel up to the core count
 $(LIBERTY) &: $(EXTRACTED) $(CHAR_FUNCTIONS) $(LEFS) $(CHAR_SOURCES) signoff/ivhalf.limits.toml
 	tclsh char/char.tcl $(CELLS)
 

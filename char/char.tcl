@@ -4,7 +4,7 @@
 # a PATTERN holds {cell}, as in build/extracted/{cell}.spice
 
 set here [file dirname [file normalize [info script]]]
-foreach part {logic config deck results liberty} {
+foreach part {logic config models deck results liberty} {
     source [file join $here $part.tcl]
 }
 
@@ -19,6 +19,7 @@ namespace eval char {
         out build/lib \
         jobs 0]
     variable running {}
+    variable gathered {}
     variable finished {}
     variable failure ""
 }
@@ -51,7 +52,8 @@ proc char::core_count {} {
     return $count
 }
 
-# a job is one cell at one corner: its deck, its ngspice run and its tables
+# a cell at a corner is run as several parts, each its own deck and ngspice
+# process: the leakage and capacitance runs, and every arc block apart
 
 proc char::load_cell {name corner} {
     set where "$name [dict get $corner name]"
@@ -65,16 +67,41 @@ proc char::load_cell {name corner} {
     return $cell
 }
 
-proc char::prepare {cell corner} {
+# elements of a netlist, as a measure of the cost of a time step
+proc char::netlist_size {path} {
+    set count 0
+    foreach entry [spice_statements $path] {
+        if {[string match -nocase {[cmrx]*} [lindex $entry 1 0]]} {
+            incr count
+        }
+    }
+    return $count
+}
+
+proc char::prepare {plan parts models} {
     variable options
-    set name [dict get $cell name]
-    set plan [plan $cell $corner]
+    set name [dict get $plan cell name]
+    set corner [dict get $plan corner]
+    set netlist [file normalize [path netlist $name]]
+    set size [netlist_size $netlist]
+    set points [expr {[llength [dict get $plan slews]] * [llength [dict get $plan loads]]}]
     set folder [file join [dict get $options work] $name [dict get $corner name]]
-    file mkdir $folder
-    write_file [file join $folder .spiceinit] "set num_threads=1\n"
-    write_file [file join $folder deck.sp] [deck $plan [file normalize [path netlist $name]] [models]]
-    file delete -force [file join $folder stdout.txt] [file join $folder stderr.txt]
-    return [dict create name $name corner $corner plan $plan folder $folder]
+    file delete -force $folder
+
+    set jobs {}
+    foreach part $parts {
+        set part_folder [file join $folder [dict get $part name]]
+        file mkdir $part_folder
+        write_file [file join $part_folder .spiceinit] "set num_threads=1\n"
+        write_file [file join $part_folder deck.sp] [deck $plan $netlist $models $part]
+
+        # a capacitance run lasts about as long as two arc points
+        set work [expr {[llength [dict get $part blocks]] * $points
+            + [dict get $part capacitance] * 2 * [llength [dict get $plan capacitance]]}]
+        lappend jobs [dict create name $name corner $corner plan $plan part $part \
+            parts [llength $parts] folder $part_folder estimate [expr {$work * $size}]]
+    }
+    return $jobs
 }
 
 proc char::start {job} {
@@ -93,7 +120,6 @@ proc char::start {job} {
 
 proc char::collect {channel} {
     variable running
-    variable finished
     variable failure
     set job [dict get $running $channel]
     dict append job stdout [read $channel]
@@ -103,29 +129,52 @@ proc char::collect {channel} {
     }
     dict unset running $channel
     fconfigure $channel -blocking 1
-    set where "[dict get $job name] [dict get $job corner name]"
+    set where "[dict get $job name] [dict get $job corner name], [dict get $job part name]"
     set folder [dict get $job folder]
     write_file [file join $folder stdout.txt] [dict get $job stdout]
-    if {[catch {close $channel} message]} {
-        set failure "$where: ngspice failed: $message"
+    set status [catch {close $channel} message]
+    set stderr [read_file [file join $folder stderr.txt]]
+    if {$status} {
+        set reported [lsearch -inline -regexp [split $stderr \n] {^\s*Error}]
+        set failure "$where: ngspice failed: [expr {$reported eq "" ? $message : [string trim $reported]}]"
         return
     }
-    set seconds [expr {([clock milliseconds] - [dict get $job started]) / 1000.0}]
-    set stderr [read_file [file join $folder stderr.txt]]
+    dict set job ended [clock milliseconds]
     if {[catch {
-        set records [parse_output [dict get $job plan] [dict get $job stdout] $stderr]
-        set result [tables [dict get $job plan] $records]
+        set records [parse_output [dict get $job plan] [dict get $job stdout] $stderr [dict get $job part]]
+        gather $job $records
     } message]} {
         set failure $message
+    }
+}
+
+# a cell and corner is complete when its last part ends
+
+proc char::gather {job records} {
+    variable gathered
+    variable finished
+    set plan [dict get $job plan]
+    set key [list [dict get $job name] [dict get $job corner name]]
+    set entry [expr {[dict exists $gathered $key] ? [dict get $gathered $key] : [dict create \
+        records {} seconds 0.0 started [dict get $job started] ended 0 parts 0]}]
+    dict lappend entry records $records
+    dict set entry seconds [expr {[dict get $entry seconds] + ([dict get $job ended] - [dict get $job started]) / 1000.0}]
+    dict set entry started [expr {min([dict get $entry started], [dict get $job started])}]
+    dict set entry ended [expr {max([dict get $entry ended], [dict get $job ended])}]
+    dict incr entry parts
+    dict set gathered $key $entry
+    if {[dict get $entry parts] < [dict get $job parts]} {
         return
     }
-    set plan [dict get $job plan]
+
+    set result [tables $plan [merge_records $plan [dict get $entry records]]]
     set points [expr {[llength [dict get $plan blocks]] * [llength [dict get $plan slews]] * [llength [dict get $plan loads]]}]
-    puts [format "%s: %d arc points, %d capacitance runs, %.1f s" $where $points \
-        [llength [dict get $plan capacitance]] $seconds]
+    puts [format "%s: %d arc points, %d capacitance runs, %d ngspice runs, %.1f s of ngspice, %.1f s from first start to last end" \
+        [join $key] $points [llength [dict get $plan capacitance]] [dict get $entry parts] [dict get $entry seconds] \
+        [expr {([dict get $entry ended] - [dict get $entry started]) / 1000.0}]]
     flush stdout
-    write_file [file join $folder result.tcl] "$result\n"
-    dict set finished [list [dict get $job name] [dict get $job corner name]] $result
+    write_file [file join [file dirname [dict get $job folder]] result.tcl] "$result\n"
+    dict set finished $key $result
 }
 
 proc char::stop_all {} {
@@ -141,7 +190,10 @@ proc char::stop_all {} {
 
 proc char::run {jobs limit} {
     variable running
+    variable gathered
     variable failure
+    set gathered {}
+    set failure ""
     set queue $jobs
     while {[llength $queue] || [dict size $running]} {
         while {[llength $queue] && [dict size $running] < $limit} {
@@ -156,8 +208,8 @@ proc char::run {jobs limit} {
     }
 }
 
-proc char::by_size {first second} {
-    return [expr {[llength [dict get $first plan blocks]] - [llength [dict get $second plan blocks]]}]
+proc char::by_estimate {first second} {
+    return [expr {[dict get $first estimate] - [dict get $second estimate]}]
 }
 
 proc char::main {arguments} {
@@ -192,19 +244,38 @@ proc char::main {arguments} {
 
     set started [clock milliseconds]
     set corners [read_corners [dict get $options limits]]
-    set jobs {}
     set described {}
     foreach name $cells {
         foreach corner $corners {
-            set cell [load_cell $name $corner]
-            dict set described $name $cell
-            if {[llength [dict get $cell outputs]]} {
-                lappend jobs [prepare $cell $corner]
-            }
+            dict set described $name [load_cell $name $corner]
         }
     }
-    # the longest decks first, so that the run does not end on one of them alone
-    run [lsort -decreasing -command char::by_size $jobs] $limit
+
+    # the kit's models of each process, cut down to the devices of these netlists
+    set netlists [lmap name $cells {path netlist $name}]
+    set models {}
+    foreach corner $corners {
+        set process [dict get $corner process]
+        if {![dict exists $models $process]} {
+            set path [file normalize [file join [dict get $options work] models $process.spice]]
+            write_file $path [trimmed_models $process $netlists]
+            dict set models $process $path
+        }
+    }
+
+    set jobs {}
+    foreach name $cells {
+        set cell [dict get $described $name]
+        if {[llength [dict get $cell outputs]] == 0} {
+            continue
+        }
+        foreach corner $corners {
+            set plan [plan $cell $corner]
+            lappend jobs {*}[prepare $plan [parts $plan] [dict get $models [dict get $corner process]]]
+        }
+    }
+    # the longest parts first, so that the run does not end on one of them alone
+    run [lsort -decreasing -command char::by_estimate $jobs] $limit
 
     set header "written by char/char.tcl with ngspice from the extracted netlists"
     set libraries {}

@@ -25,7 +25,7 @@ namespace eval char {
 
     # simulator options; the sign-off configuration's [spice] options are the same,
     # so that signoff re-simulates the tables as they were made
-    variable spice_options "gmin=1e-15"
+    variable spice_options "gmin=1e-15 klu"
 
     # pin charge runs: input slew (ns) and the time left to settle after each edge (s)
     variable capacitance_slew 0.1
@@ -85,6 +85,25 @@ proc char::plan {cell corner args} {
         leakage $leakage capacitance $capacitance blocks $blocks]
 }
 
+# a part of a plan is what one deck runs: the leakage states and capacitance runs,
+# or some of its arc blocks; records keep the plan's own indices
+
+proc char::whole {plan} {
+    set blocks {}
+    for {set index 0} {$index < [llength [dict get $plan blocks]]} {incr index} {
+        lappend blocks $index
+    }
+    return [dict create name whole leakage 1 capacitance 1 blocks $blocks]
+}
+
+proc char::parts {plan} {
+    set parts [list [dict create name leakage_capacitance leakage 1 capacitance 1 blocks {}]]
+    for {set index 0} {$index < [llength [dict get $plan blocks]]} {incr index} {
+        lappend parts [dict create name arc_$index leakage 0 capacitance 0 blocks [list $index]]
+    }
+    return $parts
+}
+
 proc char::pwl_constant {level} {
     return "\[ 0 $level 1 $level \]"
 }
@@ -97,7 +116,7 @@ proc char::geometric_ratios {values} {
     return $ratios
 }
 
-proc char::deck {plan netlist models} {
+proc char::deck {plan netlist models {part {}}} {
     variable ramp_share
     variable delay_level
     variable slew_low
@@ -120,13 +139,17 @@ proc char::deck {plan netlist models} {
     set high [expr {$vdd * $slew_high}]
     set inputs [dict get $cell inputs]
     set outputs [dict get $cell outputs]
+    if {$part eq ""} {
+        set part [whole $plan]
+    }
 
     set lines {}
-    lappend lines "* $name at [dict get $corner name]"
-    lappend lines ".lib $models [dict get $corner process]"
+    lappend lines "* $name at [dict get $corner name], [dict get $part name]"
+    lappend lines ".include $models"
     lappend lines ".include $netlist"
     lappend lines ".temp [dict get $corner temp]"
-    # ngspice's default gmin of 1e-12 S would add 3.3 pA to every leakage state
+    # ngspice's default gmin of 1e-12 S would add 3.3 pA to every leakage state, and
+    # KLU takes about a third less time a step than its default sparse solver
     lappend lines ".option $char::spice_options"
     lappend lines "vpwr vpwr 0 $vdd"
     lappend lines "vgnd vgnd 0 0"
@@ -139,6 +162,17 @@ proc char::deck {plan netlist models} {
     lappend lines "xdut [lmap port [dict get $cell ports] {node $port}] $name"
 
     lappend lines ".control"
+
+    # only what the measures read
+    set saved [list i(vpwr)]
+    foreach pin [concat $inputs $outputs] {
+        lappend saved v([spice_name $pin])
+    }
+    foreach input $inputs {
+        lappend saved i(vpin_[spice_name $input])
+    }
+    lappend lines "save [join $saved]"
+
     lappend lines "compose slews values [lmap value [dict get $plan slews] {format %.6g [expr {$value * 1e-9}]}]"
     lappend lines "compose loads values [lmap value [dict get $plan loads] {format %.6g [expr {$value * 1e-12}]}]"
     lappend lines "compose sratio values [lmap value [geometric_ratios [dict get $plan slews]] {format %.6g $value}]"
@@ -148,7 +182,7 @@ proc char::deck {plan netlist models} {
 
     # leakage in every input state
     set index 0
-    foreach state [dict get $plan leakage] {
+    foreach state [expr {[dict get $part leakage] ? [dict get $plan leakage] : {}}] {
         dict for {pin value} $state {
             lappend lines "alter @vpin_[spice_name $pin]\[pwl\] = [pwl_constant [expr {$value * $vdd}]]"
         }
@@ -168,7 +202,7 @@ proc char::deck {plan netlist models} {
     set fall_end [format %.6g [expr {$fall_start + $ramp}]]
     set finish [format %.6g [expr {$turn + $lead + $ramp + $capacitance_window}]]
     set index 0
-    foreach entry [dict get $plan capacitance] {
+    foreach entry [expr {[dict get $part capacitance] ? [dict get $plan capacitance] : {}}] {
         set input [dict get $entry input]
         set source vpin_[spice_name $input]
         dict for {pin value} [dict get $entry side] {
@@ -194,8 +228,8 @@ proc char::deck {plan netlist models} {
 
     # arcs: the input rises, then falls, at every grid point, with the other outputs
     # unloaded; a span is estimated from the point before, scaled by the grid ratio
-    set index 0
-    foreach block [dict get $plan blocks] {
+    foreach index [dict get $part blocks] {
+        set block [lindex [dict get $plan blocks] $index]
         set input [dict get $block input]
         set output [dict get $block output]
         set source vpin_[spice_name $input]
@@ -278,7 +312,6 @@ proc char::deck {plan netlist models} {
         lappend lines "end"
         lappend lines "alter @cload_$node\[capacitance\] = 0"
         lappend lines "alter @$source\[pwl\] = [pwl_constant 0]"
-        incr index
     }
 
     lappend lines "echo \"@done\""

@@ -56,10 +56,11 @@ proc char::finite {text} {
 
 # the records of one deck's run; any missing, extra, unreadable or failed record stops the run
 
-proc char::parse_output {plan stdout stderr} {
+proc char::parse_output {plan stdout stderr {part {}}} {
     set where [where $plan]
-    set rows [llength [dict get $plan slews]]
-    set columns [llength [dict get $plan loads]]
+    if {$part eq ""} {
+        set part [whole $plan]
+    }
     set counts [dict create leak [llength [dict get $plan leakage]] \
         cap [llength [dict get $plan capacitance]] arc [llength [dict get $plan blocks]]]
     set widths [dict create leak 1 cap [expr {4 + 2 * [llength [dict get $plan cell outputs]]}] arc 14]
@@ -119,6 +120,10 @@ proc char::parse_output {plan stdout stderr} {
             || $index < 0 || $index >= [dict get $counts $tag]} {
             error "$where: after $last: garbled ngspice output '$line'"
         }
+        if {($tag eq "leak" && ![dict get $part leakage]) || ($tag eq "cap" && ![dict get $part capacitance])
+            || ($tag eq "arc" && $index ni [dict get $part blocks])} {
+            error "$where: after $last: a record that [dict get $part name] does not run: '$line'"
+        }
         set fields [lrange $words 2 end]
         set label [record_label $plan $tag $index $fields]
         if {$failed ne ""} {
@@ -175,21 +180,57 @@ proc char::parse_output {plan stdout stderr} {
     if {!$done} {
         error "$where: the ngspice output ends early, after $last"
     }
-    foreach tag {leak cap} {
-        for {set index 0} {$index < [dict get $counts $tag]} {incr index} {
-            if {![dict exists $records $tag $index]} {
-                error "$where: [record_label $plan $tag $index {}]: no record"
+    set missing [missing_record $plan $part $records]
+    if {$missing ne ""} {
+        error "$where: $missing: no record"
+    }
+    return $records
+}
+
+proc char::missing_record {plan part records} {
+    if {[dict get $part leakage]} {
+        for {set index 0} {$index < [llength [dict get $plan leakage]]} {incr index} {
+            if {![dict exists $records leak $index]} {
+                return [record_label $plan leak $index {}]
             }
         }
     }
-    for {set index 0} {$index < [dict get $counts arc]} {incr index} {
-        for {set row 0} {$row < $rows} {incr row} {
-            for {set column 0} {$column < $columns} {incr column} {
+    if {[dict get $part capacitance]} {
+        for {set index 0} {$index < [llength [dict get $plan capacitance]]} {incr index} {
+            if {![dict exists $records cap $index]} {
+                return [record_label $plan cap $index {}]
+            }
+        }
+    }
+    foreach index [dict get $part blocks] {
+        for {set row 0} {$row < [llength [dict get $plan slews]]} {incr row} {
+            for {set column 0} {$column < [llength [dict get $plan loads]]} {incr column} {
                 if {![dict exists $records arc [list $index $row $column]]} {
-                    error "$where: [point_label $plan $index $row $column]: no record"
+                    return [point_label $plan $index $row $column]
                 }
             }
         }
+    }
+    return ""
+}
+
+# the records of a plan's parts, each run apart, as one set
+
+proc char::merge_records {plan parts} {
+    set records [dict create leak {} cap {} arc {}]
+    foreach part_records $parts {
+        dict for {tag entries} $part_records {
+            dict for {key values} $entries {
+                if {[dict exists $records $tag $key]} {
+                    error "[where $plan]: two parts give the record $tag $key"
+                }
+                dict set records $tag $key $values
+            }
+        }
+    }
+    set missing [missing_record $plan [whole $plan] $records]
+    if {$missing ne ""} {
+        error "[where $plan]: $missing: no part gives its record"
     }
     return $records
 }

@@ -4,9 +4,7 @@ configure {*}$argv
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
-foreach part {logic config deck results liberty} {
-    source char/$part.tcl
-}
+source char/char.tcl
 set cases tests/cases/char
 set work build/tests/char
 file mkdir $work
@@ -343,14 +341,10 @@ proc liberty_inv_delay {kind} {
 
 # a small deck built and run, its delay against a plain ngspice deck
 
-proc small_deck_result {} {
-    global work
-    set netlist [file normalize build/extracted/ivhalf__inv_1.spice]
-    set plan [small_plan $netlist]
-    set folder $work/small_deck
+proc run_small_deck {plan netlist models folder} {
     file delete -force $folder
     write_text $folder/.spiceinit "set num_threads=1\n"
-    write_text $folder/deck.sp [char::deck $plan $netlist [char::models]]
+    write_text $folder/deck.sp [char::deck $plan [file normalize $netlist] [file normalize $models]]
     set here [pwd]
     cd $folder
     set status [catch {exec ngspice -b deck.sp 2> stderr.txt} stdout]
@@ -359,6 +353,13 @@ proc small_deck_result {} {
         error "ngspice failed: [string range $stdout end-400 end]"
     }
     return [char::tables $plan [char::parse_output $plan $stdout [read_text $folder/stderr.txt]]]
+}
+
+proc small_deck_result {} {
+    global work
+    set netlist build/extracted/ivhalf__inv_1.spice
+    write_text $work/models/tt.spice [char::trimmed_models tt [list $netlist]]
+    run_small_deck [small_plan $netlist] $netlist $work/models/tt.spice $work/small_deck
 }
 
 test small-deck-fall-delay {inv_1 A to Y fall delay at 0.1 ns and 16 fF from a 2 by 2 deck agrees with a plain deck within 1 %} -body {
@@ -382,6 +383,184 @@ test hand-deck-fall-delay {inv_1 A to Y fall delay at 0.1 ns and 16 fF agrees wi
 test hand-deck-swapped-edge {the rise delay at the same point lies outside 10 % of the plain deck's fall delay} -body {
     close_to [liberty_inv_delay cell_rise] [hand_deck_delay] 0.10
 } -result 0
+
+# the kit's models cut down to what the netlists use
+
+proc with_kit {root script} {
+    global env
+    set saved $env(PDK_ROOT)
+    set env(PDK_ROOT) $root
+    set status [catch {uplevel 1 $script} result options]
+    set env(PDK_ROOT) $saved
+    return -options $options $result
+}
+
+proc statement_heads {text} {
+    set heads {}
+    foreach line [split $text \n] {
+        if {[string index $line 0] ni {* +} && $line ne ""} {
+            lappend heads [join [lrange [regexp -all -inline {\S+} $line] 0 1]]
+        }
+    }
+    return $heads
+}
+
+test models-reached-only {the trimmed file keeps the section's parameters and options, the subcircuits and binned models that the netlist reaches, and nothing else} -body {
+    with_kit [file normalize $cases/kit] {
+        statement_heads [char::trimmed_models tt [list $cases/trim.spice]]
+    }
+} -result {{.param corner_factor=1} {.param sw_vth_tt} {.option scale=1.0u} .param {.subckt fet_used} {.param l} {xinner d} {.ends fet_used} {.subckt fet_inner} {m1 d} {.model inner_local} {.ends fet_inner} {.model inner_model.0} {.model inner_model.1}}
+
+test models-continuation-kept {a model card keeps its continuation lines} -body {
+    with_kit [file normalize $cases/kit] {
+        set text [char::trimmed_models tt [list $cases/trim.spice]]
+    }
+    regexp -line {^\+ vto = \{0.7 \+ sw_vth_tt\}$} $text
+} -result 1
+
+test models-netlist-devices {a netlist's devices are the subcircuits it names and does not define, one of them named on a continuation line} -body {
+    char::netlist_devices $cases/trim.spice
+} -result fet_used
+
+test models-missing-kit-file {a kit file that the section includes and that is missing fails} -body {
+    with_kit [file normalize $cases/kit] {
+        char::trimmed_models absent [list $cases/trim.spice]
+    }
+} -returnCodes error -match glob -result {*/sky130.lib.spice:10: no kit file */tests/cases/char/kit/sky130A/libs.tech/combined/absent_models.spice}
+
+test models-missing-library {a kit without its model library fails} -body {
+    with_kit [file normalize $cases/absent] {
+        char::trimmed_models tt [list $cases/trim.spice]
+    }
+} -returnCodes error -match glob -result {no models at */tests/cases/char/absent/sky130A/libs.tech/combined/sky130.lib.spice}
+
+test models-missing-section {a process that the library has no section for fails} -body {
+    with_kit [file normalize $cases/kit] {
+        char::trimmed_models nokit [list $cases/trim.spice]
+    }
+} -returnCodes error -match glob -result {*/sky130.lib.spice has no section nokit}
+
+test models-garbled-section {a section with a statement that the trimmer cannot read fails} -body {
+    with_kit [file normalize $cases/kit] {
+        char::trimmed_models garbled [list $cases/trim.spice]
+    }
+} -returnCodes error -match glob -result {*/sky130.lib.spice:15: cannot read 'r1 a b 1k'}
+
+test models-open-subcircuit {a subcircuit without its .ends fails} -body {
+    with_kit [file normalize $cases/kit] {
+        char::trimmed_models open [list $cases/trim.spice]
+    }
+} -returnCodes error -match glob -result {*/open_subckt.spice: subcircuit fet_open has no .ends}
+
+test models-unknown-device {a netlist that names a device the kit does not define fails} -body {
+    char::trimmed_models tt [list $cases/nokit_device.spice]
+} -returnCodes error -result {tests/cases/char/nokit_device.spice names sky130_fd_pr__nfet_nokit, which the kit's tt models do not define}
+
+test models-kit-devices {the kit's tt models cut down for inv_1 hold its two devices alone} -body {
+    set text [char::trimmed_models tt [list build/extracted/ivhalf__inv_1.spice]]
+    list [regexp -all -line {^\.subckt\s+(\S+)} $text] [regexp -line {^\.subckt\s+sky130_fd_pr__nfet_g5v0d10v5\s} $text] \
+        [regexp -line {^\.subckt\s+sky130_fd_pr__pfet_g5v0d10v5\s} $text] [regexp -line {^\.option scale=1.0u} $text]
+} -result {2 1 1 1}
+
+# a cell's work split by arc
+
+proc run_parts {plan parts netlist folder {trimmed_for ""}} {
+    set saved $char::options
+    dict set char::options netlist $netlist
+    dict set char::options work $folder
+    set char::finished {}
+    set models [file normalize $folder/models/tt.spice]
+    write_text $models [char::trimmed_models tt [list [expr {$trimmed_for eq "" ? $netlist : $trimmed_for}]]]
+    set status [catch {char::run [char::prepare $plan $parts $models] 2} result options]
+    set char::options $saved
+    if {$status} {
+        return -options $options $result
+    }
+    return [dict get $char::finished [list [dict get $plan cell name] [dict get $plan corner name]]]
+}
+
+proc nand2_plan {netlist} {
+    set cell [char::describe_cell ivhalf__nand2_1 $netlist cells/ivhalf__nand2_1/ivhalf__nand2_1.func]
+    return [char::plan $cell [typical] slews {0.1 0.5} loads {0.004 0.016}]
+}
+
+test split-parts {a cell is split into its leakage and capacitance runs and one part for each arc block} -body {
+    lmap part [char::parts [nand2_plan build/extracted/ivhalf__nand2_1.spice]] {
+        list [dict get $part name] [dict get $part leakage] [dict get $part capacitance] [dict get $part blocks]
+    }
+} -result {{leakage_capacitance 1 1 {}} {arc_0 0 0 0} {arc_1 0 0 1}}
+
+test split-equals-whole {nand2_1's tables from three processes equal those from one} -body {
+    set netlist build/extracted/ivhalf__nand2_1.spice
+    set plan [nand2_plan $netlist]
+    set whole [run_parts $plan [list [char::whole $plan]] $netlist $work/split/whole]
+    set split [run_parts $plan [char::parts $plan] $netlist $work/split/parts]
+    list [llength [glob -directory $work/split/parts/ivhalf__nand2_1/tt_025C_3v30 -type d *]] \
+        [llength [dict get $split groups]] [expr {$whole eq $split}]
+} -result {3 2 1}
+
+test split-failed-part {a part whose measure fails stops the cell, and no tables are kept for it} -body {
+    set netlist $cases/nand2_stuck_b.spice
+    set status [catch {run_parts [nand2_plan $netlist] [char::parts [nand2_plan $netlist]] $netlist $work/split/stuck} message]
+    list $status [dict exists $char::finished [list ivhalf__nand2_1 tt_025C_3v30]] $message
+} -match glob -result {1 0 {ivhalf__nand2_1 tt_025C_3v30: arc B to Y (A=1), slew 0.1 ns, load 0.004 pF: a measure failed*}}
+
+test split-record-outside-part {a record of an arc that the part does not run stops the run} -body {
+    set plan [small_plan]
+    char::parse_output $plan [read_text $cases/inv_1_small.out] "" [lindex [char::parts $plan] 0]
+} -returnCodes error -match glob -result {ivhalf__inv_1 tt_025C_3v30: after capacitance of A (no side input): a record that leakage_capacitance does not run: '@arc 0 0 0 *'}
+
+test split-part-missing {merged records that lack an arc block fail} -body {
+    set plan [small_plan]
+    set records [char::parse_output $plan [read_text $cases/inv_1_small.out] ""]
+    dict set records arc {}
+    char::merge_records $plan [list $records]
+} -returnCodes error -result {ivhalf__inv_1 tt_025C_3v30: arc A to Y (no side input), slew 0.1 ns, load 0.004 pF: no part gives its record}
+
+test split-record-twice {two parts that give the same record fail} -body {
+    set plan [small_plan]
+    set records [char::parse_output $plan [read_text $cases/inv_1_small.out] ""]
+    char::merge_records $plan [list $records [dict create leak [dict create 1 {-3.3e-12}]]]
+} -returnCodes error -result {ivhalf__inv_1 tt_025C_3v30: two parts give the record leak 1}
+
+test models-device-missing-from-file {a cell whose netlist names a device that the trimmed model file lacks fails} -body {
+    set netlist $cases/inv_1_01v8.spice
+    set plan [small_plan $netlist]
+    run_parts $plan [char::parts $plan] $netlist $work/device_missing build/extracted/ivhalf__inv_1.spice
+} -returnCodes error -match glob -result {ivhalf__inv_1 tt_025C_3v30, *: ngspice failed: Error: unknown subckt: *sky130_fd_pr__nfet_01v8*}
+
+# the longest part first
+
+proc estimated {values} {
+    lmap value $values {dict create estimate $value}
+}
+
+test order-longest-first {parts run in falling order of their estimate, given rising} -body {
+    lmap job [lsort -decreasing -command char::by_estimate [estimated {3 7 5}]] {dict get $job estimate}
+} -result {7 5 3}
+
+test order-longest-first-falling {parts run in falling order of their estimate, given falling} -body {
+    lmap job [lsort -decreasing -command char::by_estimate [estimated {7 5 3}]] {dict get $job estimate}
+} -result {7 5 3}
+
+test estimate-by-work {a part's estimate is its arc points and two for each capacitance run, times the netlist's elements} -body {
+    set plan [nand2_plan build/extracted/ivhalf__nand2_1.spice]
+    set saved $char::options
+    dict set char::options work $work/estimate
+    set jobs [char::prepare $plan [char::parts $plan] [file normalize $work/models/tt.spice]]
+    set char::options $saved
+    lmap job $jobs {dict get $job estimate}
+} -result [lmap points {8 4 4} {expr {$points * [char::netlist_size build/extracted/ivhalf__nand2_1.spice]}}]
+
+# the characteriser and signoff simulate with the same options
+
+test spice-options-agree {signoff's [spice] options are the characteriser's} -body {
+    set text [read_text signoff/ivhalf.toml]
+    if {![regexp {\n\[spice\]\n(?:#[^\n]*\n|\s*\n)*options\s*=\s*"([^"]*)"} $text -> options]} {
+        error "signoff/ivhalf.toml has no \[spice\] options"
+    }
+    list $options [expr {$options eq $char::spice_options}]
+} -result {{gmin=1e-15 klu} 1}
 
 set failed $tcltest::numTests(Failed)
 cleanupTests
