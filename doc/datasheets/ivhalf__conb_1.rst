@@ -62,7 +62,7 @@ Leakage
    ============  =======================
    corner        cell_leakage_power (pW)
    ============  =======================
-   tt_025C_3v30  0.000298
+   tt_025C_3v30  0.000504
    ss_100C_3v00  0
    ============  =======================
 

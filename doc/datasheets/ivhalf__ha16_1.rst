@@ -91,7 +91,7 @@ Leakage
    ============  =======================  ======================
    corner        cell_leakage_power (pW)  range over states (pW)
    ============  =======================  ======================
-   tt_025C_3v30  28.6                     23.8-33.3
+   tt_025C_3v30  28.5                     23.7-33.3
    ss_100C_3v00  382                      317-446
    ============  =======================  ======================
 

@@ -79,7 +79,7 @@ Leakage
    ============  =======================  ======================
    corner        cell_leakage_power (pW)  range over states (pW)
    ============  =======================  ======================
-   tt_025C_3v30  5.93                     0.0314-11.8
+   tt_025C_3v30  5.93                     0.0313-11.8
    ss_100C_3v00  79.2                     2.16-156
    ============  =======================  ======================
 

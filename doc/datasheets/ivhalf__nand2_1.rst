@@ -82,8 +82,8 @@ Leakage
    ============  =======================  ======================
    corner        cell_leakage_power (pW)  range over states (pW)
    ============  =======================  ======================
-   tt_025C_3v30  5.76                     0.0586-11.8
-   ss_100C_3v00  80.5                     4.20-156
+   tt_025C_3v30  5.78                     0.0573-11.8
+   ss_100C_3v00  80.5                     4.22-156
    ============  =======================  ======================
 
 cell_leakage_power is the mean over the 4 input states.

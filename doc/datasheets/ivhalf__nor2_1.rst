@@ -82,7 +82,7 @@ Leakage
    ============  =======================  ======================
    corner        cell_leakage_power (pW)  range over states (pW)
    ============  =======================  ======================
-   tt_025C_3v30  5.94                     0.0139-23.7
+   tt_025C_3v30  5.94                     0.0138-23.7
    ss_100C_3v00  78.9                     0.647-311
    ============  =======================  ======================
 
