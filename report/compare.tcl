@@ -1,6 +1,7 @@
 #!/usr/bin/env tclsh
 # usage: tclsh report/compare.tcl [-out FILE] [-corners FILE] [-liberty PATTERNS] [-lef PATTERN]
 #     [-netlist PATTERN] [-kit-corners FILE] [-kit-liberty PATTERNS] [-kit-lef PATTERN] [-kit-netlist PATTERN]
+#     [-module PATTERN] [-bench PATTERN]
 # a PATTERN holds {cell} or {corner}; a Liberty is looked up in each of its PATTERNS in turn
 
 set here [file dirname [file normalize [info script]]]
@@ -18,12 +19,21 @@ namespace eval report {
         kit-corners report/kit_corners.toml \
         kit-liberty {build/report/kit/sky130_fd_sc_hd_char__{corner}.lib} \
         kit-lef {$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef} \
-        kit-netlist build/report/kit/extracted/{cell}.spice]
+        kit-netlist build/report/kit/extracted/{cell}.spice \
+        module modules/{cell}.v \
+        bench build/report/full_adder/{cell}__{corner}.txt]
 
     variable rivals {ivhalf__ha16_1 ivhalf__ha18_1 ivhalf__haxs_1}
     variable inverter ivhalf__inv_1
     variable kit_cells {sky130_fd_sc_hd__ha_1}
     variable kit_inverter sky130_fd_sc_hd__inv_1
+
+    # full adders: a cell, and a Verilog module of the library's cells
+    variable full_adders {ivhalf__fa28_1 ivhalf_fa38}
+    variable modules {ivhalf_fa38}
+    variable kit_full_adders {sky130_fd_sc_hd__fa_1}
+    variable adder_pins {A A B B CI CI}
+    variable kit_adder_pins {A A B B CI CIN}
 
     # report pin names, and the kit's names for them
     variable outputs {S CO}
@@ -32,6 +42,9 @@ namespace eval report {
     # equal within these, so that rounding in a LEF or netlist does not decide the pick
     variable area_tolerance 1e-6
     variable width_tolerance 1e-6
+
+    # the bench prints its operating point to six digits
+    variable bench_tolerance 1e-5
 }
 
 proc report::expand {pattern args} {
@@ -363,13 +376,15 @@ proc report::delay {adder output side edge point factor} {
 # Liberty units, the load's in the same units (pF and V give pJ)
 
 proc report::edge_energy {adder side rising point vdd} {
-    variable outputs
-    set before [dict create A [expr {!$rising}] B $side]
-    set after [dict create A $rising B $side]
+    return [event_energy $adder A [dict create B $side] $rising $point $vdd]
+}
+
+proc report::event_energy {adder input side rising point vdd} {
+    set before [dict merge $side [dict create $input [expr {!$rising}]]]
+    set after [dict merge $side [dict create $input $rising]]
     set total 0.0
     set switched 0
-    foreach output $outputs {
-        set tree [dict get $adder functions $output]
+    dict for {output tree} [dict get $adder functions] {
         set old [char::evaluate $tree $before]
         set new [char::evaluate $tree $after]
         if {$old == $new} {
@@ -378,18 +393,89 @@ proc report::edge_energy {adder side rising point vdd} {
         incr switched
         set name [dict get $adder names $output]
         set where "[dict get $adder path]: [dict get $adder cell]/$name"
-        set group [state_group [dict get $adder pins $output] internal_power A [dict create B $side] $where]
+        set group [state_group [dict get $adder pins $output] internal_power [liberty_pin $adder $input] \
+            [liberty_state $adder $side] $where]
         set kind [expr {$new ? "rise_power" : "fall_power"}]
-        set table [one_group $group $kind "$where internal_power from A"]
-        set total [expr {$total + [lookup $table [dict get $point slew] [dict get $point load] "$where $kind from A"]}]
+        set table [one_group $group $kind "$where internal_power from $input"]
+        set total [expr {$total + [lookup $table [dict get $point slew] [dict get $point load] "$where $kind from $input"]}]
         if {$new} {
             set total [expr {$total + [dict get $point load] * [supply $vdd] ** 2}]
         }
     }
     if {!$switched} {
-        error "[dict get $adder path]: [dict get $adder cell]: no output switches when A [expr {$rising ? "rises" : "falls"}] with B=$side"
+        error "[dict get $adder path]: [dict get $adder cell]: no output switches when $input\
+[expr {$rising ? "rises" : "falls"}] with [char::state_label $side]"
     }
     return $total
+}
+
+# a pin and a side state under the Liberty's own pin names
+
+proc report::liberty_pin {adder pin} {
+    return [expr {[dict exists $adder names $pin] ? [dict get $adder names $pin] : $pin}]
+}
+
+proc report::liberty_state {adder side} {
+    set state [dict create]
+    dict for {pin value} $side {
+        dict set state [liberty_pin $adder $pin] $value
+    }
+    return $state
+}
+
+# a full adder of the Liberty, under the report's pin names A B CI S CO
+
+proc report::full_adder_view {library path cell names} {
+    set group [find $library cell $cell $path]
+    set pins [dict create]
+    foreach pin {A B CI S CO} {
+        dict set pins $pin [find $group pin [dict get $names $pin] "$path: $cell"]
+    }
+    set functions [dict create]
+    foreach output {S CO} {
+        set name [dict get $names $output]
+        set text [liberty_attribute [dict get $pins $output] function]
+        if {$text eq "" || [catch {char::parse_expression $text} tree]} {
+            error "$path: $cell/$name has no function that can be read"
+        }
+        foreach state [char::states {A B CI}] {
+            set values [liberty_state [dict create names $names] $state]
+            if {[catch {char::evaluate $tree $values} value] || $value != [full_adder_value $output $state]} {
+                error "$path: $cell/$name has the function '$text', not that of a full adder"
+            }
+        }
+        dict set functions $output [char::parse_expression [full_adder_expression $output]]
+    }
+    return [dict create cell $cell path $path pins $pins functions $functions names $names]
+}
+
+proc report::full_adder_expression {output} {
+    return [dict get {S {A ^ B ^ CI} CO {(A & B) | (CI & (A | B))}} $output]
+}
+
+# the delay of one output edge from one input at the slowest side state that
+# gives that edge, in the Liberty's time unit times factor
+
+proc report::slowest_delay {adder input output edge point factor} {
+    set others [lsearch -all -inline -not -exact {A B CI} $input]
+    set name [dict get $adder names $output]
+    set where "[dict get $adder path]: [dict get $adder cell]/$name"
+    set slowest {}
+    foreach side [char::states $others] {
+        set before [full_adder_value $output [dict merge $side [dict create $input 0]]]
+        set after [full_adder_value $output [dict merge $side [dict create $input 1]]]
+        if {$before == $after} {
+            continue
+        }
+        set timing [state_group [dict get $adder pins $output] timing [liberty_pin $adder $input] \
+            [liberty_state $adder $side] $where]
+        set table [one_group $timing cell_$edge "$where timing from $input"]
+        set value [lookup $table [dict get $point slew] [dict get $point load] "$where cell_$edge from $input"]
+        if {$slowest eq "" || $value > $slowest} {
+            set slowest $value
+        }
+    }
+    return [expr {$slowest * $factor}]
 }
 
 # the supply that charges a rising output's load; tests replace it to show that
@@ -431,7 +517,8 @@ proc report::row {adder corner point units} {
 # every row of one group of cells; every missing or unreadable input is named
 # before the run stops, and none of them yields a row
 
-proc report::group_rows {cells inverter corners_file liberty_patterns lef_pattern netlist_pattern pins} {
+proc report::group_rows {cells inverter corners_file liberty_patterns lef_pattern netlist_pattern pins
+        {adders {}} {module_pattern {}} {bench_pattern {}} {adder_pins {}}} {
     set problems {}
     set sizes [dict create]
     foreach cell $cells {
@@ -448,12 +535,32 @@ proc report::group_rows {cells inverter corners_file liberty_patterns lef_patter
         }
         dict set sizes $cell $size
     }
+    set parts [dict create]
+    foreach adder $adders {
+        if {[catch {
+            set part [adder_parts $adder $module_pattern $adder_pins]
+            dict set part size [adder_size $part $lef_pattern $netlist_pattern]
+        } message]} {
+            lappend problems $message
+            continue
+        }
+        dict set parts $adder $part
+    }
+    set liberty_cells [concat [list $inverter] $cells]
+    dict for {adder part} $parts {
+        foreach cell [dict get $part cells] {
+            if {$cell ni $liberty_cells} {
+                lappend liberty_cells $cell
+            }
+        }
+    }
 
     if {[catch {char::read_corners $corners_file} corners]} {
         lappend problems $corners
         set corners {}
     }
     set rows {}
+    set adder_rows {}
     set points [dict create]
     foreach corner $corners {
         set name [dict get $corner name]
@@ -471,7 +578,7 @@ proc report::group_rows {cells inverter corners_file liberty_patterns lef_patter
             lappend libraries $path $library
         }
         set holders [dict create]
-        foreach cell [concat [list $inverter] $cells] {
+        foreach cell $liberty_cells {
             foreach {path library} $libraries {
                 if {![catch {char::liberty_find $library cell $cell}]} {
                     dict set holders $cell [list $path $library]
@@ -512,11 +619,301 @@ proc report::group_rows {cells inverter corners_file liberty_patterns lef_patter
             }
             lappend rows $row
         }
+        dict for {adder part} $parts {
+            if {[llength [lmap cell [dict get $part cells] {
+                if {[dict exists $holders $cell]} continue
+                set cell
+            }]]} {
+                continue
+            }
+            if {[catch {
+                set row [adder_row $adder $part $holders $corner $point \
+                    [expand $bench_pattern cell $adder corner $name]]
+            } message]} {
+                lappend problems $message
+                continue
+            }
+            lappend adder_rows $row
+        }
     }
     if {[llength $problems]} {
         error [join $problems \n]
     }
-    return [dict create rows $rows points $points corners $corners]
+    return [dict create rows $rows adder_rows $adder_rows points $points corners $corners cells $cells parts $parts]
+}
+
+# full adders
+
+proc report::full_adder_value {output values} {
+    set a [dict get $values A]
+    set b [dict get $values B]
+    set ci [dict get $values CI]
+    switch -- $output {
+        S {return [expr {$a ^ $b ^ $ci}]}
+        CO {return [expr {($a & $b) | ($ci & ($a | $b))}]}
+    }
+    error "a full adder has no output $output"
+}
+
+# structural Verilog of one module: its ports, and its instances with named connections
+
+proc report::read_module {path name} {
+    if {![file exists $path]} {
+        error "no module file $path"
+    }
+    set text [read_file $path]
+    regsub -all {/\*.*?\*/} $text " " text
+    regsub -all {//[^\n]*} $text "" text
+    if {![regexp "\\mmodule\\s+$name\\s*\\((\[^)\]*)\\)\\s*;(.*?)\\mendmodule\\M" $text -> ports body]} {
+        error "$path has no module $name"
+    }
+    set ports [regexp -all -inline {[A-Za-z_][A-Za-z0-9_]*} $ports]
+    set instances {}
+    foreach statement [split $body ";"] {
+        set statement [string trim $statement]
+        if {$statement eq "" || [regexp {^(input|output|inout|wire|supply0|supply1)\M} $statement]} {
+            continue
+        }
+        if {![regexp {^([A-Za-z_][A-Za-z0-9_]*)\s+([A-Za-z_][A-Za-z0-9_]*)\s*\((.*)\)$} $statement -> cell instance list]} {
+            error "$path: cannot read '[regsub -all {\s+} $statement { }]' in $name"
+        }
+        set pins [dict create]
+        foreach item [split $list ,] {
+            set item [string trim $item]
+            if {![regexp {^\.([A-Za-z_][A-Za-z0-9_]*)\s*\(\s*([A-Za-z_][A-Za-z0-9_]*)?\s*\)$} $item -> pin net]} {
+                error "$path: $instance has the connection '$item', which is not .PIN(NET)"
+            }
+            if {[dict exists $pins $pin]} {
+                error "$path: $instance connects $pin twice"
+            }
+            dict set pins $pin $net
+        }
+        lappend instances [dict create cell $cell name $instance pins $pins]
+    }
+    if {![llength $instances]} {
+        error "$path: $name has no instance"
+    }
+    return [dict create name $name ports $ports instances $instances]
+}
+
+# the cells of a full adder, and the cell pins that each input drives: a cell is
+# its own single part, and a module has one part for each instance
+
+proc report::adder_parts {adder module_pattern pins} {
+    variable modules
+    if {$adder ni $modules} {
+        set drives [dict create]
+        foreach input {A B CI} {
+            dict set drives $input [list [list $adder [dict get $pins $input] $adder]]
+        }
+        return [dict create cells [list $adder] drives $drives module {}]
+    }
+    set path [expand $module_pattern cell $adder]
+    set module [read_module $path $adder]
+    foreach port {A B CI S CO} {
+        if {$port ni [dict get $module ports]} {
+            error "$path: $adder has no port $port"
+        }
+    }
+    set cells {}
+    set drives [dict create A {} B {} CI {}]
+    foreach instance [dict get $module instances] {
+        lappend cells [dict get $instance cell]
+        dict for {pin net} [dict get $instance pins] {
+            if {[dict exists $drives $net]} {
+                dict lappend drives $net [list [dict get $instance cell] $pin [dict get $instance name]]
+            }
+        }
+    }
+    dict for {input targets} $drives {
+        if {![llength $targets]} {
+            error "$path: $adder leaves its input $input unconnected"
+        }
+    }
+    return [dict create cells $cells drives $drives module $module]
+}
+
+proc report::adder_size {part lef_pattern netlist_pattern} {
+    set size [dict create area 0.0 devices 0 width 0.0]
+    foreach cell [dict get $part cells] {
+        set area [char::lef_area [expand $lef_pattern cell $cell] $cell]
+        set devices [transistors [expand $netlist_pattern cell $cell] $cell]
+        dict set size area [expr {[dict get $size area] + $area}]
+        dict set size devices [expr {[dict get $size devices] + [dict get $devices devices]}]
+        dict set size width [expr {[dict get $size width] + [dict get $devices width]}]
+    }
+    return $size
+}
+
+# the file that measure/full_adder.tcl writes: a header, then one figure a line
+#   delay INPUT {SIDE STATE} OUTPUT EDGE SECONDS
+#   energy INPUT {SIDE STATE} EDGE JOULES
+
+proc report::read_bench {path} {
+    if {![file exists $path]} {
+        error "no bench results $path"
+    }
+    set bench [dict create delay {} energy {}]
+    set number 0
+    foreach line [split [read_file $path] \n] {
+        incr number
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} {
+            continue
+        }
+        set where "$path:$number"
+        if {[catch {llength $line} count]} {
+            error "$where: cannot read '$line'"
+        }
+        set kind [lindex $line 0]
+        switch -- $kind {
+            adder - corner {
+                if {$count != 2} {
+                    error "$where: cannot read '$line'"
+                }
+                dict set bench $kind [lindex $line 1]
+            }
+            vdd - load - slew - seconds {
+                if {$count != 2} {
+                    error "$where: cannot read '$line'"
+                }
+                dict set bench $kind [number [lindex $line 1] $where]
+            }
+            delay {
+                if {$count != 6} {
+                    error "$where: cannot read '$line'"
+                }
+                lassign $line - input side output edge value
+                set key [list $input [side_key $side $where] $output $edge]
+                if {[dict exists $bench delay $key]} {
+                    error "$where: a second delay from $input to $output ($edge) in the same state"
+                }
+                dict set bench delay $key [number $value $where]
+            }
+            energy {
+                if {$count != 5} {
+                    error "$where: cannot read '$line'"
+                }
+                lassign $line - input side edge value
+                set key [list $input [side_key $side $where] $edge]
+                if {[dict exists $bench energy $key]} {
+                    error "$where: a second energy of $input ($edge) in the same state"
+                }
+                dict set bench energy $key [number $value $where]
+            }
+            default {
+                error "$where: cannot read '$line'"
+            }
+        }
+    }
+    foreach key {adder corner vdd load slew} {
+        if {![dict exists $bench $key]} {
+            error "$path: no $key"
+        }
+    }
+    return $bench
+}
+
+proc report::side_key {side where} {
+    if {[catch {dict size $side}] || [llength $side] != 4} {
+        error "$where: cannot read the side state '$side'"
+    }
+    return [lsort -stride 2 $side]
+}
+
+# the delays at the slowest side state and the mean energy per edge pair, checked
+# to hold every edge of every state at the report's own operating point
+
+proc report::bench_figures {bench path adder corner point} {
+    variable bench_tolerance
+    if {[dict get $bench adder] ne $adder || [dict get $bench corner] ne [dict get $corner name]} {
+        error "$path holds [dict get $bench adder] at [dict get $bench corner], not $adder at [dict get $corner name]"
+    }
+    set units [dict get $point units]
+    set load [expr {[dict get $point load] * [dict get $units capacitance] * 1e-15}]
+    set slew [expr {[dict get $point slew] * [dict get $units time] * 1e-12}]
+    foreach {key value} [list vdd [dict get $corner vdd] load $load slew $slew] {
+        if {abs([dict get $bench $key] - $value) > $bench_tolerance * abs($value)} {
+            error "$path: the bench ran with $key [dict get $bench $key], and the report's $key is [format %.6g $value]"
+        }
+    }
+
+    set delays [dict create]
+    set energies [dict create]
+    set expected_delays {}
+    set expected_energies {}
+    foreach input {A B CI} {
+        set others [lsearch -all -inline -not -exact {A B CI} $input]
+        set pairs {}
+        foreach side [char::states $others] {
+            set pair 0.0
+            foreach edge {rise fall} level {1 0} {
+                set key [list $input [lsort -stride 2 $side] $edge]
+                lappend expected_energies $key
+                if {![dict exists $bench energy $key]} {
+                    error "$path: no energy of $input ($edge) with [char::state_label $side]"
+                }
+                set pair [expr {$pair + [dict get $bench energy $key]}]
+                set before [dict merge $side [dict create $input [expr {!$level}]]]
+                set after [dict merge $side [dict create $input $level]]
+                foreach output {S CO} {
+                    set old [full_adder_value $output $before]
+                    set new [full_adder_value $output $after]
+                    if {$old == $new} {
+                        continue
+                    }
+                    set direction [expr {$new ? "rise" : "fall"}]
+                    set key [list $input [lsort -stride 2 $side] $output $direction]
+                    lappend expected_delays $key
+                    if {![dict exists $bench delay $key]} {
+                        error "$path: no delay from $input to $output ($direction) with [char::state_label $side]"
+                    }
+                    set value [dict get $bench delay $key]
+                    if {$value <= 0} {
+                        error "$path: a delay of $value s from $input to $output ($direction) with [char::state_label $side]"
+                    }
+                    if {![dict exists $delays $input $output $direction]
+                        || $value > [dict get $delays $input $output $direction]} {
+                        dict set delays $input $output $direction $value
+                    }
+                }
+            }
+            lappend pairs $pair
+        }
+        dict set energies $input [expr {[tcl::mathop::+ {*}$pairs] / [llength $pairs]}]
+    }
+    foreach kind {delay energy} expected [list $expected_delays $expected_energies] {
+        foreach key [dict keys [dict get $bench $kind]] {
+            if {$key ni $expected} {
+                error "$path: a $kind that no edge of a full adder gives ($key)"
+            }
+        }
+    }
+    return [dict create delays $delays energies $energies]
+}
+
+proc report::adder_row {adder part holders corner point bench_path} {
+    set units [dict get $point units]
+    foreach cell [dict get $part cells] {
+        lassign [dict get $holders $cell] path library
+        check_voltage $library $path $corner
+    }
+    set capacitance [dict create]
+    dict for {input targets} [dict get $part drives] {
+        set total 0.0
+        foreach target $targets {
+            lassign $target cell pin
+            lassign [dict get $holders $cell] path library
+            set group [find $library cell $cell $path]
+            set view [dict create path $path cell $cell pins [dict create $pin [find $group pin $pin "$path: $cell"]]]
+            set entry [input_capacitance $view $pin [dict get [units $library $path] capacitance]]
+            set total [expr {$total + [dict get $entry value]}]
+        }
+        dict set capacitance $input $total
+    }
+    set figures [bench_figures [read_bench $bench_path] $bench_path $adder $corner $point]
+    return [dict merge [dict create cell $adder corner [dict get $corner name] capacitance $capacitance] \
+        [dict get $part size] $figures]
 }
 
 proc report::check_voltage {library path corner} {
@@ -627,12 +1024,15 @@ proc report::section {title} {
 
 proc report::rst {rival_data kit_data} {
     variable rivals
+    variable full_adders
+    variable kit_full_adders
     set rows [concat [dict get $rival_data rows] [dict get $kit_data rows]]
     set points [dict merge [dict get $rival_data points] [dict get $kit_data points]]
     set kit_corners [lmap corner [dict get $kit_data corners] {dict get $corner name}]
 
     set out {}
-    lappend out ".. written by report/compare.tcl from the LEF, extracted netlists and Liberty of each cell"
+    lappend out ".. written by report/compare.tcl from the LEF, extracted netlists and Liberty of each cell,\
+and the results of the full-adder bench"
     lappend out ""
     lappend out "Half-adder comparison"
     lappend out "====================="
@@ -738,7 +1138,139 @@ The last column is per rise and fall pair of A, the mean over the two levels of 
             [format %.1f [dict get $row energy pair]]
     }]
     lappend out [simple_table {cell corner {A rise, B=0} {A fall, B=0} {A rise, B=1} {A fall, B=1} {pair, mean}} $table]
-    return [join $out \n]\n
+    lappend out ""
+    lappend out {*}[full_adder_text $rival_data $kit_data]
+    return [join [lrange $out 0 end-1] \n]\n
+}
+
+proc report::full_adder_text {rival_data kit_data} {
+    variable full_adders
+    variable kit_full_adders
+    variable modules
+    set rows [concat [dict get $rival_data adder_rows] [dict get $kit_data adder_rows]]
+    set parts [dict get $rival_data parts]
+
+    set kit_corners [lmap corner [dict get $kit_data corners] {dict get $corner name}]
+    set out {}
+    lappend out "Full-adder comparison"
+    lappend out "====================="
+    lappend out ""
+    lappend out "The two full adders of the library are compared at the same corners and operating point\
+(section Operating point above), with the same unit devices.\
+Rows of [join $kit_full_adders { and }] at [join $kit_corners { and }] are given as context only.\
+That cell is characterised as the kit's half adder is, and its pins CIN, SUM and COUT are listed as CI, S and CO."
+    lappend out ""
+
+    lappend out [section "Smallest rival"]
+    lappend out ""
+    set entries {}
+    foreach adder $full_adders {
+        foreach row [dict get $rival_data adder_rows] {
+            if {[dict get $row cell] eq $adder} {
+                lappend entries [dict create name $adder area [dict get $row area] \
+                    devices [dict get $row devices] width [dict get $row width]]
+                break
+            }
+        }
+    }
+    lappend out [pick_text $entries]
+    lappend out ""
+    set text "The pick is by LEF area, and equal areas are separated as for the half adders."
+    foreach adder $modules {
+        if {![dict exists $parts $adder]} {
+            continue
+        }
+        set instances [lmap instance [dict get $parts $adder module instances] {
+            string cat [dict get $instance name] " (" [dict get $instance cell] ")"
+        }]
+        append text " $adder is a Verilog module of the instances [join_words $instances],\
+and its LEF area, devices and gate width are the sums of theirs."
+    }
+    lappend out $text
+    lappend out ""
+
+    lappend out [section "Full-adder size"]
+    lappend out ""
+    set table [lmap row $rows {
+        list [dict get $row cell] [dict get $row corner] [format %.3f [dict get $row area]] \
+            [dict get $row devices] [format %.2f [dict get $row width]]
+    }]
+    lappend out [simple_table {cell corner {LEF area (um2)} devices {gate width (um)}} $table]
+    lappend out ""
+
+    lappend out [section "Full-adder input capacitance"]
+    lappend out ""
+    set text "Each pin's capacitance is the Liberty value."
+    foreach adder $modules {
+        if {![dict exists $parts $adder]} {
+            continue
+        }
+        set drives {}
+        dict for {input targets} [dict get $parts $adder drives] {
+            lappend drives "[join [lmap target $targets {string cat [lindex $target 2] / [lindex $target 1]}] { and }] for $input"
+        }
+        append text " An input of $adder takes the sum over the cell pins that it drives, which are [join_words $drives]."
+    }
+    lappend out $text
+    lappend out ""
+    set table [lmap row $rows {
+        concat [list [dict get $row cell] [dict get $row corner]] \
+            [lmap input {A B CI} {format %.3f [dict get $row capacitance $input]}]
+    }]
+    lappend out [simple_table {cell corner {A (fF)} {B (fF)} {CI (fF)}} $table]
+    lappend out ""
+
+    lappend out [section "Full-adder delay"]
+    lappend out ""
+    lappend out "Delays in ps, from A and from CI to each output, named by the output's edge.\
+They come from one ngspice run of measure/full_adder.tcl on the extracted netlists at each corner,\
+which drives the inputs at the operating point's slew and loads S and CO with its load.\
+The instances of a module are wired as its Verilog wires them.\
+Each figure is that of the slowest state of the other two inputs."
+    lappend out ""
+    set headers {cell corner}
+    foreach input {A CI} {
+        foreach output {S CO} {
+            foreach edge {rise fall} {
+                lappend headers "$input to $output $edge"
+            }
+        }
+    }
+    set table [lmap row $rows {
+        set line [list [dict get $row cell] [dict get $row corner]]
+        foreach input {A CI} {
+            foreach output {S CO} {
+                foreach edge {rise fall} {
+                    lappend line [format %.1f [expr {[dict get $row delays $input $output $edge] * 1e12}]]
+                }
+            }
+        }
+        set line
+    }]
+    lappend out [simple_table $headers $table]
+    lappend out ""
+
+    lappend out [section "Full-adder switching energy"]
+    lappend out ""
+    lappend out "Energies in fJ per rise and fall pair of one input, drawn from VPWR in the same run less the leakage\
+before each edge, so that the charge of the loads is included.\
+Each is the mean over the four states of the other two inputs."
+    lappend out ""
+    set table [lmap row $rows {
+        list [dict get $row cell] [dict get $row corner] \
+            [format %.1f [expr {[dict get $row energies A] * 1e15}]] \
+            [format %.1f [expr {[dict get $row energies CI] * 1e15}]]
+    }]
+    lappend out [simple_table {cell corner {A pair, mean} {CI pair, mean}} $table]
+    lappend out ""
+    return $out
+}
+
+proc report::join_words {words} {
+    if {[llength $words] < 3} {
+        return [join $words " and "]
+    }
+    return "[join [lrange $words 0 end-1] {, }] and [lindex $words end]"
 }
 
 proc report::main {arguments} {
@@ -749,6 +1281,10 @@ proc report::main {arguments} {
     variable kit_inverter
     variable outputs
     variable kit_pins
+    variable full_adders
+    variable kit_full_adders
+    variable adder_pins
+    variable kit_adder_pins
     while {[llength $arguments]} {
         set arguments [lassign $arguments word]
         set key [string range $word 1 end]
@@ -764,11 +1300,13 @@ proc report::main {arguments} {
     set problems {}
     set own_pins [dict create {*}[concat {*}[lmap output $outputs {list $output $output}]]]
     if {[catch {group_rows $rivals $inverter [dict get $options corners] [dict get $options liberty] \
-        [dict get $options lef] [dict get $options netlist] $own_pins} rival_data]} {
+        [dict get $options lef] [dict get $options netlist] $own_pins \
+        $full_adders [dict get $options module] [dict get $options bench] $adder_pins} rival_data]} {
         lappend problems $rival_data
     }
     if {[catch {group_rows $kit_cells $kit_inverter [dict get $options kit-corners] [dict get $options kit-liberty] \
-        [dict get $options kit-lef] [dict get $options kit-netlist] $kit_pins} kit_data]} {
+        [dict get $options kit-lef] [dict get $options kit-netlist] $kit_pins \
+        $kit_full_adders {} [dict get $options bench] $kit_adder_pins} kit_data]} {
         lappend problems $kit_data
     }
     if {[llength $problems]} {
@@ -782,7 +1320,9 @@ proc report::main {arguments} {
     puts -nonewline $channel $text
     close $channel
     file rename -force $temporary $out
-    puts "wrote $out: [llength [dict get $rival_data rows]] rows of rivals, [llength [dict get $kit_data rows]] context rows"
+    puts "wrote $out: [llength [dict get $rival_data rows]] rows of half adders and\
+[llength [dict get $rival_data adder_rows]] of full adders, [llength [dict get $kit_data rows]]\
+and [llength [dict get $kit_data adder_rows]] context rows"
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

@@ -1,14 +1,23 @@
-# comparison report of the half adders, with the kit's ha_1 as 1.8 V context
-# included after char/char.mk, whose LIBERTY and CHAR_SOURCES it uses
+# comparison report of the half and full adders, with the kit's ha_1 and fa_1 as 1.8 V context
+# included after char/char.mk, whose LIBERTY, CHAR_CORNERS and CHAR_SOURCES it uses
 
 RIVALS := ivhalf__ha16_1 ivhalf__ha18_1 ivhalf__haxs_1
-KIT_CELLS := sky130_fd_sc_hd__ha_1 sky130_fd_sc_hd__inv_1
+KIT_CELLS := sky130_fd_sc_hd__ha_1 sky130_fd_sc_hd__fa_1 sky130_fd_sc_hd__inv_1
 KIT_CORNERS := $(shell tclsh char/corners.tcl report/kit_corners.toml)
 KIT_LEF := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef
 KIT_EXTRACTED := $(KIT_CELLS:%=build/report/kit/extracted/%.spice)
 KIT_LIBERTY := $(KIT_CORNERS:%=build/report/kit/sky130_fd_sc_hd_char__%.lib)
 REPORT := build/report/comparison.rst
 SECOND_SOURCES := build/report/second_sources.txt
+
+# the full-adder bench, one ngspice run for each full adder and corner
+FULL_ADDER_CELL := ivhalf__fa28_1
+FULL_ADDER_MODULE := ivhalf_fa38
+KIT_FULL_ADDER := sky130_fd_sc_hd__fa_1
+BENCH_SOURCES := measure/full_adder.tcl report/compare.tcl $(CHAR_SOURCES)
+ADDER_BENCH := $(foreach adder,$(FULL_ADDER_CELL) $(FULL_ADDER_MODULE),\
+	$(CHAR_CORNERS:%=build/report/full_adder/$(adder)__%.txt))
+KIT_ADDER_BENCH := $(KIT_CORNERS:%=build/report/full_adder/$(KIT_FULL_ADDER)__%.txt)
 
 TARGETS += $(REPORT) $(SECOND_SOURCES)
 
@@ -26,12 +35,27 @@ $(KIT_LIBERTY) &: $(KIT_EXTRACTED) $(wildcard report/kit/*.func) report/kit_corn
 		-netlist 'build/report/kit/extracted/{cell}.spice' -function 'report/kit/{cell}.func' \
 		-lef $(KIT_LEF) -work build/report/kit/char -out build/report/kit $(KIT_CELLS)
 
+build/report/full_adder/$(FULL_ADDER_CELL)__%.txt: build/extracted/$(FULL_ADDER_CELL).spice build/lib/ivhalf__%.lib \
+		$(BENCH_SOURCES) signoff/ivhalf.limits.toml
+	tclsh measure/full_adder.tcl -corner $* -out $@ $(FULL_ADDER_CELL)
+
+build/report/full_adder/$(FULL_ADDER_MODULE)__%.txt: modules/$(FULL_ADDER_MODULE).v $(EXTRACTED) build/lib/ivhalf__%.lib \
+		$(BENCH_SOURCES) signoff/ivhalf.limits.toml
+	tclsh measure/full_adder.tcl -corner $* -module $< -out $@ $(FULL_ADDER_MODULE)
+
+build/report/full_adder/$(KIT_FULL_ADDER)__%.txt: $(KIT_EXTRACTED) $(KIT_LIBERTY) $(BENCH_SOURCES) report/kit_corners.toml
+	tclsh measure/full_adder.tcl -corner $* -corners report/kit_corners.toml \
+		-liberty 'build/report/kit/sky130_fd_sc_hd_char__{corner}.lib' -inverter sky130_fd_sc_hd__inv_1 \
+		-netlist 'build/report/kit/extracted/{cell}.spice' -out $@ $(KIT_FULL_ADDER)
+
 $(REPORT): $(RIVALS:%=build/lef/%.lef) $(RIVALS:%=build/extracted/%.spice) $(LIBERTY) $(KIT_LIBERTY) \
-		$(KIT_EXTRACTED) report/compare.tcl $(CHAR_SOURCES) signoff/ivhalf.limits.toml report/kit_corners.toml
+		$(KIT_EXTRACTED) $(LEFS) $(EXTRACTED) modules/$(FULL_ADDER_MODULE).v $(ADDER_BENCH) $(KIT_ADDER_BENCH) \
+		report/compare.tcl $(CHAR_SOURCES) signoff/ivhalf.limits.toml report/kit_corners.toml
 	tclsh report/compare.tcl -out $@
 
 $(SECOND_SOURCES): $(REPORT) report/second_sources.tcl report/decks/half_adder_edge.sp \
-		build/extracted/ivhalf__ha16_1.spice build/report/kit/extracted/sky130_fd_sc_hd__ha_1.spice
+		report/decks/full_adder_edge.sp $(LIBERTY) build/extracted/ivhalf__ha16_1.spice \
+		build/extracted/$(FULL_ADDER_CELL).spice build/report/kit/extracted/sky130_fd_sc_hd__ha_1.spice
 	tclsh report/second_sources.tcl -work build/report/second_sources > build/report/second_sources.log 2>&1 \
 		|| { cat build/report/second_sources.log; exit 1; }
 	cp build/report/second_sources.log $@

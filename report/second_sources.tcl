@@ -1,10 +1,10 @@
 #!/usr/bin/env tclsh
 # usage: tclsh report/second_sources.tcl [-report FILE] [-netlist PATTERN] [-kit-netlist PATTERN]
-#     [-corners FILE] [-kit-corners FILE] [-work FOLDER] [CHECK...]
-# checks: width, ha16_energy, kit_ha_1 (default: all three)
+#     [-corners FILE] [-kit-corners FILE] [-liberty PATTERN] [-work FOLDER] [CHECK...]
+# checks: width, ha16_energy, kit_ha_1, fa28_delay, fa28_energy (default: all five)
 
 set here [file dirname [file normalize [info script]]]
-source [file join $here .. char config.tcl]
+source [file join $here compare.tcl]
 
 namespace eval second {
     variable options [dict create \
@@ -13,8 +13,11 @@ namespace eval second {
         kit-netlist build/report/kit/extracted/{cell}.spice \
         corners signoff/ivhalf.limits.toml \
         kit-corners report/kit_corners.toml \
+        liberty {build/lib/ivhalf__{corner}.lib} \
         work build/report/second_sources]
     variable deck [file join [file dirname [file normalize [info script]]] decks half_adder_edge.sp]
+    variable adder_deck [file join [file dirname [file normalize [info script]]] decks full_adder_edge.sp]
+    variable checks {width ha16_energy kit_ha_1 fa28_delay fa28_energy}
 
     # hand calculation of gate width: unit nfets of 0.75 um and pfets of 1.5 um
     variable nfet_width 0.75
@@ -28,10 +31,15 @@ namespace eval second {
     variable width_tolerance 0.005
     variable tolerance 0.10
 
+    # the full-adder bench and the characteriser simulate the same netlist, so their delays must
+    # agree more closely than a hand-built deck with a table
+    variable bench_tolerance 0.05
+
     # an output has settled within this share of the supply from its rail
     variable settled 0.02
 
     variable ports [dict create A a B b VGND vgnd VNB vgnd VPB vpwr VPWR vpwr S s SUM s CO co COUT co]
+    variable adder_ports [dict create A a B b CI ci CIN ci VGND vgnd VNB vgnd VPB vpwr VPWR vpwr S s SUM s CO co COUT co]
 }
 
 proc second::read_file {path} {
@@ -271,12 +279,15 @@ proc second::operating_point {tables corner} {
     return [dict create load [expr {$load * 1e-15}] slew [expr {$slew * 1e-12}]]
 }
 
-proc second::compare {label reported measured unit} {
+proc second::compare {label reported measured unit {source "the hand-built deck"} {share {}} {subject "in the report"}} {
     variable tolerance
-    set ok [within $reported $measured $tolerance]
+    if {$share eq ""} {
+        set share $tolerance
+    }
+    set ok [within $reported $measured $share]
     set error [expr {100.0 * abs($reported - $measured) / abs($measured)}]
-    return [list $ok [format "%s: %.1f %s in the report, %.1f %s from the hand-built deck (%.1f %%, limit %.0f %%)" \
-        $label $reported $unit $measured $unit $error [expr {100 * $tolerance}]]]
+    return [list $ok [format "%s: %.1f %s %s, %.1f %s from %s (%.1f %%, limit %.0f %%)" \
+        $label $reported $unit $subject $measured $unit $source $error [expr {100 * $share}]]]
 }
 
 # ha16_1 at tt_025C_3v30 with B high: A rising switches S and CO together
@@ -312,6 +323,141 @@ proc second::kit_findings {tables measured} {
             $energy [expr {[dict get $measured energy_rise] * 1e15}] fJ]]
 }
 
+# a full adder of the Liberty at one corner, with the report's operating point in the Liberty's units
+
+proc second::liberty_adder {path cell names tables corner} {
+    set library [char::read_liberty $path]
+    set units [report::units $library $path]
+    set point [operating_point $tables $corner]
+    set scaled [dict create \
+        load [expr {[dict get $point load] * 1e15 / [dict get $units capacitance]}] \
+        slew [expr {[dict get $point slew] * 1e12 / [dict get $units time]}]]
+    return [dict create adder [report::full_adder_view $library $path $cell $names] point $scaled units $units]
+}
+
+# the report's bench delays of a full adder against its Liberty at the slowest side state
+
+proc second::adder_delay_findings {tables cell corner liberty names} {
+    variable bench_tolerance
+    set view [liberty_adder $liberty $cell $names $tables $corner]
+    set findings {}
+    foreach input {A CI} {
+        foreach output {S CO} {
+            foreach edge {rise fall} {
+                set reported [figure $tables "Full-adder delay" $cell $corner "$input to $output $edge"]
+                set table [report::slowest_delay [dict get $view adder] $input $output $edge [dict get $view point] \
+                    [dict get $view units time]]
+                lappend findings [compare "$cell at $corner, delay from $input to $output $edge" \
+                    $reported $table ps "its Liberty" $bench_tolerance]
+            }
+        }
+    }
+    return $findings
+}
+
+# one edge of a full adder that switches S and CO: the Liberty's energy, from S's
+# table plus the load's CV^2 on CO, against the hand-built deck
+
+proc second::adder_wrapper {netlist cell} {
+    variable adder_ports
+    set nodes {}
+    foreach port [char::subckt_ports $netlist $cell] {
+        if {![dict exists $adder_ports $port]} {
+            error "$netlist: $cell has the port $port, which the deck cannot connect"
+        }
+        lappend nodes [dict get $adder_ports $port]
+    }
+    foreach node {a b ci vgnd vpwr s co} {
+        if {$node ni $nodes} {
+            error "$netlist: $cell has no port for $node"
+        }
+    }
+    return ".subckt full_adder a b ci vgnd vpwr s co\nxcell $nodes $cell\n.ends"
+}
+
+proc second::adder_deck {cell netlist corner side tables folder} {
+    variable adder_deck
+    variable settled
+    set point [operating_point $tables [dict get $corner name]]
+    set vdd [dict get $corner vdd]
+    if {![file exists $netlist]} {
+        error "no netlist $netlist"
+    }
+    file mkdir $folder
+    set lines [list "* $cell at [dict get $corner name], [char::state_label $side]" \
+        ".lib [char::models] [dict get $corner process]" \
+        ".include [file normalize $netlist]" \
+        ".temp [dict get $corner temp]" \
+        [adder_wrapper $netlist $cell] \
+        ".param vdd = $vdd" \
+        ".param side_b = [dict get $side B]" \
+        ".param side_ci = [dict get $side CI]" \
+        ".param load = [dict get $point load]" \
+        ".param ramp = [expr {[dict get $point slew] / 0.6}]"]
+    set channel [open [file join $folder point.sp] w]
+    puts $channel [join $lines \n]
+    close $channel
+    file copy -force $adder_deck [file join $folder deck.sp]
+    set channel [open [file join $folder .spiceinit] w]
+    puts $channel "set num_threads=1"
+    close $channel
+
+    set here [pwd]
+    cd $folder
+    set status [catch {exec ngspice -b deck.sp 2>@1} output]
+    cd $here
+    set channel [open [file join $folder output.txt] w]
+    puts $channel $output
+    close $channel
+    if {$status} {
+        error "$cell: ngspice failed in $folder: [lindex [split $output \n] end]"
+    }
+    set measured [dict create]
+    foreach name {energy_rise energy_fall s_start s_high_a s_end co_start co_high_a co_end} {
+        if {![regexp -line "^$name\\s*=\\s*(\\S+)" $output -> value] || ![string is double -strict $value]} {
+            error "$cell: the deck in $folder gave no $name"
+        }
+        dict set measured $name $value
+    }
+    foreach output {S CO} {
+        foreach key {start high_a end} a {0 1 0} {
+            set expected [report::full_adder_value $output [dict merge $side [dict create A $a]]]
+            set level [dict get $measured [string tolower $output]_$key]
+            if {abs($level - $expected * $vdd) > $settled * $vdd} {
+                error "$cell: $output is at $level V with A=$a and [char::state_label $side] in $folder, not settled"
+            }
+        }
+    }
+    return $measured
+}
+
+proc second::adder_energy_findings {tables cell corner liberty names side measured} {
+    set name [dict get $corner name]
+    set view [liberty_adder $liberty $cell $names $tables $name]
+    set adder [dict get $view adder]
+    set findings {}
+    foreach edge {rise fall} rising {1 0} {
+        set switching [lmap output {S CO} {
+            set before [report::full_adder_value $output [dict merge $side [dict create A [expr {!$rising}]]]]
+            set after [report::full_adder_value $output [dict merge $side [dict create A $rising]]]
+            if {$before == $after} continue
+            set output
+        }]
+        if {[llength $switching] != 2} {
+            continue
+        }
+        set table [expr {[report::event_energy $adder A $side $rising [dict get $view point] [dict get $corner vdd]]
+            * [dict get $view units energy]}]
+        lappend findings [compare "$cell at $name, energy of A [expr {$rising ? "rising" : "falling"}] with\
+[char::state_label $side], which switches S and CO" \
+            $table [expr {[dict get $measured energy_$edge] * 1e15}] fJ "the hand-built deck" {} "from its Liberty"]
+    }
+    if {![llength $findings]} {
+        error "$cell: no edge of A switches S and CO with [char::state_label $side]"
+    }
+    return $findings
+}
+
 proc second::main {arguments} {
     variable options
     set checks {}
@@ -324,17 +470,21 @@ proc second::main {arguments} {
             }
             set arguments [lassign $arguments value]
             dict set options $key $value
-        } elseif {$word in {width ha16_energy kit_ha_1}} {
+        } elseif {$word in $second::checks} {
             lappend checks $word
         } else {
             error "unknown check $word"
         }
     }
     if {![llength $checks]} {
-        set checks {width ha16_energy kit_ha_1}
+        set checks $second::checks
     }
     set tables [read_report [dict get $options report]]
     set work [dict get $options work]
+    set fa28_names {A A B B CI CI S S CO CO}
+
+    # A rising with B high and CI low makes S fall and CO rise
+    set fa28_side {B 1 CI 0}
     set findings {}
     foreach check $checks {
         switch -- $check {
@@ -350,6 +500,20 @@ proc second::main {arguments} {
                 set netlist [string map {\{cell\} sky130_fd_sc_hd__ha_1} [dict get $options kit-netlist]]
                 set measured [kit_deck $tables $netlist [dict get $options kit-corners] [file join $work kit_ha_1]]
                 lappend findings {*}[kit_findings $tables $measured]
+            }
+            fa28_delay {
+                foreach corner [char::read_corners [dict get $options corners]] {
+                    set name [dict get $corner name]
+                    lappend findings {*}[adder_delay_findings $tables ivhalf__fa28_1 $name \
+                        [report::expand [dict get $options liberty] corner $name] $fa28_names]
+                }
+            }
+            fa28_energy {
+                set corner [corner [dict get $options corners] tt_025C_3v30]
+                set netlist [report::expand [dict get $options netlist] cell ivhalf__fa28_1]
+                set measured [adder_deck ivhalf__fa28_1 $netlist $corner $fa28_side $tables [file join $work fa28_1]]
+                lappend findings {*}[adder_energy_findings $tables ivhalf__fa28_1 $corner \
+                    [report::expand [dict get $options liberty] corner tt_025C_3v30] $fa28_names $fa28_side $measured]
             }
         }
     }

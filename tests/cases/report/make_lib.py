@@ -57,6 +57,37 @@ def half_adder(name, area, offset, capacitance):
     text += '        }\n    }\n'
     return text
 
+def full_adder(name, area, capacitance):
+    """S has a timing group for each side state, whose delays put the slowest rise
+    and the slowest fall in different states; CO has one group an input."""
+    inputs = ("A", "B", "CI")
+    text = f'    cell ("{name}") {{\n        area : {area};\n'
+    for pin, value in zip(inputs, capacitance):
+        text += input_pin(pin, value, (round(value * 0.9, 6), round(value * 1.1, 6)),
+                          (round(value * 0.95, 6), round(value * 1.05, 6)))
+    text += '        pin ("S") {\n            direction : "output";\n            function : "(A ^ B ^ CI)";\n'
+    for i, pin in enumerate(inputs):
+        first, second = (p for p in inputs if p != pin)
+        for k, (x, y) in enumerate(((0, 0), (0, 1), (1, 0), (1, 1))):
+            when = ("" if x else "!") + first + "&" + ("" if y else "!") + second
+            delays = (0.30 + 0.01 * i + 0.02 * k, 0.25 + 0.01 * i + 0.03 * (3 - k))
+            text += arc(pin, when, delays, (0.020 + 0.001 * k, 0.015 + 0.001 * k))
+    text += '        }\n'
+    text += '        pin ("CO") {\n            direction : "output";\n            function : "((A & B) | (CI & (A | B)))";\n'
+    for i, pin in enumerate(inputs):
+        text += arc(pin, "", (0.40 + 0.01 * i, 0.35 + 0.01 * i), (0.0, 0.0))
+    text += '        }\n    }\n'
+    return text
+
+def or2(name, area):
+    text = f'    cell ("{name}") {{\n        area : {area};\n'
+    text += input_pin("A", 0.0024, (0.0023, 0.0025), (0.0023, 0.0025))
+    text += input_pin("B", 0.0026, (0.0025, 0.0027), (0.0025, 0.0027))
+    text += '        pin ("X") {\n            direction : "output";\n            function : "(A | B)";\n'
+    text += arc("A", "", (0.15, 0.13), (0.005, 0.004)) + arc("B", "", (0.16, 0.14), (0.005, 0.004))
+    text += '        }\n    }\n'
+    return text
+
 def library(corner, vdd):
     text = f'/* case library of tests/report.test, written by tests/cases/report/make_lib.py, every table linear in slew and load */\n'
     text += f'library ("ivhalf__{corner}") {{\n'
@@ -77,6 +108,8 @@ def library(corner, vdd):
                        (0.0061, (0.0051, 0.0074), (0.005, 0.0075), 0.0064, (0.006, 0.0068), (0.0059, 0.0069)))
     text += half_adder("ivhalf__haxs_1", 21.4896, 0.02,
                        (0.0046, (0.0045, 0.0047), (0.0044, 0.0048), 0.0047, (0.0046, 0.0048), (0.0045, 0.0049)))
+    text += full_adder("ivhalf__fa28_1", 48.84, (0.0071, 0.0073, 0.0066))
+    text += or2("ivhalf__or2_1", 11.7216)
     text += '}\n'
     return text
 
