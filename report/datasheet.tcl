@@ -23,6 +23,7 @@ namespace eval datasheet {
         ivhalf__buf_2 "It is a unit inverter driving an output inverter of two unit devices in parallel on each side." \
         ivhalf__nand2_1 "It is a static NAND of two nfets in series and two pfets in parallel." \
         ivhalf__nor2_1 "It is a static NOR of two nfets in parallel and two pfets in series." \
+        ivhalf__or2_1 "It is the static NOR of ivhalf__nor2_1 into a unit inverter." \
         ivhalf__xnor2_1 "It is built from two input inverters and the 8-transistor complex gate of\
 \"CMOS XNOR gate: twelve transistors\"." \
         ivhalf__ha16_1 "S comes from the 12-transistor complementary XOR of \"CMOS half adder: 16-transistor circuit\",\
@@ -30,6 +31,8 @@ and CO from NOR(A', B') on that XOR's input inverters." \
         ivhalf__ha18_1 "S comes from the same XOR as in ivhalf__ha16_1, and CO from NAND(A, B) and an inverter." \
         ivhalf__haxs_1 "S comes from the 12-transistor static XNOR of \"CMOS XNOR gate: twelve transistors\"\
 and an output inverter, and CO from NOR(A', B')." \
+        ivhalf__fa28_1 "It is the mirror adder: a 10-transistor mirror carry stage gives CO',\
+a 14-transistor mirror sum stage gives S' from CO', A, B and CI, and an inverter drives each output." \
         ivhalf__conb_1 "HI is driven by a pfet and LO by an nfet, and the gate of each is held by a diode-connected\
 transistor of the other kind." \
         ivhalf__tap_1 "It is one site wide, with a p-tap under VGND and an n-tap in the n-well tied to VPWR,\
@@ -813,6 +816,11 @@ and that inverter's own output slew into it, by bilinear interpolation (Half-add
     lappend out [sheet_table {corner {VDD (V)} {load (fF)} {input slew (ps)}} $table]
     lappend out ""
 
+    if {[llength [dict get $data description inputs]] >= 3} {
+        lappend out {*}[condensed_text $data $corners]
+        return $out
+    }
+
     lappend out [report::section Timing]
     lappend out ""
     lappend out "Delays at 50 % and slews from 20 % to 80 % of the supply in ps, and internal energies in fJ,\
@@ -824,21 +832,100 @@ named by the output's edge."
             lappend line [format %.1f [dict get $row {*}$key]]
         }
         foreach edge {rise fall} {
-            set value [dict get $row energy $edge]
-            lappend line [expr {[string is double -strict $value] ? [format %.1f $value] : $value}]
+            lappend line [energy_text [dict get $row energy $edge]]
         }
         set line
     }]
     lappend out [sheet_table {input output when corner {rise delay} {fall delay} {rise slew} {fall slew}
         {rise energy} {fall energy}} $table]
     lappend out ""
+    lappend out [energy_note $data]
+    lappend out ""
+    return $out
+}
+
+proc datasheet::energy_text {value} {
+    return [expr {[string is double -strict $value] ? [format %.1f $value] : $value}]
+}
+
+proc datasheet::energy_note {data} {
     set text "Internal energy is the supply's energy less leakage, and less the load's C·VDD² on a rising output."
     set shared [lsearch -all -inline -glob [concat {*}[lmap row [dict get $data timing] {dict values [dict get $row energy]}]] "in *"]
     if {[llength $shared]} {
         set first [string range [lindex $shared 0] 3 end]
         append text " An edge that switches several outputs is written once, in the table of $first with the others unloaded."
     }
-    lappend out $text
+    return $text
+}
+
+# cells of three or more inputs: one row for each input and output, at the side state
+# with the longest delay of each edge, and a column for each corner
+
+proc datasheet::slowest_rows {data corners} {
+    set pairs {}
+    foreach row [dict get $data timing] {
+        set pair [list [dict get $row input] [dict get $row output]]
+        if {$pair ni $pairs} {
+            lappend pairs $pair
+        }
+    }
+    set result {}
+    foreach pair $pairs {
+        lassign $pair input output
+        set entry [dict create input $input output $output]
+        foreach corner $corners {
+            set name [dict get $corner name]
+            foreach edge {rise fall} {
+                set slowest {}
+                foreach row [dict get $data timing] {
+                    if {[dict get $row input] ne $input || [dict get $row output] ne $output
+                        || [dict get $row corner] ne $name} {
+                        continue
+                    }
+                    if {$slowest eq "" || [dict get $row delay $edge] > [dict get $slowest delay $edge]} {
+                        set slowest $row
+                    }
+                }
+                if {$slowest eq ""} {
+                    error "[dict get $data cell]: no arc from $input to $output at $name"
+                }
+                foreach key {delay slew energy} {
+                    dict set entry $name $key $edge [dict get $slowest $key $edge]
+                }
+            }
+        }
+        lappend result $entry
+    }
+    return $result
+}
+
+proc datasheet::condensed_text {data corners} {
+    set rows [slowest_rows $data $corners]
+    set names [lmap corner $corners {dict get $corner name}]
+    set out {}
+    lappend out [report::section Timing]
+    lappend out ""
+    lappend out "Delays at 50 % and slews from 20 % to 80 % of the supply in ps, and internal energies in fJ,\
+each given as the output's rise and fall. Each edge is read at the side state with its longest delay."
+    lappend out ""
+    set headers {input output}
+    foreach name $names {
+        lappend headers "delay at $name (ps)" "slew at $name (ps)" "energy at $name (fJ)"
+    }
+    set table [lmap row $rows {
+        set line [list [dict get $row input] [dict get $row output]]
+        foreach name $names {
+            foreach key {delay slew} {
+                lappend line [format "%.1f / %.1f" [dict get $row $name $key rise] [dict get $row $name $key fall]]
+            }
+            set energies [lmap edge {rise fall} {energy_text [dict get $row $name energy $edge]}]
+            lappend line [expr {[lindex $energies 0] eq [lindex $energies 1] ? [lindex $energies 0] : [join $energies " / "]}]
+        }
+        set line
+    }]
+    lappend out [sheet_table $headers $table]
+    lappend out ""
+    lappend out [energy_note $data]
     lappend out ""
     return $out
 }

@@ -228,6 +228,88 @@ test datasheet-shared-edge-not-zero {a non-zero entry in CO's table for an edge 
     run_datasheets $folder ivhalf__ha16_1
 } -returnCodes error -match glob -result {*ivhalf__ha16_1/CO from A: rise_power is 0.01 at the FO4 point, although S's table holds that edge*}
 
+# the condensed timing table of a cell with three inputs, on the made-up full adder of
+# tests/cases/datasheet/adder, whose S groups are slowest to rise in the last side state and
+# slowest to fall in the first
+
+proc adder_folder {name} {
+    global cases work
+    set folder [file join $work $name]
+    file delete -force $folder
+    file mkdir $folder
+    foreach part {lib lef extracted func ivhalf.toml} {
+        file copy $cases/adder/$part $folder/$part
+    }
+    return $folder
+}
+
+proc adder_page {folder} {
+    run_datasheets $folder ivhalf__fa28_1
+    return [page $folder ivhalf__fa28_1]
+}
+
+proc case_lookup {path when kind edge} {
+    set library [char::read_liberty $path]
+    set point [report::operating_point $library $path ivhalf__inv_1]
+    set pin [report::find [report::find $library cell ivhalf__fa28_1 $path] pin S $path]
+    set side [dict create]
+    foreach term [split $when &] {
+        dict set side [string trimleft $term !] [expr {[string index $term 0] ne "!"}]
+    }
+    set group [report::state_group $pin [expr {$kind eq "cell_" ? "timing" : "internal_power"}] A $side $path]
+    set table [report::one_group $group $kind$edge $path]
+    return [expr {[report::lookup $table [dict get $point slew] [dict get $point load] $path] * 1000}]
+}
+
+test datasheet-condensed-rows {a cell of three inputs has one timing row for each input and output} -body {
+    set tables [adder_page [adder_folder condensed_rows]]
+    list [dict keys $tables] [lmap row [dict get $tables Timing] {list [dict get $row input] [dict get $row output]}]
+} -result {{Ports Size {Operating point} Timing Leakage} {{A S} {B S} {CI S} {A CO} {B CO} {CI CO}}}
+
+test datasheet-condensed-slowest {A to S rises slowest with B and CI high, and falls slowest with both low} -body {
+    set folder [adder_folder condensed_slowest]
+    set printed [dict get [row [adder_page $folder] Timing {input A output S}] "delay at tt_025C_3v30 (ps)"]
+    set path $folder/lib/ivhalf__tt_025C_3v30.lib
+    set rise [case_lookup $path B&CI cell_ rise]
+    set fall [case_lookup $path !B&!CI cell_ fall]
+    set others [lmap when {!B&!CI !B&CI B&!CI} {case_lookup $path $when cell_ rise}]
+    list $printed [format "%.1f / %.1f" $rise $fall] [expr {$rise > [tcl::mathfunc::max {*}$others]}]
+} -result {{486.6 / 466.6} {486.6 / 466.6} 1}
+
+test datasheet-condensed-energy-of-slowest {the energy of an edge is that of the state with its longest delay} -body {
+    set folder [adder_folder condensed_energy]
+    set tables [adder_page $folder]
+    list [dict get [row $tables Timing {input A output S}] "energy at ss_100C_3v00 (fJ)"] \
+        [dict get [row $tables Timing {input CI output CO}] "energy at ss_100C_3v00 (fJ)"]
+} -result {{23.0 / 15.0} {in S}}
+
+test datasheet-condensed-moved-state {a state made the slowest to fall moves the fall delay and its energy} -body {
+    set folder [adder_folder condensed_moved]
+    set path $folder/lib/ivhalf__tt_025C_3v30.lib
+    set before [dict get [row [adder_page $folder] Timing {input A output S}] "delay at tt_025C_3v30 (ps)"]
+    set text [read_text $path]
+    set at [string first {when : "B&CI";} $text [string first {pin ("S")} $text [string first {cell ("ivhalf__fa28_1")} $text]]]
+    set from [string first "values (" $text [string first "cell_fall (" $text $at]]
+    set to [string first ");" $text $from]
+    set row "\"[join [lrepeat 7 0.5] {, }]\""
+    write_text $path [string replace $text $from $to "values ([join [lrepeat 7 $row] {, }])"]
+    set tables [adder_page $folder]
+    list $before [dict get [row $tables Timing {input A output S}] "delay at tt_025C_3v30 (ps)"] \
+        [dict get [row $tables Timing {input A output S}] "energy at tt_025C_3v30 (fJ)"]
+} -result {{486.6 / 466.6} {486.6 / 500.0} {23.0 / 17.2}}
+
+test datasheet-condensed-missing-state {a side state of S without its timing group fails} -body {
+    set folder [adder_folder condensed_missing]
+    edit $folder/lib/ivhalf__ss_100C_3v00.lib {{cell ("ivhalf__fa28_1")} {pin ("S")}} {when : "B&CI";} {when : "B&!CI";}
+    run_datasheets $folder ivhalf__fa28_1
+} -returnCodes error -match glob -result {*ivhalf__fa28_1/S from A when B&!CI: 2 timing groups from A hold with B=1 CI=0, expected one}
+
+test datasheet-two-inputs-keep-every-arc {a cell of two inputs keeps a row for each side state and corner} -body {
+    set folder [case_folder two_inputs]
+    run_datasheets $folder ivhalf__ha16_1
+    llength [dict get [page $folder ivhalf__ha16_1] Timing]
+} -result 12
+
 # inputs that are missing or cannot be read; no page is left behind
 
 proc pages {folder} {
