@@ -639,7 +639,7 @@ proc report::group_rows {cells inverter corners_file liberty_patterns lef_patter
     if {[llength $problems]} {
         error [join $problems \n]
     }
-    return [dict create rows $rows adder_rows $adder_rows points $points corners $corners cells $cells parts $parts]
+    return [dict create rows $rows adder_rows $adder_rows points $points corners $corners parts $parts]
 }
 
 # full adders
@@ -1024,8 +1024,6 @@ proc report::section {title} {
 
 proc report::rst {rival_data kit_data} {
     variable rivals
-    variable full_adders
-    variable kit_full_adders
     set rows [concat [dict get $rival_data rows] [dict get $kit_data rows]]
     set points [dict merge [dict get $rival_data points] [dict get $kit_data points]]
     set kit_corners [lmap corner [dict get $kit_data corners] {dict get $corner name}]

@@ -25,7 +25,10 @@ namespace eval second {
     variable unit_devices [dict create \
         ivhalf__ha16_1 {nfets 8 pfets 8} \
         ivhalf__ha18_1 {nfets 9 pfets 9} \
-        ivhalf__haxs_1 {nfets 9 pfets 9}]
+        ivhalf__haxs_1 {nfets 9 pfets 9} \
+        ivhalf__fa28_1 {nfets 14 pfets 14} \
+        ivhalf_fa38 {nfets 19 pfets 19}]
+    variable size_tables [dict create ivhalf__fa28_1 "Full-adder size" ivhalf_fa38 "Full-adder size"]
 
     # the report prints widths to 0.01 um, so a hand figure must agree to within rounding
     variable width_tolerance 0.005
@@ -159,23 +162,25 @@ proc second::hand_width {cell} {
 
 proc second::check_widths {tables} {
     variable unit_devices
+    variable size_tables
     variable width_tolerance
     set findings {}
-    if {![dict exists $tables Size]} {
-        error "the report has no section 'Size'"
-    }
     dict for {cell counts} $unit_devices {
-        set corners [lmap row [dict get $tables Size] {
+        set title [expr {[dict exists $size_tables $cell] ? [dict get $size_tables $cell] : "Size"}]
+        if {![dict exists $tables $title]} {
+            error "the report has no section '$title'"
+        }
+        set corners [lmap row [dict get $tables $title] {
             if {[dict get $row cell] ne $cell} continue
             dict get $row corner
         }]
         if {![llength $corners]} {
-            lappend findings [list 0 "$cell: no row in the report's Size table"]
+            lappend findings [list 0 "$cell: no row in the report's $title table"]
             continue
         }
         set hand [hand_width $cell]
         foreach corner $corners {
-            set width [figure $tables Size $cell $corner "gate width (um)"]
+            set width [figure $tables $title $cell $corner "gate width (um)"]
             lappend findings [list [expr {abs($width - $hand) <= $width_tolerance}] \
                 [format "%s at %s: gate width %.2f um in the report, %.2f um from the hand calculation (%d nfets of %.2f um, %d pfets of %.2f um)" \
                     $cell $corner $width $hand [dict get $counts nfets] $second::nfet_width \

@@ -76,7 +76,7 @@ report/second_sources.tcl compares the figures of the report that signoff does n
 
 | check | second source | agreement |
 |---|---|---|
-| width | hand calculation of 8 or 9 nfets of 0.75 um and as many pfets of 1.5 um, which gives 18.00, 20.25 and 20.25 um | to the 0.01 um that the report prints |
+| width | hand calculation of 8 or 9 nfets of 0.75 um and as many pfets of 1.5 um, which gives 18.00, 20.25 and 20.25 um, and of 14 and 19 of each for the full adders, which gives 31.50 and 42.75 um | to the 0.01 um that the report prints |
 | ha16_energy | report/decks/half_adder_edge.sp on ivhalf__ha16_1 at tt_025C_3v30, A rising with B high, which switches S and CO | 10% |
 | kit_ha_1 | the same deck on sky130_fd_sc_hd__ha_1 at tt_025C_1v80, for the delay to SUM and the energy of A rising with B low | 10% each |
 | fa28_delay | the Liberty of ivhalf__fa28_1, read at the report's operating point, for each of the report's eight bench delays at both corners | 5% each |
@@ -88,7 +88,7 @@ A gate-width check must be exact, because one nfet of twice the width moves 18.0
 
 The full-adder bench and the characteriser simulate the same extracted netlist at the same point, so fa28_delay holds them to 5%. The Liberty's figure is that of the slowest side state, as the report's is. The difference left is that the characteriser loads only the output that it measures and reads its table between grid points. On the kit's fa_1 at tt_025C_1v80 the bench lies within 2.7% of the Liberty for every input, output and edge. fa28_energy takes the Liberty's energy of the event as the internal energy of S's table from A in that side state, plus the zero of CO's, plus C·VDD² for the output that rises, which is how the characteriser writes an edge that switches both outputs. It is the event that the open item on CO's energy names.
 
-A run prints one line a figure, and closes with the count of figures that agree, as in "second sources: 5 of 6 agree". It exits non-zero when any disagrees.
+A run prints one line a figure, and closes with the count of figures that agree, as in "second sources: 9 of 10 agree". It exits non-zero when any disagrees.
 
 ## Datasheets
 
