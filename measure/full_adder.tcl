@@ -131,7 +131,7 @@ proc adder::expected {slot level output} {
 }
 
 proc adder::pwl {points} {
-    return "pwl([join [lmap value $points {format %.6g $value}] { }])"
+    return "pwl([join [lmap value $points {format %.9g $value}] { }])"
 }
 
 proc adder::deck {adder corner point body netlists} {
@@ -182,7 +182,7 @@ proc adder::deck {adder corner point body netlists} {
     }
     foreach output $outputs {
         set node [string tolower $output]
-        lappend lines "cload_$node $node 0 [format %.6g [dict get $point load]]"
+        lappend lines "cload_$node $node 0 [format %.9g [dict get $point load]]"
     }
     lappend lines {*}$body
     lappend lines ".tran [format %.6g $max_step] [format %.6g $time] 0 [format %.6g $max_step]"
