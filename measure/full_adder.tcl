@@ -1,13 +1,11 @@
 #!/usr/bin/env tclsh
-# usage: tclsh measure/full_adder.tcl -corner NAME -liberty FILE [-inverter CELL] [-corners FILE]
+# usage: tclsh measure/full_adder.tcl -corner NAME [-corners FILE] [-liberty PATTERN] [-inverter CELL]
 #     [-netlist PATTERN] [-include FILES] [-module FILE] [-work FOLDER] [-out FILE] ADDER
-# a PATTERN holds {cell}; ADDER is a cell, or with -module the Verilog module of that name
+# a PATTERN holds {cell} or {corner}; ADDER is a cell, or with -module the Verilog module of that name
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here .. report compare.tcl]
-foreach part {deck results} {
-    source [file join $here .. char $part.tcl]
-}
+source [file join $here .. char results.tcl]
 
 namespace eval adder {
     variable options [dict create \

@@ -5,7 +5,7 @@
 # a PATTERN holds {cell} or {corner}; a Liberty is looked up in each of its PATTERNS in turn
 
 set here [file dirname [file normalize [info script]]]
-foreach part {logic config liberty verilog} {
+foreach part {logic config liberty verilog deck} {
     source [file join $here .. char $part.tcl]
 }
 
