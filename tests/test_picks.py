@@ -6,7 +6,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 os.chdir(ROOT)
 sys.path.insert(0, str(ROOT / "tests"))
-from harness import failures, report, run_program  # noqa: E402
+from harness import failures, guarded, report, run_program  # noqa: E402
 
 CASES = Path("tests/cases/picks")
 WORK = Path("build/tests/picks")
@@ -15,13 +15,14 @@ MODULE = "modules/ivhalf_fa38.v"
 
 
 def expect(name, report_path, verilog_path, passes, needle=None):
-    status, lines = run_program([sys.executable, CHECK, report_path, verilog_path, "ivhalf_fa38", "2"])
-    if passes:
-        good = status == 0 and lines[-1:] and lines[-1].startswith("picks: ivhalf_fa38 holds 2 half adders")
-    else:
-        good = status == 1 and lines[-1:] and lines[-1].startswith("picks: failed") \
-            and (needle is None or any(needle in line for line in lines))
-    report(name, bool(good), [f"exit {status}"] + lines)
+    with guarded(name):
+        status, lines = run_program([sys.executable, CHECK, report_path, verilog_path, "ivhalf_fa38", "2"])
+        if passes:
+            good = status == 0 and lines[-1:] and lines[-1].startswith("picks: ivhalf_fa38 holds 2 half adders")
+        else:
+            good = status == 1 and lines[-1:] and lines[-1].startswith("picks: failed") \
+                and (needle is None or any(needle in line for line in lines))
+        report(name, bool(good), [f"exit {status}"] + lines)
 
 
 def main():
