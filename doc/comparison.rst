@@ -1,4 +1,4 @@
-.. written by report/compare.tcl from the LEF, extracted netlists and Liberty of each cell
+.. written by report/compare.tcl from the LEF, extracted netlists and Liberty of each cell, and the results of the full-adder bench
 
 Half-adder comparison
 =====================
@@ -97,3 +97,77 @@ ivhalf__haxs_1         ss_100C_3v00  215.1        146.7        252.5        319.
 sky130_fd_sc_hd__ha_1  tt_025C_1v80  38.6         15.7         47.7         59.4         80.7
 sky130_fd_sc_hd__ha_1  ss_100C_1v60  30.0         12.4         37.4         46.4         63.1
 =====================  ============  ===========  ===========  ===========  ===========  ==========
+
+Full-adder comparison
+=====================
+
+The two full adders of the library are compared at the same corners and operating point (section Operating point above), with the same unit devices. Rows of sky130_fd_sc_hd__fa_1 at tt_025C_1v80 and ss_100C_1v60 are given as context only. That cell is characterised as the kit's half adder is, and its pins CIN, SUM and COUT are listed as CI, S and CO.
+
+Smallest rival
+--------------
+
+ivhalf__fa28_1 is the smallest rival, with 48.840 um2 of LEF area against 80.098 um2 for ivhalf_fa38.
+
+The pick is by LEF area, and equal areas are separated as for the half adders. ivhalf_fa38 is a Verilog module of the instances u_ab (ivhalf__ha16_1), u_ci (ivhalf__ha16_1) and u_carry (ivhalf__or2_1), and its LEF area, devices and gate width are the sums of theirs.
+
+Full-adder size
+---------------
+
+=====================  ============  ==============  =======  ===============
+cell                   corner        LEF area (um2)  devices  gate width (um)
+=====================  ============  ==============  =======  ===============
+ivhalf__fa28_1         tt_025C_3v30  48.840          28       31.50
+ivhalf_fa38            tt_025C_3v30  80.098          38       42.75
+ivhalf__fa28_1         ss_100C_3v00  48.840          28       31.50
+ivhalf_fa38            ss_100C_3v00  80.098          38       42.75
+sky130_fd_sc_hd__fa_1  tt_025C_1v80  20.019          28       13.38
+sky130_fd_sc_hd__fa_1  ss_100C_1v60  20.019          28       13.38
+=====================  ============  ==============  =======  ===============
+
+Full-adder input capacitance
+----------------------------
+
+Each pin's capacitance is the Liberty value. An input of ivhalf_fa38 takes the sum over the cell pins that it drives, which are u_ab/A for A, u_ab/B for B and u_ci/B for CI.
+
+=====================  ============  ======  ======  =======
+cell                   corner        A (fF)  B (fF)  CI (fF)
+=====================  ============  ======  ======  =======
+ivhalf__fa28_1         tt_025C_3v30  14.758  13.653  11.029
+ivhalf_fa38            tt_025C_3v30  8.417   8.791   8.791
+ivhalf__fa28_1         ss_100C_3v00  14.536  13.433  10.840
+ivhalf_fa38            ss_100C_3v00  8.256   8.650   8.650
+sky130_fd_sc_hd__fa_1  tt_025C_1v80  7.364   6.349   4.889
+sky130_fd_sc_hd__fa_1  ss_100C_1v60  7.181   6.210   4.795
+=====================  ============  ======  ======  =======
+
+Full-adder delay
+----------------
+
+Delays in ps, from A and from CI to each output, named by the output's edge. They come from one ngspice run of measure/full_adder.tcl on the extracted netlists at each corner, which drives the inputs at the operating point's slew and loads S and CO with its load. The instances of a module are wired as its Verilog wires them. Each figure is that of the slowest state of the other two inputs.
+
+=====================  ============  ===========  ===========  ============  ============  ============  ============  =============  =============
+cell                   corner        A to S rise  A to S fall  A to CO rise  A to CO fall  CI to S rise  CI to S fall  CI to CO rise  CI to CO fall
+=====================  ============  ===========  ===========  ============  ============  ============  ============  =============  =============
+ivhalf__fa28_1         tt_025C_3v30  998.9        946.6        606.9         653.0         1000.0        904.9         563.3          664.9
+ivhalf_fa38            tt_025C_3v30  934.0        793.8        1013.7        964.6         495.9         428.0         571.3          596.1
+ivhalf__fa28_1         ss_100C_3v00  1382.7       1322.4       844.6         887.0         1384.3        1276.2        794.8          903.1
+ivhalf_fa38            ss_100C_3v00  1283.5       1117.9       1401.6        1340.7        675.7         597.5         790.7          820.5
+sky130_fd_sc_hd__fa_1  tt_025C_1v80  647.2        558.1        241.3         512.1         587.0         529.4         230.1          452.8
+sky130_fd_sc_hd__fa_1  ss_100C_1v60  1112.6       964.2        396.7         874.2         1005.2        917.6         373.0          768.8
+=====================  ============  ===========  ===========  ============  ============  ============  ============  =============  =============
+
+Full-adder switching energy
+---------------------------
+
+Energies in fJ per rise and fall pair of one input, drawn from VPWR in the same run less the leakage before each edge, so that the charge of the loads is included. Each is the mean over the four states of the other two inputs.
+
+=====================  ============  ============  =============
+cell                   corner        A pair, mean  CI pair, mean
+=====================  ============  ============  =============
+ivhalf__fa28_1         tt_025C_3v30  668.5         672.6
+ivhalf_fa38            tt_025C_3v30  976.4         558.4
+ivhalf__fa28_1         ss_100C_3v00  544.9         548.6
+ivhalf_fa38            ss_100C_3v00  798.3         456.1
+sky130_fd_sc_hd__fa_1  tt_025C_1v80  89.1          87.9
+sky130_fd_sc_hd__fa_1  ss_100C_1v60  69.7          68.7
+=====================  ============  ============  =============

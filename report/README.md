@@ -46,11 +46,13 @@ The inputs are driven with straight ramps whose 20 to 80 % slew is the library's
 
 The bench fails when S or CO is not within 2 % of the supply from the rail that the full adder's function gives, before and after any edge, when a measure fails or is missing, or when a delay is not positive. The report fails when a result file is missing or garbled, lacks a delay or energy of any state, holds one that no edge of a full adder gives, or was run at another adder, corner, supply, load or slew than its own (to within 1e-5).
 
+The build of this revision ran each bench in this time, two at a time.
+
 | run | ngspice time |
 |---|---|
-| sky130_fd_sc_hd__fa_1, tt_025C_1v80 | 14 s |
-| sky130_fd_sc_hd__fa_1, ss_100C_1v60 | 13 s |
-| ivhalf_fa38, tt_025C_3v30 | 39 s |
+| ivhalf__fa28_1, tt_025C_3v30 and ss_100C_3v00 | 43 s and 44 s |
+| ivhalf_fa38, tt_025C_3v30 and ss_100C_3v00 | 58 s and 53 s |
+| sky130_fd_sc_hd__fa_1, tt_025C_1v80 and ss_100C_1v60 | 16 s and 16 s |
 
 ## Kit rows
 
@@ -86,7 +88,7 @@ The deck drives A with a straight ramp that lasts the report's slew divided by 0
 
 A gate-width check must be exact, because one nfet of twice the width moves 18.00 to 18.75 um, within 10%.
 
-The full-adder bench and the characteriser simulate the same extracted netlist at the same point, so fa28_delay holds them to 5%. The Liberty's figure is that of the slowest side state, as the report's is. The difference left is that the characteriser loads only the output that it measures and reads its table between grid points. On the kit's fa_1 at tt_025C_1v80 the bench lies within 2.7% of the Liberty for every input, output and edge. fa28_energy takes the Liberty's energy of the event as the internal energy of S's table from A in that side state, plus the zero of CO's, plus C·VDD² for the output that rises, which is how the characteriser writes an edge that switches both outputs. It is the event that the open item on CO's energy names.
+The full-adder bench and the characteriser simulate the same extracted netlist at the same point, so fa28_delay holds them to 5%. The Liberty's figure is that of the slowest side state, as the report's is. The difference left is that the characteriser loads only the output that it measures and reads its table between grid points. In the build of this revision the bench lies within 1.2% of the Liberty for each of fa28_1's sixteen figures, and within 2.7% for the kit's fa_1 at tt_025C_1v80 on every input, output and edge. fa28_energy takes the Liberty's energy of the event as the internal energy of S's table from A in that side state, plus the zero of CO's, plus C·VDD² for the output that rises, which is how the characteriser writes an edge that switches both outputs. signoff's arcs check charges such an event to CO's table as well, so the deck is the second source of the figure that it judges there.
 
 A run prints one line a figure, and closes with the count of figures that agree, as in "second sources: 9 of 10 agree". It exits non-zero when any disagrees.
 
