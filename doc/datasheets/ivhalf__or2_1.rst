@@ -3,7 +3,7 @@
 ivhalf__or2_1
 =============
 
-ivhalf__or2_1 has the function ``X = A | B``.
+ivhalf__or2_1 has the function ``X = A | B``. It is the static NOR of ivhalf__nor2_1 into a unit inverter.
 
 Ports
 -----
