@@ -86,7 +86,7 @@ Leakage
    ============  =======================  ======================
    corner        cell_leakage_power (pW)  range over states (pW)
    ============  =======================  ======================
-   tt_025C_3v30  32.7                     23.9-39.7
+   tt_025C_3v30  32.7                     23.8-39.8
    ss_100C_3v00  443                      320-555
    ============  =======================  ======================
 
