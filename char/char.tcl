@@ -1,6 +1,6 @@
 #!/usr/bin/env tclsh
 # usage: tclsh char/char.tcl [-jobs N] [-limits FILE] [-library NAME] [-netlist PATTERN]
-#     [-function PATTERN] [-lef PATTERN] [-work FOLDER] [-out FOLDER] CELL...
+#     [-function PATTERN] [-lef PATTERN] [-work FOLDER] [-out FOLDER] [-slews NS] [-loads PF] CELL...
 # a PATTERN holds {cell}, as in build/extracted/{cell}.spice
 
 set here [file dirname [file normalize [info script]]]
@@ -17,7 +17,9 @@ namespace eval char {
         lef build/lef/{cell}.lef \
         work build/char \
         out build/lib \
-        jobs 0]
+        jobs 0 \
+        slews {} \
+        loads {}]
     variable running {}
     variable gathered {}
     variable finished {}
@@ -208,6 +210,21 @@ proc char::run {jobs limit} {
     }
 }
 
+# an index list of the grid: two or more rising positive numbers
+proc char::grid_index {option values} {
+    if {[catch {llength $values} count] || $count < 2} {
+        error "-$option takes two or more values, not '$values'"
+    }
+    set last 0
+    foreach value $values {
+        if {![string is double -strict $value] || $value <= $last} {
+            error "-$option takes rising positive numbers, not '$values'"
+        }
+        set last $value
+    }
+    return $values
+}
+
 proc char::by_estimate {first second} {
     return [expr {[dict get $first estimate] - [dict get $second estimate]}]
 }
@@ -240,6 +257,11 @@ proc char::main {arguments} {
     }
     if {$limit < 1} {
         set limit [core_count]
+    }
+    foreach option {slews loads} {
+        if {[dict get $options $option] ne ""} {
+            set $option [grid_index $option [dict get $options $option]]
+        }
     }
 
     set started [clock milliseconds]

@@ -101,7 +101,7 @@ sky130_fd_sc_hd__ha_1  ss_100C_1v60  30.0         12.4         37.4         46.4
 Full-adder comparison
 =====================
 
-The two full adders of the library are compared at the same corners and operating point (section Operating point above), with the same unit devices. Rows of sky130_fd_sc_hd__fa_1 at tt_025C_1v80 and ss_100C_1v60 are given as context only. That cell is characterised as the kit's half adder is, and its pins CIN, SUM and COUT are listed as CI, S and CO.
+The two full adders of the library are compared at the same corners and operating point (section Operating point above), with the same unit devices. Rows of sky130_fd_sc_hd__fa_1 at tt_025C_1v80 and ss_100C_1v60 are given as context only. That cell is characterised by the same program on a grid of two slews by two loads, because only its pin capacitance is read from its Liberty, and its pins CIN, SUM and COUT are listed as CI, S and CO.
 
 Smallest rival
 --------------

@@ -17,7 +17,7 @@ namespace eval report {
         lef build/lef/{cell}.lef \
         netlist build/extracted/{cell}.spice \
         kit-corners report/kit_corners.toml \
-        kit-liberty {build/report/kit/sky130_fd_sc_hd_char__{corner}.lib} \
+        kit-liberty {build/report/kit/sky130_fd_sc_hd_char__{corner}.lib build/report/kit/sky130_fd_sc_hd_fa_char__{corner}.lib} \
         kit-lef {$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef} \
         kit-netlist build/report/kit/extracted/{cell}.spice \
         module modules/{cell}.v \
@@ -1156,7 +1156,7 @@ proc report::full_adder_text {rival_data kit_data} {
     lappend out "The two full adders of the library are compared at the same corners and operating point\
 (section Operating point above), with the same unit devices.\
 Rows of [join $kit_full_adders { and }] at [join $kit_corners { and }] are given as context only.\
-That cell is characterised as the kit's half adder is, and its pins CIN, SUM and COUT are listed as CI, S and CO."
+That cell is characterised by the same program on a grid of two slews by two loads, because only its pin capacitance is read from its Liberty, and its pins CIN, SUM and COUT are listed as CI, S and CO."
     lappend out ""
 
     lappend out [section "Smallest rival"]

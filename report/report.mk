@@ -3,10 +3,16 @@
 
 RIVALS := ivhalf__ha16_1 ivhalf__ha18_1 ivhalf__haxs_1
 KIT_CELLS := sky130_fd_sc_hd__ha_1 sky130_fd_sc_hd__fa_1 sky130_fd_sc_hd__inv_1
+KIT_GRID_CELLS := sky130_fd_sc_hd__ha_1 sky130_fd_sc_hd__inv_1
+# the report reads only the kit full adder's pin capacitance, so two slews by two loads do
+KIT_ADDER_SLEWS := 0.04472 0.1
+KIT_ADDER_LOADS := 0.008 0.016
 KIT_CORNERS := $(shell tclsh char/corners.tcl report/kit_corners.toml)
 KIT_LEF := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef
 KIT_EXTRACTED := $(KIT_CELLS:%=build/report/kit/extracted/%.spice)
-KIT_LIBERTY := $(KIT_CORNERS:%=build/report/kit/sky130_fd_sc_hd_char__%.lib)
+KIT_GRID_LIBERTY := $(KIT_CORNERS:%=build/report/kit/sky130_fd_sc_hd_char__%.lib)
+KIT_ADDER_LIBERTY := $(KIT_CORNERS:%=build/report/kit/sky130_fd_sc_hd_fa_char__%.lib)
+KIT_LIBERTY := $(KIT_GRID_LIBERTY) $(KIT_ADDER_LIBERTY)
 REPORT := build/report/comparison.rst
 SECOND_SOURCES := build/report/second_sources.txt
 
@@ -30,10 +36,16 @@ endif
 $(KIT_EXTRACTED) &: signoff/ivhalf.limits.toml
 	signoff extract signoff/ivhalf.toml --out build/report/kit/extract --to build/report/kit/extracted $(KIT_CELLS)
 
-$(KIT_LIBERTY) &: $(KIT_EXTRACTED) $(wildcard report/kit/*.func) report/kit_corners.toml $(CHAR_SOURCES)
+$(KIT_GRID_LIBERTY) &: $(KIT_EXTRACTED) $(wildcard report/kit/*.func) report/kit_corners.toml $(CHAR_SOURCES)
 	tclsh char/char.tcl -limits report/kit_corners.toml -library sky130_fd_sc_hd_char \
 		-netlist 'build/report/kit/extracted/{cell}.spice' -function 'report/kit/{cell}.func' \
-		-lef $(KIT_LEF) -work build/report/kit/char -out build/report/kit $(KIT_CELLS)
+		-lef $(KIT_LEF) -work build/report/kit/char -out build/report/kit $(KIT_GRID_CELLS)
+
+$(KIT_ADDER_LIBERTY) &: $(KIT_EXTRACTED) $(wildcard report/kit/*.func) report/kit_corners.toml $(CHAR_SOURCES)
+	tclsh char/char.tcl -limits report/kit_corners.toml -library sky130_fd_sc_hd_fa_char \
+		-netlist 'build/report/kit/extracted/{cell}.spice' -function 'report/kit/{cell}.func' \
+		-lef $(KIT_LEF) -work build/report/kit/char_fa -out build/report/kit \
+		-slews '$(KIT_ADDER_SLEWS)' -loads '$(KIT_ADDER_LOADS)' sky130_fd_sc_hd__fa_1
 
 build/report/full_adder/$(FULL_ADDER_CELL)__%.txt: build/extracted/$(FULL_ADDER_CELL).spice build/lib/ivhalf__%.lib \
 		$(BENCH_SOURCES) signoff/ivhalf.limits.toml
@@ -43,7 +55,7 @@ build/report/full_adder/$(FULL_ADDER_MODULE)__%.txt: modules/$(FULL_ADDER_MODULE
 		$(BENCH_SOURCES) signoff/ivhalf.limits.toml
 	tclsh measure/full_adder.tcl -corner $* -module $< -out $@ $(FULL_ADDER_MODULE)
 
-build/report/full_adder/$(KIT_FULL_ADDER)__%.txt: $(KIT_EXTRACTED) $(KIT_LIBERTY) $(BENCH_SOURCES) report/kit_corners.toml
+build/report/full_adder/$(KIT_FULL_ADDER)__%.txt: $(KIT_EXTRACTED) $(KIT_GRID_LIBERTY) $(BENCH_SOURCES) report/kit_corners.toml
 	tclsh measure/full_adder.tcl -corner $* -corners report/kit_corners.toml \
 		-liberty 'build/report/kit/sky130_fd_sc_hd_char__{corner}.lib' -inverter sky130_fd_sc_hd__inv_1 \
 		-netlist 'build/report/kit/extracted/{cell}.spice' -out $@ $(KIT_FULL_ADDER)

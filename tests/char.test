@@ -562,6 +562,40 @@ test spice-options-agree {signoff's [spice] options are the characteriser's} -bo
     list $options [expr {$options eq $char::spice_options}]
 } -result {{gmin=1e-15 klu} 1}
 
+# a grid of the caller's, as for the kit's full adder
+test grid-index-kept {two rising slews are taken as they are} -body {
+    char::grid_index slews {0.04472 0.1}
+} -result {0.04472 0.1}
+
+test grid-index-one-value {one load is no grid} -body {
+    char::grid_index loads {0.016}
+} -returnCodes error -result {-loads takes two or more values, not '0.016'}
+
+test grid-index-falling {falling slews are refused} -body {
+    char::grid_index slews {0.1 0.04472}
+} -returnCodes error -result {-slews takes rising positive numbers, not '0.1 0.04472'}
+
+test grid-index-equal {a repeated load is refused} -body {
+    char::grid_index loads {0.008 0.008}
+} -returnCodes error -result {-loads takes rising positive numbers, not '0.008 0.008'}
+
+test grid-index-zero {a zero slew is refused} -body {
+    char::grid_index slews {0 0.1}
+} -returnCodes error -result {-slews takes rising positive numbers, not '0 0.1'}
+
+test grid-index-garbled {a word that is no number is refused} -body {
+    char::grid_index slews {0.02 fast}
+} -returnCodes error -result {-slews takes rising positive numbers, not '0.02 fast'}
+
+test grid-option-reaches-plan {-slews and -loads set the grid that a plan takes} -setup {
+    set saved [list $char::slews $char::loads $char::options]
+} -body {
+    catch {char::main {-slews {0.05 0.1} -loads {0.004 0.008} -limits tests/cases/char/absent.toml ivhalf__inv_1}}
+    list $char::slews $char::loads
+} -cleanup {
+    lassign $saved char::slews char::loads char::options
+} -result {{0.05 0.1} {0.004 0.008}}
+
 set failed $tcltest::numTests(Failed)
 cleanupTests
 exit [expr {$failed > 0}]
