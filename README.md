@@ -1,6 +1,6 @@
 # ivhalf
 
-ivhalf is a standard-cell library of thick-oxide cells for SKY130 at 3.3 V, and a study of three half-adder topologies drawn in it (ha16_1, ha18_1 and haxs_1), so that the smallest can be chosen for counter and incrementer logic. Every device is a sky130_fd_pr__nfet_g5v0d10v5 or sky130_fd_pr__pfet_g5v0d10v5 with L of at least 0.5 um. The cells sit on their own 4.07 um template (doc/template.rst) and do not abut sky130_fd_sc_hd, so the library carries its own tap cell.
+ivhalf is a standard-cell library of thick-oxide cells for SKY130 at 3.3 V, and a study of three half-adder topologies drawn in it (ha16_1, ha18_1 and haxs_1), so that the smallest can be chosen for counter and incrementer logic. A second study sets the mirror full adder fa28_1 against a full adder built of two of the chosen half adders. Every device is a sky130_fd_pr__nfet_g5v0d10v5 or sky130_fd_pr__pfet_g5v0d10v5 with L of at least 0.5 um. The cells sit on their own 4.07 um template (doc/template.rst) and do not abut sky130_fd_sc_hd, so the library carries its own tap cell.
 
 ## Cells
 
@@ -14,23 +14,39 @@ ivhalf is a standard-cell library of thick-oxide cells for SKY130 at 3.3 V, and 
 | ivhalf__ha16_1 | S = A ^ B, CO = A & B: the complementary XOR of "CMOS half adder: 16-transistor circuit" and CO = NOR(A', B') | 16 | 8.16 |
 | ivhalf__ha18_1 | as ha16_1, with CO from NAND(A, B) and an inverter | 18 | 8.64 |
 | ivhalf__haxs_1 | as ha16_1, from the 12-transistor XNOR of "CMOS XNOR gate: twelve transistors", an output inverter for S and CO = NOR(A', B') | 18 | 9.12 |
+| ivhalf__or2_1 | X = A \| B, a nor2 into an inverter | 6 | 3.36 |
+| ivhalf__fa28_1 | S = A ^ B ^ CI, CO = AB + CI(A + B): the mirror adder, a 10-transistor carry stage for CO', a 14-transistor sum stage for S' and two output inverters | 28 | 12.00 |
 | ivhalf__conb_1 | HI = 1, LO = 0 | 4 | 2.40 |
 | ivhalf__tap_1 | n-tap to VPWR, p-tap to VGND; also the endcap | 0 | 0.48 |
 | ivhalf__fill_1 | rails, wells and bands only; the filler | 0 | 0.48 |
 
 Ports follow the kit's order: inputs, then VGND VNB VPB VPWR, then outputs. The cells still to come, and every other open item, are listed in signoff/pending.
 
+fa28_1's width is set by its single diffusion break: CO, S, CO' and one inner node each join an odd number of devices, so no gate order shares diffusion along the whole row.
+
+## Modules
+
+Larger functions that are placed and timed as their cells, not drawn as cells, stand in modules/.
+
+| module | function | cells | devices |
+|---|---|---|---|
+| ivhalf_fa38 | S = A ^ B ^ CI, CO = AB + CI(A + B) | two of the half adder that the half-adder study picks (ha16_1), on (A, B) and on (their S, CI), and or2_1 on the two carries | 38 |
+
+checks/picks.py, run by tests/test_picks.py, fails when the module's half adders are not the study's pick.
+
 ## Views
 
-Liberty for tt_025C_3v30 and ss_100C_3v00 (lib/) comes from the project's characteriser (char/), which simulates with ngspice the netlist that `signoff extract` writes from each layout, with wire resistance and capacitance (tap_1 and fill_1, which have no devices, with capacitance alone). Verilog models (verilog/) carry specify delays taken from the typical Liberty at the library's FO4 point, and doc/datasheets/ has one page a cell. tests/test_datasheet_pages.py renders each page to A4 with rst2pdf and the style report/datasheet.yaml, and fails one that runs onto a second page.
+Liberty for tt_025C_3v30 and ss_100C_3v00 (lib/) comes from the project's characteriser (char/), which simulates with ngspice the netlist that `signoff extract` writes from each layout, with wire resistance and capacitance (tap_1 and fill_1, which have no devices, with capacitance alone). Each arc block of a cell and corner, and the cell's leakage and capacitance runs, is a separate ngspice process, and the processes run longest first up to the core count. They load a model file that each run cuts down from the kit's combined models to the devices of the netlists, and solve with KLU, which signoff's [spice] options also name. The build prints the time of each cell and corner. Verilog models (verilog/) carry specify delays taken from the typical Liberty at the library's FO4 point, and doc/datasheets/ has one page a cell. tests/test_datasheet_pages.py renders each page to A4 with rst2pdf and the style report/datasheet.yaml, and fails one that runs onto a second page.
 
-## Half-adder study
+## Adder studies
 
 doc/comparison.rst, written by report/compare.tcl in the build, compares the three half adders at both corners of the specification, with the kit's sky130_fd_sc_hd__ha_1 at 1.8 V as context. In the build of this revision ivhalf__ha16_1 is the smallest, at 33.21 um² (17 sites) against 35.17 um² for ha18_1 and 37.12 um² for haxs_1. ha18_1 is the fastest from A to CO and draws the least energy per edge, at the cost of a larger input capacitance (12.6 and 13.5 fF against about 8.5 fF). report/second_sources.tcl checks the report's gate widths against a hand calculation and one delay and energy of each kind against hand-built ngspice decks.
 
+The same report compares the two full adders, with the kit's sky130_fd_sc_hd__fa_1 at 1.8 V as context. Their delays and energies come from one ngspice bench (measure/full_adder.tcl) on the extracted netlists at the library's FO4 point, with the module's three cells wired as the module wires them. In the build of this revision ivhalf__fa28_1 is the smaller, at 48.84 um² (25 sites) against 80.10 um² for ivhalf_fa38, and its bench delays lie within 1.2 % of its Liberty. ivhalf_fa38 is faster from CI (496 against 1000 ps to S rising at tt_025C_3v30), since CI enters only its second half adder, while fa28_1 is faster from A to CO and draws less energy per pair of A edges (669 against 976 fJ).
+
 ## Block
 
-block/ivhalf_block.v is an 8-bit incrementer whose stages alternate ha16_1, ha18_1 and haxs_1, with its carry in from conb_1, beside a 4-bit equality check of four xnor2_1, two nand2_1 and a nor2_1, with buf_2 on the outputs and inv_1 giving the not-equal output. block/flow.tcl places and routes it with OpenROAD on eight rows of ivhalf_site (42.24 by 40.70 um, 30 logic cells, 41 tap_1 and 311 fill_1), and Magic streams it. `make` prints its worst input-to-output path at the slow corner, and tests/test_block.py simulates the routed netlist through every increment and every equality input.
+block/ivhalf_block.v is an 8-bit incrementer whose stages alternate ha16_1, ha18_1 and haxs_1, with its carry in from conb_1, beside a 4-bit equality check of four xnor2_1, two nand2_1 and a nor2_1, and a 4-bit ripple-carry adder of the same a and b whose stages alternate fa28_1 and ivhalf_fa38. buf_2 drives the outputs and inv_1 gives the not-equal output. block/flow.tcl places and routes it with OpenROAD on ten rows of ivhalf_site (51.84 by 48.84 um, 40 logic cells, 58 tap_1 and 487 fill_1), and Magic streams it. The flow keeps taps 7 um apart unless the widest row cell would not fit between two of them, and checks/taps.py (tests/test_taps.py) holds every row cell to the flow's tap gap and every device of the routed block to within 15 um of a tap. `make` prints the block's worst input-to-output path at the slow corner (x[0] to incremented[7], 4.677 ns in the build of this revision), and tests/test_block.py simulates the routed netlist through every increment and through every a, b and carry in.
 
 ## Commands
 
@@ -61,9 +77,10 @@ The build needs PDK_ROOT set to the folder that holds sky130A, and these tools o
 | KLayout | 0.30.8, and the klayout Python module in $PYTHON_EXE | geometry checks, DRC through signoff |
 | ngspice | 45 | characterisation and benches |
 | OpenROAD and OpenSTA | 26Q2, 3.1.0 | the routed block |
+| Icarus Verilog | 13.0 | simulation of the routed block and of ivhalf_fa38 |
 | Tcl | 8.6 with tcllib and tcltest | layout scripts and tests |
 | GNU Make | 4.4 | the build |
 | rst2pdf | 0.105, with the versions of report/requirements.txt, as $RST2PDF or on PATH | the datasheets' page length |
 | poppler-utils | pdfinfo and pdftoppm | counting those pages |
 
-.ci/run installs the Debian packages that the build uses (make, tcl8.6, tcllib, rsync, git, poppler-utils) and rst2pdf from PyPI into a virtual environment under $TMPDIR, checks that the EDA tools are present, and runs `make test`. It needs no HOME: xschem runs with a home folder under build/.
+.ci/run installs the Debian packages that the build uses (make, tcl8.6, tcllib, rsync, git, poppler-utils) and rst2pdf from PyPI into a virtual environment under $TMPDIR, checks that the EDA tools are present, and runs `make test`. `make test` runs the test programs two at a time (TEST_JOBS sets the count). It needs no HOME: xschem runs with a home folder under build/.
