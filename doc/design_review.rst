@@ -1,7 +1,7 @@
 Design review
 =============
 
-Findings R1 to R14 come from the design review of the plan, held before any layout was drawn, and S1 from a second reading of the plan and the specification. Each finding below has its failing case, its fix, and the test or run that covers it. A finding whose test comes with a later part stays open in signoff/pending under that part's key.
+Findings R1 to R14 come from the design review of the plan, held before any layout was drawn, S1 from a second reading of the plan and the specification, and T1 to T9 from the review of the second release's plan. Each finding below has its failing case, its fix, and the test or run that covers it. A finding whose test comes with a later part stays open in signoff/pending under that part's key.
 
 .. list-table::
    :header-rows: 1
@@ -87,3 +87,48 @@ Findings R1 to R14 come from the design review of the plan, held before any layo
      - serious
      - For an input edge that switches both outputs, the event's energy less every rising load's CV\ :sup:`2` goes in the S table and zero in CO's. The hand-built energy comparison of ha16_1 is made with B high.
      - The characteriser writes the event once, in S (tests/char.test, energy-two-outputs and half-adder-event-order). report/second_sources.tcl compares ha16_1's energy of A rising with B high with a hand-built deck (249.7 fJ against 252.0 fJ in the build of this revision). signoff's arcs check charges the same event to CO as well, so the three half adders' CO energies stand under a 'tool:' row of signoff/pending.
+   * - T1
+     - The planned cells of the second release would add 75 to 106 minutes of characterisation on 2 cores against a budget of 25.
+     - serious
+     - The full adder of two half adders and the 4:2 compressor are Verilog modules of existing cells. The characteriser runs each arc block as its own ngspice process, on a cut-down model file with KLU.
+     - modules/ivhalf_fa38.v; tests/char.test (split-parts, split-equals-whole, split-failed-part, order-longest-first, models-*). The build prints the time of each cell and corner, and CI the time of each stage. The compressor is not built yet (unbuilt:module:ivhalf_cmp42).
+   * - T2
+     - One side state per timing group leaves one edge of a mirror carry stage up to 25 % optimistic.
+     - serious
+     - The slowest allowed state at each grid point and for each edge, as for the half adders.
+     - tests/char.test (slowest-state-last, slowest-state-first); signoff arcs passes every timing item of fa28_1 at both corners; report/second_sources.tcl holds the full-adder bench's delays of fa28_1 to its Liberty within 5 %.
+   * - T3
+     - With taps 13.44 um apart, a full adder of two half adders drawn as one cell (39 to 41 sites) does not fit between taps.
+     - serious
+     - That full adder is a module, fa28_1 is 25 sites, and the flow widens its tap distance only when the widest row cell would not fit.
+     - tests/test_taps.py: every row cell within the flow's tap gap and every device of the routed block within 15 um of a tap (6.86 um at most in the build of this revision), with cases just inside and just past each limit.
+   * - T4
+     - A full adder's datasheet with a row for each timing group and corner runs onto a second page.
+     - serious
+     - A condensed timing table for cells of three or more inputs, a row for each input and output at the slowest side state, with the corners as columns.
+     - tests/datasheet.test (datasheet-condensed-*); tests/test_datasheet_pages.py renders fa28_1's page to one page.
+   * - T5
+     - With T1 unfixed, the CI run cannot fit 45 minutes on 2 cores.
+     - serious
+     - As T1, with the time measured for each issue.
+     - CI prints the time of each stage; the measured times stand with each release's notes.
+   * - T6
+     - A corner outside the locked file never reaches the characteriser.
+     - minor
+     - The characteriser, report and datasheets merge the corners of both files by name.
+     - Not built yet (unbuilt:corner:ff_n40C_3v60).
+   * - T7
+     - A compressor cell's C and CO energies would fail signoff's arcs check without a row.
+     - minor
+     - The compressor is a module, with no Liberty of its own.
+     - Not built yet (unbuilt:module:ivhalf_cmp42).
+   * - T8
+     - or2_1 would be placed nowhere in the block.
+     - minor
+     - ivhalf_fa38 places it, and the block's adder holds two ivhalf_fa38.
+     - signoff routed, which requires every row cell in the routed block.
+   * - T9
+     - A 5 ps bisection step leaves a small hold undisturbed 30 % short of it.
+     - minor
+     - Bisection to 1 % of the value or 0.5 ps, whichever is larger.
+     - Not built yet (unbuilt:cell:dfxtp_1).
