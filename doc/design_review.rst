@@ -91,7 +91,7 @@ Findings R1 to R14 come from the design review of the plan, held before any layo
      - The planned cells of the second release would add 75 to 106 minutes of characterisation on 2 cores against a budget of 25.
      - serious
      - The full adder of two half adders and the 4:2 compressor are Verilog modules of existing cells. The characteriser runs each arc block as its own ngspice process, on a cut-down model file with KLU.
-     - modules/ivhalf_fa38.v; tests/char.test (split-parts, split-equals-whole, split-failed-part, order-longest-first, models-*). The build prints the time of each cell and corner, and CI the time of each stage. The compressor is not built yet (unbuilt:module:ivhalf_cmp42).
+     - modules/ivhalf_fa38.v; tests/char.test (split-parts, split-equals-whole, split-failed-part, order-longest-first and the models cases). The build prints the time of each cell and corner, and CI the time of each stage. The compressor is not built yet (unbuilt:module:ivhalf_cmp42).
    * - T2
      - One side state per timing group leaves one edge of a mirror carry stage up to 25 % optimistic.
      - serious
@@ -106,7 +106,7 @@ Findings R1 to R14 come from the design review of the plan, held before any layo
      - A full adder's datasheet with a row for each timing group and corner runs onto a second page.
      - serious
      - A condensed timing table for cells of three or more inputs, a row for each input and output at the slowest side state, with the corners as columns.
-     - tests/datasheet.test (datasheet-condensed-*); tests/test_datasheet_pages.py renders fa28_1's page to one page.
+     - tests/datasheet.test (the datasheet-condensed cases); tests/test_datasheet_pages.py renders fa28_1's page to one page.
    * - T5
      - With T1 unfixed, the CI run cannot fit 45 minutes on 2 cores.
      - serious
