@@ -1,13 +1,16 @@
 #!/usr/bin/env python3
-"""usage: checks/picks.py REPORT VERILOG MODULE COUNT, from the project root"""
+"""usage: checks/picks.py REPORT VERILOG MODULE COUNT [half|full], from the project root"""
 import re
 import sys
 from pathlib import Path
 
-STUDY = "Half-adder comparison"
+STUDIES = {"half": "Half-adder comparison", "full": "Full-adder comparison"}
 SECTION = "Smallest rival"
-# half adders are told by their two outputs, under the library's names or the kit's
+# adders are told by their pins, under the library's names or the kit's; a half
+# adder has no carry in
 OUTPUTS = ({"S", "CO"}, {"SUM", "COUT"})
+CARRY_INS = {"CI", "CIN"}
+FULL_ADDER_PINS = ({"A", "B", "CI", "S", "CO"}, {"A", "B", "CIN", "SUM", "COUT"})
 DECLARATIONS = {"input", "output", "inout", "wire", "reg", "tri", "supply0", "supply1",
                 "assign", "parameter", "localparam", "genvar"}
 IDENTIFIER = r"[A-Za-z_][\w$]*"
@@ -51,7 +54,8 @@ def section(lines, marks, title, start=0, stop=None):
     return None
 
 
-def read_pick(path):
+def read_pick(path, kind="half"):
+    study = STUDIES[kind]
     path = Path(path)
     if not path.is_file():
         raise PickError(f"{path}: no such report")
@@ -60,15 +64,15 @@ def read_pick(path):
     except (OSError, UnicodeDecodeError) as error:
         raise PickError(f"{path}: unread report: {error}") from None
     marks = headings(lines)
-    study = section(lines, marks, STUDY)
-    if study is None:
-        raise PickError(f"{path}: no section '{STUDY}'")
-    found = section(lines, marks, SECTION, *study)
+    span = section(lines, marks, study)
+    if span is None:
+        raise PickError(f"{path}: no section '{study}'")
+    found = section(lines, marks, SECTION, *span)
     if found is None:
-        raise PickError(f"{path}: no section '{SECTION}' in '{STUDY}'")
+        raise PickError(f"{path}: no section '{SECTION}' in '{study}'")
     text = " ".join(line.strip() for line in lines[found[0]:found[1]])
     if re.search(r"\btie for the smallest rival\b", text):
-        raise PickError(f"{path}: the study ends in a tie, so it picks no half adder")
+        raise PickError(f"{path}: the study ends in a tie, so it picks no {kind} adder")
     names = sorted(set(re.findall(rf"({IDENTIFIER}) is the smallest rival\b", text)))
     if not names:
         raise PickError(f"{path}: '{SECTION}' names no smallest rival")
@@ -136,31 +140,39 @@ def instances(path, module):
     return found
 
 
-def half_adders(path, module):
-    return [(name, cell) for name, cell, pins in instances(path, module)
-            if any(outputs <= pins for outputs in OUTPUTS)]
+def adders(path, module, kind="half"):
+    found = []
+    for name, cell, pins in instances(path, module):
+        if kind == "full":
+            wanted = any(full <= pins for full in FULL_ADDER_PINS)
+        else:
+            wanted = any(outputs <= pins for outputs in OUTPUTS) and not pins & CARRY_INS
+        if wanted:
+            found.append((name, cell))
+    return found
 
 
-def check(report_path, verilog_path, module, count):
-    """Problems of the module's half adders against the study's pick; an empty list is a pass."""
-    pick = read_pick(report_path)
-    adders = half_adders(verilog_path, module)
+def check(report_path, verilog_path, module, count, kind="half"):
+    """Problems of the module's adders of one kind against that study's pick; an empty list is a pass."""
+    pick = read_pick(report_path, kind)
+    found = adders(verilog_path, module, kind)
     problems = []
-    if len(adders) != count:
-        problems.append(f"{module} holds {len(adders)} half adders, not {count}")
-    for name, cell in adders:
+    if len(found) != count:
+        problems.append(f"{module} holds {len(found)} {kind} adders, not {count}")
+    for name, cell in found:
         if cell != pick:
             problems.append(f"{module}: {name} is {cell}, not the study's pick {pick}")
-    return pick, adders, problems
+    return pick, found, problems
 
 
 def main(argv):
-    if len(argv) != 5 or not argv[4].isdigit():
+    if len(argv) not in (5, 6) or not argv[4].isdigit() or argv[5:] and argv[5] not in STUDIES:
         print(__doc__.strip())
         return 2
     report_path, verilog_path, module, count = argv[1], argv[2], argv[3], int(argv[4])
+    kind = argv[5] if len(argv) == 6 else "half"
     try:
-        pick, adders, problems = check(report_path, verilog_path, module, count)
+        pick, adders, problems = check(report_path, verilog_path, module, count, kind)
     except PickError as error:
         print(f"picks: failed: {error}")
         return 1
@@ -170,7 +182,7 @@ def main(argv):
         print(f"picks: failed: {len(problems)} problems in {verilog_path}")
         return 1
     names = ", ".join(name for name, _ in adders)
-    print(f"picks: {module} holds {count} half adders of the study's pick {pick} ({names})")
+    print(f"picks: {module} holds {count} {kind} adders of the study's pick {pick} ({names})")
     return 0
 
 

@@ -12,13 +12,14 @@ CASES = Path("tests/cases/picks")
 WORK = Path("build/tests/picks")
 CHECK = "checks/picks.py"
 MODULE = "modules/ivhalf_fa38.v"
+COMPRESSOR = "modules/ivhalf_cmp42.v"
 
 
-def expect(name, report_path, verilog_path, passes, needle=None):
+def expect(name, report_path, verilog_path, passes, needle=None, module="ivhalf_fa38", kind="half"):
     with guarded(name):
-        status, lines = run_program([sys.executable, CHECK, report_path, verilog_path, "ivhalf_fa38", "2"])
+        status, lines = run_program([sys.executable, CHECK, report_path, verilog_path, module, "2", kind])
         if passes:
-            good = status == 0 and lines[-1:] and lines[-1].startswith("picks: ivhalf_fa38 holds 2 half adders")
+            good = status == 0 and lines[-1:] and lines[-1].startswith(f"picks: {module} holds 2 {kind} adders")
         else:
             good = status == 1 and lines[-1:] and lines[-1].startswith("picks: failed") \
                 and (needle is None or any(needle in line for line in lines))
@@ -61,6 +62,47 @@ def main():
            "0 definitions of module ivhalf_fa38")
     status, lines = run_program([sys.executable, CHECK, "doc/comparison.rst", MODULE])
     report("picks_usage_fails", status == 2, [f"exit {status}"] + lines)
+    status, lines = run_program([sys.executable, CHECK, "doc/comparison.rst", MODULE, "ivhalf_fa38", "2", "third"])
+    report("picks_unknown_kind_fails", status == 2, [f"exit {status}"] + lines)
+
+    # the compressor against the full-adder study of this build
+    def compressor(name, report_path, verilog_path, passes, needle=None):
+        expect(name, report_path, verilog_path, passes, needle, "ivhalf_cmp42", "full")
+
+    compressor("cmp42_full_adders_are_the_study_pick", "doc/comparison.rst", COMPRESSOR, True)
+
+    # a copy of the compressor on the other full adder
+    name = "cmp42_on_fa38_fails"
+    with guarded(name):
+        text = Path(COMPRESSOR).read_text()
+        copy = text.replace("ivhalf__fa28_1 u_", "ivhalf_fa38 u_").replace(".VNB(VGND), .VPB(VPWR), ", "")
+        if copy.count("ivhalf_fa38 u_") != 2:
+            report(name, False, [f"{COMPRESSOR} does not hold two instances of ivhalf__fa28_1"])
+        else:
+            target = WORK / "ivhalf_cmp42_on_fa38.v"
+            target.write_text(copy)
+            compressor(name, "doc/comparison.rst", target, False, "u_second is ivhalf_fa38, not the study's pick")
+
+    # full-adder picks that agree and disagree, in both orders
+    compressor("pick_fa28_module_fa28_passes", CASES / "fa28_pick.rst", COMPRESSOR, True)
+    compressor("pick_fa38_module_fa28_fails", CASES / "fa38_pick.rst", COMPRESSOR, False,
+               "u_first is ivhalf__fa28_1, not the study's pick ivhalf_fa38")
+    compressor("pick_fa28_second_adder_fa38_fails", CASES / "fa28_pick.rst", CASES / "cmp42_fa28_then_fa38.v", False,
+               "u_second is ivhalf_fa38")
+    compressor("pick_fa28_first_adder_fa38_fails", CASES / "fa28_pick.rst", CASES / "cmp42_fa38_then_fa28.v", False,
+               "u_first is ivhalf_fa38")
+    compressor("pick_fa38_first_adder_fa38_fails", CASES / "fa38_pick.rst", CASES / "cmp42_fa38_then_fa28.v", False,
+               "u_second is ivhalf__fa28_1")
+    compressor("pick_fa28_second_adder_kit_fails", CASES / "fa28_pick.rst", CASES / "cmp42_kit_second.v", False,
+               "u_second is sky130_fd_sc_hd__fa_1")
+    compressor("pick_fa28_one_full_adder_fails", CASES / "fa28_pick.rst", CASES / "cmp42_one_adder.v", False,
+               "ivhalf_cmp42 holds 1 full adders, not 2")
+
+    # the full-adder study must name the pick, and the half-adder study does not count
+    compressor("full_adder_tie_fails", CASES / "full_adder_tie.rst", COMPRESSOR, False, "ends in a tie")
+    compressor("full_adder_study_missing_fails", CASES / "ha16_pick.rst", COMPRESSOR, False,
+               "no section 'Full-adder comparison'")
+    expect("half_adder_study_reads_past_full_adders", CASES / "fa28_pick.rst", MODULE, True)
 
     return 1 if failures else 0
 
