@@ -1,18 +1,24 @@
-module ivhalf_block (VPWR, VGND, x, a, b, cin, incremented, overflow, eq, ne, sum, cout);
+module ivhalf_block (VPWR, VGND, x, a, b, cin, term0, term1, term2, term3,
+  incremented, overflow, eq, ne, sum, cout, column_sum);
   inout VPWR, VGND;
   input [7:0] x;
   input [3:0] a, b;
   input cin;
+  input [3:0] term0, term1, term2, term3;
   output [7:0] incremented;
   output overflow, eq, ne;
   output [3:0] sum;
   output cout;
+  output [5:0] column_sum;
   wire [8:0] carry;
   wire [7:0] s;
   wire [3:0] same;
   wire low, equal, lo_pair, hi_pair;
   wire [3:0] ripple;
   wire [3:0] total;
+  wire [3:0] column_s, column_c, column_co;
+  wire [4:1] finish_carry;
+  wire [5:1] column_total;
 
   // carry in
   ivhalf__conb_1 u_tie (.VGND(VGND), .VNB(VGND), .VPB(VPWR), .VPWR(VPWR), .HI(carry[0]), .LO(low));
@@ -43,6 +49,18 @@ module ivhalf_block (VPWR, VGND, x, a, b, cin, incremented, overflow, eq, ne, su
   ivhalf__fa28_1 u_add2 (.A(a[2]), .B(b[2]), .CI(ripple[1]), .VGND(VGND), .VNB(VGND), .VPB(VPWR), .VPWR(VPWR), .S(total[2]), .CO(ripple[2]));
   ivhalf_fa38 u_add3 (.A(a[3]), .B(b[3]), .CI(ripple[2]), .VGND(VGND), .VPWR(VPWR), .S(total[3]), .CO(ripple[3]));
 
+  // compressor column of term0 to term3, with the horizontal carries chained from bit 0
+  ivhalf_cmp42 u_column0 (.X1(term0[0]), .X2(term1[0]), .X3(term2[0]), .X4(term3[0]), .CI(low), .VGND(VGND), .VPWR(VPWR), .S(column_s[0]), .C(column_c[0]), .CO(column_co[0]));
+  ivhalf_cmp42 u_column1 (.X1(term0[1]), .X2(term1[1]), .X3(term2[1]), .X4(term3[1]), .CI(column_co[0]), .VGND(VGND), .VPWR(VPWR), .S(column_s[1]), .C(column_c[1]), .CO(column_co[1]));
+  ivhalf_cmp42 u_column2 (.X1(term0[2]), .X2(term1[2]), .X3(term2[2]), .X4(term3[2]), .CI(column_co[1]), .VGND(VGND), .VPWR(VPWR), .S(column_s[2]), .C(column_c[2]), .CO(column_co[2]));
+  ivhalf_cmp42 u_column3 (.X1(term0[3]), .X2(term1[3]), .X3(term2[3]), .X4(term3[3]), .CI(column_co[2]), .VGND(VGND), .VPWR(VPWR), .S(column_s[3]), .C(column_c[3]), .CO(column_co[3]));
+
+  // column result S + 2 C + the top CO, by a ripple of fa28_1
+  ivhalf__fa28_1 u_finish1 (.A(column_s[1]), .B(column_c[0]), .CI(low), .VGND(VGND), .VNB(VGND), .VPB(VPWR), .VPWR(VPWR), .S(column_total[1]), .CO(finish_carry[1]));
+  ivhalf__fa28_1 u_finish2 (.A(column_s[2]), .B(column_c[1]), .CI(finish_carry[1]), .VGND(VGND), .VNB(VGND), .VPB(VPWR), .VPWR(VPWR), .S(column_total[2]), .CO(finish_carry[2]));
+  ivhalf__fa28_1 u_finish3 (.A(column_s[3]), .B(column_c[2]), .CI(finish_carry[2]), .VGND(VGND), .VNB(VGND), .VPB(VPWR), .VPWR(VPWR), .S(column_total[3]), .CO(finish_carry[3]));
+  ivhalf__fa28_1 u_finish4 (.A(column_c[3]), .B(column_co[3]), .CI(finish_carry[3]), .VGND(VGND), .VNB(VGND), .VPB(VPWR), .VPWR(VPWR), .S(column_total[4]), .CO(column_total[5]));
+
   // output buffers
   ivhalf__buf_2 u_inc0 (.A(s[0]), .VGND(VGND), .VNB(VGND), .VPB(VPWR), .VPWR(VPWR), .X(incremented[0]));
   ivhalf__buf_2 u_inc1 (.A(s[1]), .VGND(VGND), .VNB(VGND), .VPB(VPWR), .VPWR(VPWR), .X(incremented[1]));
@@ -59,4 +77,10 @@ module ivhalf_block (VPWR, VGND, x, a, b, cin, incremented, overflow, eq, ne, su
   ivhalf__buf_2 u_sum2 (.A(total[2]), .VGND(VGND), .VNB(VGND), .VPB(VPWR), .VPWR(VPWR), .X(sum[2]));
   ivhalf__buf_2 u_sum3 (.A(total[3]), .VGND(VGND), .VNB(VGND), .VPB(VPWR), .VPWR(VPWR), .X(sum[3]));
   ivhalf__buf_2 u_cout (.A(ripple[3]), .VGND(VGND), .VNB(VGND), .VPB(VPWR), .VPWR(VPWR), .X(cout));
+  ivhalf__buf_2 u_column_sum0 (.A(column_s[0]), .VGND(VGND), .VNB(VGND), .VPB(VPWR), .VPWR(VPWR), .X(column_sum[0]));
+  ivhalf__buf_2 u_column_sum1 (.A(column_total[1]), .VGND(VGND), .VNB(VGND), .VPB(VPWR), .VPWR(VPWR), .X(column_sum[1]));
+  ivhalf__buf_2 u_column_sum2 (.A(column_total[2]), .VGND(VGND), .VNB(VGND), .VPB(VPWR), .VPWR(VPWR), .X(column_sum[2]));
+  ivhalf__buf_2 u_column_sum3 (.A(column_total[3]), .VGND(VGND), .VNB(VGND), .VPB(VPWR), .VPWR(VPWR), .X(column_sum[3]));
+  ivhalf__buf_2 u_column_sum4 (.A(column_total[4]), .VGND(VGND), .VNB(VGND), .VPB(VPWR), .VPWR(VPWR), .X(column_sum[4]));
+  ivhalf__buf_2 u_column_sum5 (.A(column_total[5]), .VGND(VGND), .VNB(VGND), .VPB(VPWR), .VPWR(VPWR), .X(column_sum[5]));
 endmodule

@@ -26,15 +26,25 @@ set_max_delay $bound -from [all_inputs] -to [all_outputs]
 
 report_checks -path_delay max -fields {slew cap input_pins} -digits 3
 
-set worst [lindex [find_timing_paths -path_delay max -sort_by_slack] 0]
-if {$worst eq ""} {
-    error "no constrained path from an input to an output"
+# worst path of each part, then of the whole block
+proc worst_path {paths label} {
+    global liberty
+    set worst [lindex $paths 0]
+    if {$worst eq ""} {
+        error "no constrained path $label"
+    }
+    set delay [get_property [lindex [get_property $worst points] end] arrival]
+    set slack [get_property $worst slack]
+    puts [format "worst path%s: %s to %s, %.3f ns at %s, slack %.3f ns" $label \
+        [get_full_name [get_property $worst startpoint]] \
+        [get_full_name [get_property $worst endpoint]] $delay [file rootname [file tail $liberty]] $slack]
+    return $slack
 }
-set delay [get_property [lindex [get_property $worst points] end] arrival]
-set slack [get_property $worst slack]
-puts [format "worst path: %s to %s, %.3f ns at %s, slack %.3f ns" \
-    [get_full_name [get_property $worst startpoint]] \
-    [get_full_name [get_property $worst endpoint]] $delay [file rootname [file tail $liberty]] $slack]
+
+foreach {part outputs} {incrementer {incremented* overflow} equality {eq ne} adder {sum* cout} column {column_sum*}} {
+    worst_path [find_timing_paths -path_delay max -sort_by_slack -to [get_ports $outputs]] " of the $part"
+}
+set slack [worst_path [find_timing_paths -path_delay max -sort_by_slack] ""]
 if {$slack < 0} {
     error "the worst path misses its $bound ns bound"
 }

@@ -12,11 +12,13 @@ from harness import failures, guarded, report, run_program  # noqa: E402
 
 WORK = Path("build/tests/block")
 BENCH = "tests/cases/block/block_tb.v"
-MODULES = ["modules/ivhalf_fa38.v"]
-VECTORS = 256 + 16 * 16 * 2
+MODULES = ["modules/ivhalf_fa38.v", "modules/ivhalf_cmp42.v"]
+VECTORS = 256 + 16 * 16 * 2 + 2 + 2000
 RESULT = re.compile(r"^block: (\d+) vectors, (\d+) errors$")
 FULL_ADDER_BENCH = "tests/cases/block/fa38_tb.v"
 FULL_ADDER_RESULT = re.compile(r"^fa38: (\d+) vectors, (\d+) errors$")
+COMPRESSOR_BENCH = "tests/cases/block/cmp42_tb.v"
+COMPRESSOR_RESULT = re.compile(r"^cmp42: (\d+) vectors, (\d+) errors$")
 
 
 def simulate(name, sources, bench=BENCH, result=RESULT):
@@ -55,7 +57,8 @@ def mutated(source, target, old, new):
 
 def main():
     WORK.mkdir(parents=True, exist_ok=True)
-    expect_function("fa38_adds_every_vector", MODULES, True, FULL_ADDER_BENCH, FULL_ADDER_RESULT, 8)
+    expect_function("fa38_adds_every_vector", MODULES[:1], True, FULL_ADDER_BENCH, FULL_ADDER_RESULT, 8)
+    expect_function("cmp42_compresses_every_vector", MODULES[1:], True, COMPRESSOR_BENCH, COMPRESSOR_RESULT, 32)
     expect_function("block_source_increments_adds_and_compares", ["block/ivhalf_block.v", *MODULES], True)
     expect_function("block_routed_increments_adds_and_compares", ["build/block/final.v"], True)
 
@@ -64,6 +67,9 @@ def main():
         ("block_carry_skipped_fails", ".B(carry[3])", ".B(carry[2])"),
         ("block_equality_bit_dropped_fails", ".B(same[3])", ".B(same[2])"),
         ("block_adder_carry_skipped_fails", ".CI(ripple[1])", ".CI(ripple[0])"),
+        ("block_column_carry_unchained_fails", ".CI(column_co[1])", ".CI(low)"),
+        ("block_column_top_carry_dropped_fails", ".B(column_co[3])", ".B(low)"),
+        ("block_column_finish_carry_skipped_fails", ".CI(finish_carry[2])", ".CI(finish_carry[1])"),
     ]
     for name, old, new in cases:
         with guarded(name):
@@ -79,6 +85,17 @@ def main():
             report(name, False, [f"{MODULES[0]} has no .B(carry_ci)"])
         else:
             expect_function(name, [target], False, FULL_ADDER_BENCH, FULL_ADDER_RESULT, 8)
+
+    # C and CO swapped keep every sum, but CO then waits for CI
+    name = "cmp42_carries_swapped_fails"
+    with guarded(name):
+        swapped = WORK / f"{name}.v"
+        text = Path(MODULES[1]).read_text()
+        if ".CO(CO)" not in text or ".CO(C)" not in text:
+            report(name, False, [f"{MODULES[1]} has no .CO(CO) and .CO(C)"])
+        else:
+            swapped.write_text(text.replace(".CO(CO)", ".CO(@)").replace(".CO(C)", ".CO(CO)").replace(".CO(@)", ".CO(C)"))
+            expect_function(name, [swapped], False, COMPRESSOR_BENCH, COMPRESSOR_RESULT, 32)
 
     with guarded("block_missing_netlist_fails"):
         vectors, errors, log = simulate("block_missing_netlist", [WORK / "absent.v"])
