@@ -1,4 +1,4 @@
-.. written by report/compare.tcl from the LEF, extracted netlists and Liberty of each cell, and the results of the full-adder bench
+.. written by report/compare.tcl from the LEF, extracted netlists and Liberty of each cell, the results of the full-adder bench and OpenSTA's paths of the compressor
 
 Half-adder comparison
 =====================
@@ -171,3 +171,36 @@ ivhalf_fa38            ss_100C_3v00  798.3         456.1
 sky130_fd_sc_hd__fa_1  tt_025C_1v80  89.1          87.9
 sky130_fd_sc_hd__fa_1  ss_100C_1v60  69.7          68.7
 =====================  ============  ============  =============
+
+4:2 compressor
+==============
+
+ivhalf_cmp42 is a Verilog module of the instances u_first (ivhalf__fa28_1) and u_second (ivhalf__fa28_1), and its LEF area and devices are the sums of theirs. Each delay is that of the slowest path from any input to the output, as OpenSTA finds it on the module with the corner's Liberty, with the operating point's slew on every input and its load on every output (section Operating point above). CO does not depend on CI, and a path from CI to CO stops the report.
+
+Compressor size and delay
+-------------------------
+
+Delays in ps.
+
+============  ============  ==============  =======  ======  ======  =======
+cell          corner        LEF area (um2)  devices  S (ps)  C (ps)  CO (ps)
+============  ============  ==============  =======  ======  ======  =======
+ivhalf_cmp42  tt_025C_3v30  97.680          56       1960.9  1621.5  662.6
+ivhalf_cmp42  ss_100C_3v00  97.680          56       2739.4  2254.7  901.0
+============  ============  ==============  =======  ======  ======  =======
+
+Compressor paths
+----------------
+
+The slowest path to each output, from its input through the output pin of each cell, with each edge.
+
+============  ============  ======  ==========  =================================================
+cell          corner        output  delay (ps)  path
+============  ============  ======  ==========  =================================================
+ivhalf_cmp42  tt_025C_3v30  S       1960.9      X3 fall, u_first/S rise, u_second/S fall, S fall
+ivhalf_cmp42  tt_025C_3v30  C       1621.5      X1 rise, u_first/S fall, u_second/CO fall, C fall
+ivhalf_cmp42  tt_025C_3v30  CO      662.6       X3 fall, u_first/CO fall, CO fall
+ivhalf_cmp42  ss_100C_3v00  S       2739.4      X3 fall, u_first/S rise, u_second/S fall, S fall
+ivhalf_cmp42  ss_100C_3v00  C       2254.7      X3 fall, u_first/S rise, u_second/CO rise, C rise
+ivhalf_cmp42  ss_100C_3v00  CO      901.0       X3 fall, u_first/CO fall, CO fall
+============  ============  ======  ==========  =================================================

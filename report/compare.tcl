@@ -1,7 +1,7 @@
 #!/usr/bin/env tclsh
 # usage: tclsh report/compare.tcl [-out FILE] [-corners FILE] [-liberty PATTERNS] [-lef PATTERN]
 #     [-netlist PATTERN] [-kit-corners FILE] [-kit-liberty PATTERNS] [-kit-lef PATTERN] [-kit-netlist PATTERN]
-#     [-module PATTERN] [-bench PATTERN]
+#     [-module PATTERN] [-bench PATTERN] [-compressor PATTERN]
 # a PATTERN holds {cell} or {corner}; a Liberty is looked up in each of its PATTERNS in turn
 
 set here [file dirname [file normalize [info script]]]
@@ -21,7 +21,8 @@ namespace eval report {
         kit-lef {$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef} \
         kit-netlist build/report/kit/extracted/{cell}.spice \
         module modules/{cell}.v \
-        bench build/report/full_adder/{cell}__{corner}.txt]
+        bench build/report/full_adder/{cell}__{corner}.txt \
+        compressor build/report/compressor/{cell}__{corner}.txt]
 
     variable rivals {ivhalf__ha16_1 ivhalf__ha18_1 ivhalf__haxs_1}
     variable inverter ivhalf__inv_1
@@ -34,6 +35,13 @@ namespace eval report {
     variable kit_full_adders {sky130_fd_sc_hd__fa_1}
     variable adder_pins {A A B B CI CI}
     variable kit_adder_pins {A A B B CI CIN}
+
+    # compressors, Verilog modules timed by OpenSTA
+    variable compressors {ivhalf_cmp42}
+    variable compressor_outputs {S C CO}
+
+    # an output and the input that it must never wait for
+    variable independent {CO CI}
 
     # report pin names, and the kit's names for them
     variable outputs {S CO}
@@ -916,6 +924,196 @@ proc report::adder_row {adder part holders corner point bench_path} {
         [dict get $part size] $figures]
 }
 
+# compressors: OpenSTA's report_checks text as compressor_timing.tcl writes it,
+# a header of module, corner, load (F) and slew (s), then one path a pair
+
+proc report::read_timing {path} {
+    if {![file exists $path]} {
+        error "no compressor timing $path"
+    }
+    return [read_timing_text [read_file $path] $path]
+}
+
+proc report::read_timing_text {text where} {
+    set timing [dict create paths {} unreached 0]
+    set path {}
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        set at "$where:$number"
+        set trimmed [string trim $line]
+        if {$trimmed eq "" || [string index $trimmed 0] eq "#" || [regexp {^-+$} $trimmed]
+            || $trimmed eq "(Path is unconstrained)" || [regexp {^Cap\s+Slew\s+Delay\s+Time\s+Description$} $trimmed]
+            || [regexp {^Path (Group|Type): \S+$} $trimmed]} {
+            continue
+        }
+        if {[regexp {^(module|corner) (\S+)$} $trimmed -> key value]} {
+            dict set timing $key $value
+        } elseif {[regexp {^(load|slew) (\S+)$} $trimmed -> key value]} {
+            dict set timing $key [number $value $at]
+        } elseif {$trimmed eq "No paths found."} {
+            dict incr timing unreached
+        } elseif {[regexp {^Startpoint: (\S+) \(input port\)$} $trimmed -> start]} {
+            if {[llength $path]} {
+                error "$at: a path begins before the one above has its arrival time"
+            }
+            set path [dict create start $start points {}]
+        } elseif {[regexp {^Endpoint: (\S+) \(output port\)$} $trimmed -> end]} {
+            if {![llength $path] || [dict exists $path end]} {
+                error "$at: an endpoint outside a path"
+            }
+            dict set path end $end
+        } elseif {[regexp {^(\S+)\s+data arrival time$} $trimmed -> arrival]} {
+            if {![dict exists $path end]} {
+                error "$at: an arrival time outside a path"
+            }
+            dict set path arrival [number $arrival $at]
+            dict lappend timing paths [timing_path $path $at]
+            set path {}
+        } elseif {[llength $path] && [regexp {^((?:\S+\s+){2,4})([v^])\s+(.+)$} $trimmed -> numbers edge description]} {
+            set numbers [regexp -all -inline {\S+} $numbers]
+            foreach value $numbers {
+                number $value $at
+            }
+            if {$description eq "input external delay" && [llength $numbers] == 2} {
+                continue
+            }
+            if {[llength $numbers] < 3 || ![regexp {^(\S+) \((\S+)\)$} $description -> pin cell]} {
+                error "$at: cannot read '$trimmed'"
+            }
+            set cap [expr {[llength $numbers] == 4 ? [lindex $numbers 0] : ""}]
+            dict lappend path points [dict create pin $pin cell $cell edge [expr {$edge eq "^" ? "rise" : "fall"}] \
+                cap $cap slew [lindex $numbers end-2] delay [lindex $numbers end-1] time [lindex $numbers end]]
+        } else {
+            error "$at: cannot read '$trimmed'"
+        }
+    }
+    if {[llength $path]} {
+        error "$where: the path from [dict get $path start] has no arrival time"
+    }
+    foreach key {module corner load slew} {
+        if {![dict exists $timing $key]} {
+            error "$where: no $key"
+        }
+    }
+    if {![llength [dict get $timing paths]]} {
+        error "$where: no path"
+    }
+    return $timing
+}
+
+# a path must run from its start port to its end port, and arrive when its last point does
+
+proc report::timing_path {path where} {
+    set points [dict get $path points]
+    if {[llength $points] < 2} {
+        error "$where: the path from [dict get $path start] has [llength $points] points"
+    }
+    set first [lindex $points 0]
+    set last [lindex $points end]
+    if {[dict get $first pin] ne [dict get $path start] || [dict get $first cell] ne "in"
+        || [dict get $last pin] ne [dict get $path end] || [dict get $last cell] ne "out"} {
+        error "$where: the path from [dict get $path start] to [dict get $path end] does not run from port to port"
+    }
+    if {abs([dict get $last time] - [dict get $path arrival]) > 1e-4} {
+        error "$where: the path to [dict get $path end] arrives at [dict get $path arrival], not at its last point's [dict get $last time]"
+    }
+    return $path
+}
+
+# the slowest path to each output, in ns, checked to be at the report's own point
+
+proc report::compressor_figures {timing path module corner point outputs independent} {
+    variable bench_tolerance
+    if {[dict get $timing module] ne $module || [dict get $timing corner] ne [dict get $corner name]} {
+        error "$path holds [dict get $timing module] at [dict get $timing corner], not $module at [dict get $corner name]"
+    }
+    set units [dict get $point units]
+    set load [expr {[dict get $point load] * [dict get $units capacitance] * 1e-15}]
+    set slew [expr {[dict get $point slew] * [dict get $units time] * 1e-12}]
+    foreach {key value} [list load $load slew $slew] {
+        if {abs([dict get $timing $key] - $value) > $bench_tolerance * abs($value)} {
+            error "$path: OpenSTA ran with $key [dict get $timing $key], and the report's $key is [format %.6g $value]"
+        }
+    }
+    set slowest [dict create]
+    foreach candidate [dict get $timing paths] {
+        set end [dict get $candidate end]
+        if {$end ni $outputs} {
+            error "$path: a path to $end, which is no output of $module"
+        }
+        foreach {output input} $independent {
+            if {$end eq $output && [dict get $candidate start] eq $input} {
+                error "$path: a path from $input to $output, which must not wait for $input"
+            }
+        }
+        if {![dict exists $slowest $end] || [dict get $candidate arrival] > [dict get $slowest $end arrival]} {
+            dict set slowest $end $candidate
+        }
+    }
+    foreach output $outputs {
+        if {![dict exists $slowest $output]} {
+            error "$path: no path to $output"
+        }
+    }
+    return $slowest
+}
+
+proc report::path_text {path} {
+    set steps {}
+    set points [dict get $path points]
+    foreach point $points {
+        if {[dict get $point cap] ne "" || $point eq [lindex $points end]} {
+            lappend steps "[dict get $point pin] [dict get $point edge]"
+        }
+    }
+    return [join $steps ", "]
+}
+
+proc report::compressor_rows {compressors corners points module_pattern lef_pattern netlist_pattern timing_pattern} {
+    variable compressor_outputs
+    variable independent
+    set problems {}
+    set rows {}
+    set parts [dict create]
+    foreach compressor $compressors {
+        if {[catch {
+            set path [expand $module_pattern cell $compressor]
+            set module [read_module $path $compressor]
+            foreach port $compressor_outputs {
+                if {$port ni [dict get $module ports]} {
+                    error "$path: $compressor has no port $port"
+                }
+            }
+            set part [dict create cells [lmap instance [dict get $module instances] {dict get $instance cell}] module $module]
+            set size [adder_size $part $lef_pattern $netlist_pattern]
+        } message]} {
+            lappend problems $message
+            continue
+        }
+        dict set parts $compressor $module
+        foreach corner $corners {
+            set name [dict get $corner name]
+            if {![dict exists $points $name]} {
+                continue
+            }
+            set timing_path [expand $timing_pattern cell $compressor corner $name]
+            if {[catch {
+                set slowest [compressor_figures [read_timing $timing_path] $timing_path $compressor $corner \
+                    [dict get $points $name] $compressor_outputs $independent]
+            } message]} {
+                lappend problems $message
+                continue
+            }
+            lappend rows [dict merge [dict create cell $compressor corner $name] $size [dict create paths $slowest]]
+        }
+    }
+    if {[llength $problems]} {
+        error [join $problems \n]
+    }
+    return [dict create rows $rows modules $parts]
+}
+
 proc report::check_voltage {library path corner} {
     set vdd [dict get $corner vdd]
     set nominal [liberty_attribute $library nom_voltage]
@@ -1022,7 +1220,7 @@ proc report::section {title} {
     return "$title\n[string repeat - [string length $title]]"
 }
 
-proc report::rst {rival_data kit_data} {
+proc report::rst {rival_data kit_data {compressor_data {}}} {
     variable rivals
     set rows [concat [dict get $rival_data rows] [dict get $kit_data rows]]
     set points [dict merge [dict get $rival_data points] [dict get $kit_data points]]
@@ -1030,7 +1228,7 @@ proc report::rst {rival_data kit_data} {
 
     set out {}
     lappend out ".. written by report/compare.tcl from the LEF, extracted netlists and Liberty of each cell,\
-and the results of the full-adder bench"
+the results of the full-adder bench and OpenSTA's paths of the compressor"
     lappend out ""
     lappend out "Half-adder comparison"
     lappend out "====================="
@@ -1138,6 +1336,9 @@ The last column is per rise and fall pair of A, the mean over the two levels of 
     lappend out [simple_table {cell corner {A rise, B=0} {A fall, B=0} {A rise, B=1} {A fall, B=1} {pair, mean}} $table]
     lappend out ""
     lappend out {*}[full_adder_text $rival_data $kit_data]
+    if {$compressor_data ne "" && [llength [dict get $compressor_data rows]]} {
+        lappend out {*}[compressor_text $compressor_data]
+    }
     return [join [lrange $out 0 end-1] \n]\n
 }
 
@@ -1264,6 +1465,59 @@ Each is the mean over the four states of the other two inputs."
     return $out
 }
 
+proc report::compressor_text {compressor_data} {
+    variable compressor_outputs
+    set rows [dict get $compressor_data rows]
+    set out {}
+    lappend out "4:2 compressor"
+    lappend out "=============="
+    lappend out ""
+    set text {}
+    dict for {name module} [dict get $compressor_data modules] {
+        set instances [lmap instance [dict get $module instances] {
+            string cat [dict get $instance name] " (" [dict get $instance cell] ")"
+        }]
+        lappend text "$name is a Verilog module of the instances [join_words $instances],\
+and its LEF area and devices are the sums of theirs."
+    }
+    lappend text "Each delay is that of the slowest path from any input to the output, as OpenSTA finds it\
+on the module with the corner's Liberty, with the operating point's slew on every input and its load on every output\
+(section Operating point above). CO does not depend on CI, and a path from CI to CO stops the report."
+    lappend out [join $text " "]
+    lappend out ""
+
+    lappend out [section "Compressor size and delay"]
+    lappend out ""
+    lappend out "Delays in ps."
+    lappend out ""
+    set table [lmap row $rows {
+        set line [list [dict get $row cell] [dict get $row corner] [format %.3f [dict get $row area]] [dict get $row devices]]
+        foreach output $compressor_outputs {
+            lappend line [format %.1f [expr {[dict get $row paths $output arrival] * 1e3}]]
+        }
+        set line
+    }]
+    lappend out [simple_table [concat {cell corner {LEF area (um2)} devices} \
+        [lmap output $compressor_outputs {string cat $output " (ps)"}]] $table]
+    lappend out ""
+
+    lappend out [section "Compressor paths"]
+    lappend out ""
+    lappend out "The slowest path to each output, from its input through the output pin of each cell, with each edge."
+    lappend out ""
+    set table {}
+    foreach row $rows {
+        foreach output $compressor_outputs {
+            set path [dict get $row paths $output]
+            lappend table [list [dict get $row cell] [dict get $row corner] $output \
+                [format %.1f [expr {[dict get $path arrival] * 1e3}]] [path_text $path]]
+        }
+    }
+    lappend out [simple_table {cell corner output {delay (ps)} path} $table]
+    lappend out ""
+    return $out
+}
+
 proc report::join_words {words} {
     if {[llength $words] < 3} {
         return [join $words " and "]
@@ -1283,6 +1537,7 @@ proc report::main {arguments} {
     variable kit_full_adders
     variable adder_pins
     variable kit_adder_pins
+    variable compressors
     while {[llength $arguments]} {
         set arguments [lassign $arguments word]
         set key [string range $word 1 end]
@@ -1307,11 +1562,16 @@ proc report::main {arguments} {
         $kit_full_adders {} [dict get $options bench] $kit_adder_pins} kit_data]} {
         lappend problems $kit_data
     }
+    if {![llength $problems] && [catch {compressor_rows $compressors [dict get $rival_data corners] \
+        [dict get $rival_data points] [dict get $options module] [dict get $options lef] [dict get $options netlist] \
+        [dict get $options compressor]} compressor_data]} {
+        lappend problems $compressor_data
+    }
     if {[llength $problems]} {
         error "no report written, since these inputs are missing or cannot be read:\n[join $problems \n]"
     }
 
-    set text [rst $rival_data $kit_data]
+    set text [rst $rival_data $kit_data $compressor_data]
     file mkdir [file dirname $out]
     set temporary $out.[pid].tmp
     set channel [open $temporary w]
@@ -1320,7 +1580,7 @@ proc report::main {arguments} {
     file rename -force $temporary $out
     puts "wrote $out: [llength [dict get $rival_data rows]] rows of half adders and\
 [llength [dict get $rival_data adder_rows]] of full adders, [llength [dict get $kit_data rows]]\
-and [llength [dict get $kit_data adder_rows]] context rows"
+and [llength [dict get $kit_data adder_rows]] context rows, [llength [dict get $compressor_data rows]] of compressors"
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

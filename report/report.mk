@@ -19,6 +19,10 @@ ADDER_BENCH := $(foreach adder,$(FULL_ADDER_CELL) $(FULL_ADDER_MODULE),\
 	$(CHAR_CORNERS:%=build/report/full_adder/$(adder)__%.txt))
 KIT_ADDER_BENCH := $(KIT_CORNERS:%=build/report/full_adder/$(KIT_FULL_ADDER)__%.txt)
 
+# the compressor, timed by OpenSTA at each corner
+COMPRESSOR := ivhalf_cmp42
+COMPRESSOR_TIMING := $(CHAR_CORNERS:%=build/report/compressor/$(COMPRESSOR)__%.txt)
+
 TARGETS += $(REPORT) $(SECOND_SOURCES)
 
 ifeq ($(KIT_CORNERS),)
@@ -48,13 +52,19 @@ build/report/full_adder/$(KIT_FULL_ADDER)__%.txt: $(KIT_EXTRACTED) $(KIT_LIBERTY
 		-liberty 'build/report/kit/sky130_fd_sc_hd_char__{corner}.lib' -inverter sky130_fd_sc_hd__inv_1 \
 		-netlist 'build/report/kit/extracted/{cell}.spice' -out $@ $(KIT_FULL_ADDER)
 
+build/report/compressor/$(COMPRESSOR)__%.txt: modules/$(COMPRESSOR).v build/lib/ivhalf__%.lib \
+		report/compressor_timing.tcl $(BENCH_SOURCES) signoff/ivhalf.limits.toml
+	tclsh report/compressor_timing.tcl -corner $* -out $@ $(COMPRESSOR)
+
 $(REPORT): $(RIVALS:%=build/lef/%.lef) $(RIVALS:%=build/extracted/%.spice) $(LIBERTY) $(KIT_LIBERTY) \
 		$(KIT_EXTRACTED) $(LEFS) $(EXTRACTED) modules/$(FULL_ADDER_MODULE).v $(ADDER_BENCH) $(KIT_ADDER_BENCH) \
+		modules/$(COMPRESSOR).v $(COMPRESSOR_TIMING) \
 		report/compare.tcl $(CHAR_SOURCES) signoff/ivhalf.limits.toml report/kit_corners.toml
 	tclsh report/compare.tcl -out $@
 
 $(SECOND_SOURCES): $(REPORT) report/second_sources.tcl report/decks/half_adder_edge.sp \
-		report/decks/full_adder_edge.sp $(LIBERTY) build/extracted/ivhalf__ha16_1.spice \
+		report/decks/full_adder_edge.sp report/decks/compressor_path.sp $(COMPRESSOR_TIMING) modules/$(COMPRESSOR).v \
+		$(LIBERTY) build/extracted/ivhalf__ha16_1.spice \
 		build/extracted/$(FULL_ADDER_CELL).spice build/report/kit/extracted/sky130_fd_sc_hd__ha_1.spice
 	tclsh report/second_sources.tcl -work build/report/second_sources > build/report/second_sources.log 2>&1 \
 		|| { cat build/report/second_sources.log; exit 1; }

@@ -1,7 +1,8 @@
 #!/usr/bin/env tclsh
 # usage: tclsh report/second_sources.tcl [-report FILE] [-netlist PATTERN] [-kit-netlist PATTERN]
-#     [-corners FILE] [-kit-corners FILE] [-liberty PATTERN] [-work FOLDER] [CHECK...]
-# checks: width, ha16_energy, kit_ha_1, fa28_delay, fa28_energy (default: all five)
+#     [-corners FILE] [-kit-corners FILE] [-liberty PATTERN] [-compressor PATTERN] [-module PATTERN]
+#     [-work FOLDER] [CHECK...]
+# checks: width, ha16_energy, kit_ha_1, fa28_delay, fa28_energy, cmp42_delay (default: all six)
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here compare.tcl]
@@ -14,10 +15,13 @@ namespace eval second {
         corners signoff/ivhalf.limits.toml \
         kit-corners report/kit_corners.toml \
         liberty {build/lib/ivhalf__{corner}.lib} \
+        compressor build/report/compressor/{cell}__{corner}.txt \
+        module modules/{cell}.v \
         work build/report/second_sources]
     variable deck [file join [file dirname [file normalize [info script]]] decks half_adder_edge.sp]
     variable adder_deck [file join [file dirname [file normalize [info script]]] decks full_adder_edge.sp]
-    variable checks {width ha16_energy kit_ha_1 fa28_delay fa28_energy}
+    variable compressor_deck [file join [file dirname [file normalize [info script]]] decks compressor_path.sp]
+    variable checks {width ha16_energy kit_ha_1 fa28_delay fa28_energy cmp42_delay}
 
     # hand calculation of gate width: unit nfets of 0.75 um and pfets of 1.5 um
     variable nfet_width 0.75
@@ -40,6 +44,18 @@ namespace eval second {
 
     # an output has settled within this share of the supply from its rail
     variable settled 0.02
+
+    # the compressor's path to CO is compared, because its rise and fall differ by more
+    # than the tolerance, so that a swapped edge cannot pass
+    variable compressor ivhalf_cmp42
+    variable compressor_corner tt_025C_3v30
+    variable compressor_output CO
+    variable compressor_inputs {X1 X2 X3 X4 CI}
+    variable compressor_outputs {S C CO}
+
+    # OpenSTA's delay of a stage and the Liberty's at the state that the deck holds; OpenSTA
+    # prints to 0.1 ps
+    variable stage_tolerance 0.01
 
     variable ports [dict create A a B b VGND vgnd VNB vgnd VPB vpwr VPWR vpwr S s SUM s CO co COUT co]
     variable adder_ports [dict create A a B b CI ci CIN ci VGND vgnd VNB vgnd VPB vpwr VPWR vpwr S s SUM s CO co COUT co]
@@ -463,6 +479,289 @@ proc second::adder_energy_findings {tables cell corner liberty names side measur
     return $findings
 }
 
+# the compressor's slowest path to one output, as the report names it, against a
+# transistor-level run of the module's extracted cells sensitised along that path
+
+proc second::compressor_row {tables cell corner output} {
+    set title "Compressor paths"
+    if {![dict exists $tables $title]} {
+        error "the report has no section '$title'"
+    }
+    set found [lmap row [dict get $tables $title] {
+        if {[dict get $row cell] ne $cell || [dict get $row corner] ne $corner || [dict get $row output] ne $output} continue
+        set row
+    }]
+    if {[llength $found] != 1} {
+        error "the report's '$title' has [llength $found] rows for $output of $cell at $corner"
+    }
+    set row [lindex $found 0]
+    foreach header {{delay (ps)} path} {
+        if {![dict exists $row $header]} {
+            error "the report's '$title' has no column '$header'"
+        }
+    }
+    if {![string is double -strict [dict get $row {delay (ps)}]]} {
+        error "the report's '$title' gives '[dict get $row {delay (ps)}]' for $output of $cell at $corner"
+    }
+    return $row
+}
+
+# the cell stages of a path: each an instance's input pin and the output pin that follows it
+
+proc second::stages {path} {
+    set stages {}
+    set points [lrange [dict get $path points] 1 end-1]
+    foreach {input output} $points {
+        if {![regexp {^(\S+)/(\S+)$} [dict get $input pin] -> instance in_pin]
+            || ![regexp {^(\S+)/(\S+)$} [dict get $output pin] -> out_instance out_pin]
+            || $instance ne $out_instance || [dict get $input cap] ne "" || [dict get $output cap] eq ""} {
+            error "the path to [dict get $path end] is not a chain of cell stages"
+        }
+        lappend stages [dict create instance $instance cell [dict get $output cell] input $in_pin output $out_pin \
+            input_edge [dict get $input edge] output_edge [dict get $output edge] slew [dict get $input slew] \
+            load [dict get $output cap] delay [dict get $output delay]]
+    }
+    return $stages
+}
+
+# the levels of a module's nets, its instances being full adders on A B CI S CO
+
+proc second::module_levels {module inputs} {
+    set levels $inputs
+    set instances [dict get $module instances]
+    while {[llength $instances]} {
+        set waiting {}
+        foreach instance $instances {
+            set pins [dict get $instance pins]
+            set state [dict create]
+            foreach pin {A B CI} {
+                if {![dict exists $pins $pin] || ![dict exists $levels [dict get $pins $pin]]} {
+                    break
+                }
+                dict set state $pin [dict get $levels [dict get $pins $pin]]
+            }
+            if {[dict size $state] < 3} {
+                lappend waiting $instance
+                continue
+            }
+            foreach pin {S CO} {
+                if {[dict exists $pins $pin]} {
+                    dict set levels [dict get $pins $pin] [report::full_adder_value $pin $state]
+                }
+            }
+        }
+        if {[llength $waiting] == [llength $instances]} {
+            error "[dict get $module name] has instances whose inputs no input drives"
+        }
+        set instances $waiting
+    }
+    return $levels
+}
+
+# the path's input and edge, and side inputs that give each stage the side state of
+# the Liberty group whose delay OpenSTA took: the slowest that gives the stage's edges
+
+proc second::compressor_plan {timing_path liberty module_path output} {
+    variable compressor_inputs
+    variable stage_tolerance
+    set timing [report::read_timing $timing_path]
+    set module [report::read_module $module_path [dict get $timing module]]
+    set slowest {}
+    foreach path [dict get $timing paths] {
+        if {[dict get $path end] eq $output && ($slowest eq "" || [dict get $path arrival] > [dict get $slowest arrival])} {
+            set slowest $path
+        }
+    }
+    if {$slowest eq ""} {
+        error "$timing_path: no path to $output"
+    }
+    set library [char::read_liberty $liberty]
+    set units [report::units $library $liberty]
+    set nets [dict create]
+    foreach instance [dict get $module instances] {
+        dict set nets [dict get $instance name] [dict get $instance pins]
+    }
+    set levels [dict create]
+    foreach stage [stages $slowest] {
+        set name [dict get $stage instance]
+        set cell [dict get $stage cell]
+        set view [report::full_adder_view $library $liberty $cell {A A B B CI CI S S CO CO}]
+        set input [dict get $stage input]
+        set out [dict get $stage output]
+        set rising [expr {[dict get $stage input_edge] eq "rise"}]
+        set edge [dict get $stage output_edge]
+        set slew [expr {[dict get $stage slew] * 1000 / [dict get $units time]}]
+        set load [expr {[dict get $stage load] * 1000 / [dict get $units capacitance]}]
+        set best {}
+        foreach side [char::states [lsearch -all -inline -not -exact {A B CI} $input]] {
+            set before [report::full_adder_value $out [dict merge $side [dict create $input [expr {!$rising}]]]]
+            set after [report::full_adder_value $out [dict merge $side [dict create $input $rising]]]
+            if {$before == $after || ($after ? "rise" : "fall") ne $edge} {
+                continue
+            }
+            set where "$liberty: $cell/$out"
+            set group [report::state_group [dict get $view pins $out] timing $input $side $where]
+            set table [report::one_group $group cell_$edge "$where timing from $input"]
+            set delay [report::lookup $table $slew $load "$where cell_$edge from $input"]
+            if {$best eq "" || $delay > [dict get $best delay]} {
+                set best [dict create side $side delay $delay]
+            }
+        }
+        if {$best eq ""} {
+            error "$timing_path: no side state of $name gives $input [dict get $stage input_edge] to $out $edge"
+        }
+        set reported [expr {[dict get $stage delay] * 1000 / [dict get $units time]}]
+        if {![within [dict get $best delay] $reported $stage_tolerance]} {
+            error "$timing_path: $name takes [dict get $stage delay] ns from $input to $out, and its slowest\
+side state in $liberty gives [format %.4f [expr {[dict get $best delay] * [dict get $units time] / 1000}]] ns"
+        }
+        dict for {pin level} [dict get $best side] {
+            set net [dict get $nets $name $pin]
+            if {$net ni $compressor_inputs || $net eq [dict get $slowest start]} {
+                error "$timing_path: the side input $name/$pin is the net $net, which the deck cannot hold"
+            }
+            if {[dict exists $levels $net] && [dict get $levels $net] != $level} {
+                error "$timing_path: the path needs $net both low and high"
+            }
+            dict set levels $net $level
+        }
+    }
+    set start [dict get $slowest start]
+    foreach input $compressor_inputs {
+        if {$input ne $start && ![dict exists $levels $input]} {
+            dict set levels $input 0
+        }
+    }
+    return [dict create module $module path $slowest input $start output $output side $levels \
+        input_edge [dict get [lindex [dict get $slowest points] 0] edge] \
+        output_edge [dict get [lindex [dict get $slowest points] end] edge]]
+}
+
+proc second::compressor_wrapper {plan netlist_pattern} {
+    variable compressor_inputs
+    variable compressor_outputs
+    set module [dict get $plan module]
+    set nodes [dict create VGND vgnd VPWR vpwr VNB vgnd VPB vpwr [dict get $plan input] in [dict get $plan output] out]
+    set sides {}
+    foreach input $compressor_inputs {
+        if {$input ne [dict get $plan input]} {
+            dict set nodes $input side[expr {[llength $sides] + 1}]
+            lappend sides $input
+        }
+    }
+    set others {}
+    foreach output $compressor_outputs {
+        if {$output ne [dict get $plan output]} {
+            dict set nodes $output other[expr {[llength $others] + 1}]
+            lappend others $output
+        }
+    }
+    foreach port [dict get $module ports] {
+        if {![dict exists $nodes $port]} {
+            error "[dict get $module name] has the port $port, which the deck cannot connect"
+        }
+    }
+    set lines [list ".subckt compressor_path in side1 side2 side3 side4 vgnd vpwr out other1 other2"]
+    set netlists {}
+    foreach instance [dict get $module instances] {
+        set cell [dict get $instance cell]
+        set netlist [report::expand $netlist_pattern cell $cell]
+        if {![file exists $netlist]} {
+            error "no netlist $netlist"
+        }
+        set pins [dict get $instance pins]
+        set connected {}
+        foreach port [char::subckt_ports $netlist $cell] {
+            if {[dict exists $pins $port]} {
+                set net [dict get $pins $port]
+                lappend connected [expr {[dict exists $nodes $net] ? [dict get $nodes $net] : "net_[string tolower $net]"}]
+            } elseif {$port in {VNB VPB}} {
+                lappend connected [dict get $nodes $port]
+            } else {
+                error "[dict get $instance name] leaves $cell/$port open"
+            }
+        }
+        lappend lines "x[string tolower [dict get $instance name]] $connected $cell"
+        if {$netlist ni $netlists} {
+            lappend netlists $netlist
+        }
+    }
+    lappend lines ".ends"
+    return [dict create lines $lines netlists $netlists sides $sides]
+}
+
+proc second::compressor_deck {plan netlist_pattern corner tables folder} {
+    variable compressor_deck
+    variable settled
+    set point [operating_point $tables [dict get $corner name]]
+    set vdd [dict get $corner vdd]
+    set wrapper [compressor_wrapper $plan $netlist_pattern]
+    file mkdir $folder
+    set lines [list "* [dict get $plan input] to [dict get $plan output] of [dict get $plan module name] at\
+[dict get $corner name], [char::state_label [dict get $plan side]]" \
+        ".lib [char::models] [dict get $corner process]"]
+    foreach netlist [dict get $wrapper netlists] {
+        lappend lines ".include [file normalize $netlist]"
+    }
+    lappend lines ".temp [dict get $corner temp]" {*}[dict get $wrapper lines] ".param vdd = $vdd"
+    set index 0
+    foreach input [dict get $wrapper sides] {
+        lappend lines ".param side[incr index] = [dict get $plan side $input]"
+    }
+    lappend lines ".param load = [dict get $point load]" ".param ramp = [expr {[dict get $point slew] / 0.6}]"
+    set channel [open [file join $folder point.sp] w]
+    puts $channel [join $lines \n]
+    close $channel
+    file copy -force $compressor_deck [file join $folder deck.sp]
+    set channel [open [file join $folder .spiceinit] w]
+    puts $channel "set num_threads=1"
+    close $channel
+
+    set here [pwd]
+    cd $folder
+    set status [catch {exec ngspice -b deck.sp 2>@1} output]
+    cd $here
+    set channel [open [file join $folder output.txt] w]
+    puts $channel $output
+    close $channel
+    if {$status} {
+        error "[dict get $plan module name]: ngspice failed in $folder: [lindex [split $output \n] end]"
+    }
+    set measured [dict create]
+    foreach name {delay_rise delay_fall out_start out_high_in out_end} {
+        if {![regexp -line "^$name\\s*=\\s*(\\S+)" $output -> value] || ![string is double -strict $value]} {
+            error "[dict get $plan module name]: the deck in $folder gave no $name"
+        }
+        dict set measured $name $value
+    }
+
+    # the input rises, then falls; the output must start, turn and end at the module's levels
+    foreach key {start high_in end} level {0 1 0} {
+        set inputs [dict merge [dict get $plan side] [dict create [dict get $plan input] $level]]
+        set expected [dict get [module_levels [dict get $plan module] $inputs] [dict get $plan output]]
+        set value [dict get $measured out_$key]
+        if {abs($value - $expected * $vdd) > $settled * $vdd} {
+            error "[dict get $plan output] is at $value V with [dict get $plan input]=$level and\
+[char::state_label [dict get $plan side]] in $folder, not settled at [expr {$expected * $vdd}] V"
+        }
+    }
+    return $measured
+}
+
+proc second::compressor_findings {tables cell corner plan measured} {
+    set output [dict get $plan output]
+    set row [compressor_row $tables $cell $corner $output]
+    set text [report::path_text [dict get $plan path]]
+    if {[dict get $row path] ne $text} {
+        error "the report's path to $output of $cell at $corner is '[dict get $row path]', and OpenSTA's is '$text'"
+    }
+    set edge [dict get $plan input_edge]
+    set input [dict get $plan input]
+    return [list [compare "$cell at $corner, slowest path to $output, $input $edge to $output\
+[dict get $plan output_edge] with [char::state_label [dict get $plan side]]" \
+        [dict get $row {delay (ps)}] [expr {[dict get $measured delay_$edge] * 1e12}] ps]]
+}
+
 proc second::main {arguments} {
     variable options
     set checks {}
@@ -519,6 +818,18 @@ proc second::main {arguments} {
                 set measured [adder_deck ivhalf__fa28_1 $netlist $corner $fa28_side $tables [file join $work fa28_1]]
                 lappend findings {*}[adder_energy_findings $tables ivhalf__fa28_1 $corner \
                     [report::expand [dict get $options liberty] corner tt_025C_3v30] $fa28_names $fa28_side $measured]
+            }
+            cmp42_delay {
+                variable compressor
+                variable compressor_corner
+                variable compressor_output
+                set corner [corner [dict get $options corners] $compressor_corner]
+                set plan [compressor_plan \
+                    [report::expand [dict get $options compressor] cell $compressor corner $compressor_corner] \
+                    [report::expand [dict get $options liberty] corner $compressor_corner] \
+                    [report::expand [dict get $options module] cell $compressor] $compressor_output]
+                set measured [compressor_deck $plan [dict get $options netlist] $corner $tables [file join $work cmp42]]
+                lappend findings {*}[compressor_findings $tables $compressor $compressor_corner $plan $measured]
             }
         }
     }

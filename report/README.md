@@ -1,8 +1,8 @@
 # Adder comparison
 
-report/compare.tcl writes build/report/comparison.rst, which compares ivhalf__ha16_1, ivhalf__ha18_1 and ivhalf__haxs_1 at each corner of the specification and names the smallest, and then does the same for the full adders ivhalf__fa28_1 and ivhalf_fa38. sky130_fd_sc_hd__ha_1 and sky130_fd_sc_hd__fa_1 are printed beside them at 1.8 V as context. Every figure is read from the views that the build already makes, or from the results of the full-adder bench, and nothing is simulated by the report itself.
+report/compare.tcl writes build/report/comparison.rst, which compares ivhalf__ha16_1, ivhalf__ha18_1 and ivhalf__haxs_1 at each corner of the specification and names the smallest, and then does the same for the full adders ivhalf__fa28_1 and ivhalf_fa38. sky130_fd_sc_hd__ha_1 and sky130_fd_sc_hd__fa_1 are printed beside them at 1.8 V as context. A last part gives the size and the slowest paths of the 4:2 compressor ivhalf_cmp42. Every figure is read from the views that the build already makes, or from the results of the full-adder bench and of OpenSTA, and nothing is simulated or timed by the report itself.
 
-The report has two parts, Half-adder comparison and Full-adder comparison, each with its own Smallest rival section. The operating point of both is given once, in the first.
+The report has three parts, Half-adder comparison, Full-adder comparison and 4:2 compressor. The first two each have their own Smallest rival section. The operating point of all three is given once, in the first.
 
 | column | source |
 |---|---|
@@ -54,6 +54,20 @@ The build of this revision ran each bench in this time, two at a time.
 | ivhalf_fa38, tt_025C_3v30 and ss_100C_3v00 | 58 s and 53 s |
 | sky130_fd_sc_hd__fa_1, tt_025C_1v80 and ss_100C_1v60 | 16 s and 16 s |
 
+## 4:2 compressor
+
+ivhalf_cmp42 is the Verilog module modules/ivhalf_cmp42.v, two instances of the full adder that the full-adder study picks (ivhalf__fa28_1). u_first adds X1, X2 and X3 and gives CO and a partial sum, and u_second adds that sum, X4 and CI and gives S and C, so that X1 + X2 + X3 + X4 + CI = S + 2 (C + CO) and CO never waits for CI. checks/picks.py holds the instances to the study's pick (tests/test_picks.py).
+
+| column | source |
+|---|---|
+| LEF area, devices | the sums over the module's instances, as for ivhalf_fa38 |
+| S, C and CO delay | the slowest path from any input to the output, by OpenSTA |
+| path | the slowest path's input, the output pin of each cell on it, and the output, each with its edge |
+
+report/compressor_timing.tcl runs OpenSTA (`sta`) on the module with the corner's Liberty, with the operating point's slew (`set_input_transition`) on every input and its load (`set_load`) on every output, both from the same code that the report uses. It runs one `report_checks -from INPUT -to OUTPUT` for every pair and writes build/report/compressor/MODULE__CORNER.txt, a header of module, corner, load and slew followed by OpenSTA's text as printed. The report reads every path and keeps the slowest to each output. It fails when the file is missing, when a line cannot be read, when a path lacks its arrival time or does not run from an input port to an output port, when an output has no path, when a path leads from CI to CO, or when OpenSTA ran at another module, corner, load or slew (to within 1e-5). The run itself fails on any error or warning from OpenSTA.
+
+In the build of this revision the compressor is 97.680 um² with 56 devices. Its slowest paths at tt_025C_3v30 are 1960.9 ps to S (X3 through both sums), 1621.5 ps to C and 662.6 ps to CO, and at ss_100C_3v00 2739.4, 2254.7 and 901.0 ps.
+
 ## Kit rows
 
 sky130_fd_sc_hd__ha_1, sky130_fd_sc_hd__fa_1 and sky130_fd_sc_hd__inv_1 are extracted by `signoff extract` from the kit's layout and characterised by char/char.tcl at the corners of report/kit_corners.toml (tt_025C_1v80 and ss_100C_1v60). These corners are context and not part of the specification. The function files in report/kit/ list SUM before COUT, so the characteriser writes a two-output edge in the table of SUM, and the report prints SUM, COUT and CIN as S, CO and CI. The bench runs fa_1 at the same corners.
@@ -83,12 +97,15 @@ report/second_sources.tcl compares the figures of the report that signoff does n
 | kit_ha_1 | the same deck on sky130_fd_sc_hd__ha_1 at tt_025C_1v80, for the delay to SUM and the energy of A rising with B low | 10% each |
 | fa28_delay | the Liberty of ivhalf__fa28_1, read at the report's operating point, for each of the report's eight bench delays at both corners | 5% each |
 | fa28_energy | report/decks/full_adder_edge.sp on ivhalf__fa28_1 at tt_025C_3v30, A rising and falling with B high and CI low, each of which switches S and CO, for the Liberty's energy of the event | 10% each |
+| cmp42_delay | report/decks/compressor_path.sp on the extracted netlists of ivhalf_cmp42's two fa28_1 at tt_025C_3v30, wired as the module wires them, for the report's slowest path to CO | 10% |
 
 The deck drives A with a straight ramp that lasts the report's slew divided by 0.6, because the slew runs from 20% to 80% of the swing. It holds B, loads S and CO with the report's load, and ties VPB to VPWR and VNB to VGND, as the characteriser does. The energy of an edge is the VPWR charge over 12 ns times VDD, less the leakage of the nanosecond before the edge. The check fails when an output has not reached the rail that the function gives. Its point.sp is written for each run, with the models, the netlist, the operating point and a subcircuit that maps the cell's ports.
 
 A gate-width check must be exact, because one nfet of twice the width moves 18.00 to 18.75 um, within 10%.
 
 The full-adder bench and the characteriser simulate the same extracted netlist at the same point, so fa28_delay holds them to 5%. The Liberty's figure is that of the slowest side state, as the report's is. The difference left is that the characteriser loads only the output that it measures and reads its table between grid points. In the build of this revision the bench lies within 1.2% of the Liberty for each of fa28_1's sixteen figures, and within 2.7% for the kit's fa_1 at tt_025C_1v80 on every input, output and edge. fa28_energy takes the Liberty's energy of the event as the internal energy of S's table from A in that side state, plus the zero of CO's, plus C·VDD² for the output that rises, which is how the characteriser writes an edge that switches both outputs. signoff's arcs check charges such an event to CO's table as well, so the deck is the second source of the figure that it judges there.
+
+cmp42_delay takes the path to CO because its rise and fall differ by more than the tolerance (in the build of this revision 662.6 ps by OpenSTA for X3 falling, and 551.1 ps in the deck for X3 rising), so that a path compared on the wrong edge fails. The check reads the path from OpenSTA's file and requires the report to name the same one. For each cell on the path it takes the side state whose Liberty delay OpenSTA used, the slowest state that gives the path's edges at the stage's own slew and load, and requires that delay to lie within 1% of OpenSTA's stage delay. The deck holds the module's other inputs at those levels (0 where no stage needs one), ramps the path's input up and down at the report's slew, and loads S, C and CO with the report's load. An output that does not start, turn and end at the levels that the module's logic gives fails the check. In the build of this revision the deck gives 639.3 ps for X3 falling with X1 low and X2 high, against the report's 662.6 ps (3.6%), and its run takes about 80 s.
 
 A run prints one line a figure, and closes with the count of figures that agree, as in "second sources: 9 of 10 agree". It exits non-zero when any disagrees.
 
@@ -105,9 +122,10 @@ checks/datasheet_pages.py renders the pages into PDF and counts them with pdfinf
     tclsh measure/full_adder.tcl -corner tt_025C_3v30 ivhalf__fa28_1
     tclsh measure/full_adder.tcl -corner tt_025C_3v30 -module modules/ivhalf_fa38.v ivhalf_fa38
     tclsh report/compare.tcl
-    tclsh report/second_sources.tcl [width ha16_energy kit_ha_1 fa28_delay fa28_energy]
+    tclsh report/compressor_timing.tcl -corner tt_025C_3v30 ivhalf_cmp42
+    tclsh report/second_sources.tcl [width ha16_energy kit_ha_1 fa28_delay fa28_energy cmp42_delay]
     tclsh tests/report.test -verbose pe
     tclsh report/datasheet.tcl -out build/datasheets
     checks/datasheet_pages.py report/datasheet.yaml build/datasheets/pdf build/datasheets/*.rst
 
-report/report.mk adds both outputs to the make targets, with the kit cells' extraction and characterisation under build/report/kit and the bench's runs under build/report/full_adder. The report fails with a list of every missing or unreadable input, and leaves no report behind.
+report/report.mk adds both outputs to the make targets, with the kit cells' extraction and characterisation under build/report/kit, the bench's runs under build/report/full_adder and the compressor's OpenSTA runs under build/report/compressor. The report fails with a list of every missing or unreadable input, and leaves no report behind.
