@@ -31,4 +31,4 @@ block-timing: $(BLOCK)/timing.rpt
 
 $(BLOCK)/timing.rpt: $(BLOCK)/final.odb block/timing.tcl build/lib/ivhalf__ss_100C_3v00.lib
 	$(OPENROAD) block/timing.tcl > $(BLOCK)/timing.log 2>&1 || { tail -5 $(BLOCK)/timing.log; exit 1; }
-	grep '^worst path:' $(BLOCK)/timing.log > $@
+	grep '^worst path' $(BLOCK)/timing.log > $@

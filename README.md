@@ -31,8 +31,9 @@ Larger functions that are placed and timed as their cells, not drawn as cells, s
 | module | function | cells | devices |
 |---|---|---|---|
 | ivhalf_fa38 | S = A ^ B ^ CI, CO = AB + CI(A + B) | two of the half adder that the half-adder study picks (ha16_1), on (A, B) and on (their S, CI), and or2_1 on the two carries | 38 |
+| ivhalf_cmp42 | X1 + X2 + X3 + X4 + CI = S + 2 (C + CO), with CO independent of CI | two of the full adder that the full-adder study picks (fa28_1): FA(X1, X2, X3) gives CO and a partial sum, and FA(that sum, X4, CI) gives S and C | 56 |
 
-checks/picks.py, run by tests/test_picks.py, fails when the module's half adders are not the study's pick.
+checks/picks.py, run by tests/test_picks.py, fails when a module's adders are not the pick of their study.
 
 ## Views
 
@@ -42,11 +43,20 @@ Liberty for tt_025C_3v30 and ss_100C_3v00 (lib/) comes from the project's charac
 
 doc/comparison.rst, written by report/compare.tcl in the build, compares the three half adders at both corners of the specification, with the kit's sky130_fd_sc_hd__ha_1 at 1.8 V as context. In the build of this revision ivhalf__ha16_1 is the smallest, at 33.21 um² (17 sites) against 35.17 um² for ha18_1 and 37.12 um² for haxs_1. ha18_1 is the fastest from A to CO and draws the least energy per edge, at the cost of a larger input capacitance (12.6 and 13.5 fF against about 8.5 fF). report/second_sources.tcl checks the report's gate widths against a hand calculation and one delay and energy of each kind against hand-built ngspice decks.
 
-The same report compares the two full adders, with the kit's sky130_fd_sc_hd__fa_1 at 1.8 V as context. Their delays and energies come from one ngspice bench (measure/full_adder.tcl) on the extracted netlists at the library's FO4 point, with the module's three cells wired as the module wires them. In the build of this revision ivhalf__fa28_1 is the smaller, at 48.84 um² (25 sites) against 80.10 um² for ivhalf_fa38, and its bench delays lie within 1.2 % of its Liberty. ivhalf_fa38 is faster from CI (496 against 1000 ps to S rising at tt_025C_3v30), since CI enters only its second half adder, while fa28_1 is faster from A to CO and draws less energy per pair of A edges (669 against 976 fJ).
+The same report compares the two full adders, with the kit's sky130_fd_sc_hd__fa_1 at 1.8 V as context. Their delays and energies come from one ngspice bench (measure/full_adder.tcl) on the extracted netlists at the library's FO4 point, with the module's three cells wired as the module wires them. In the build of this revision ivhalf__fa28_1 is the smaller, at 48.84 um² (25 sites) against 80.10 um² for ivhalf_fa38, and its bench delays lie within 1.2 % of its Liberty. ivhalf_fa38 is faster from CI (496 against 1000 ps to S rising at tt_025C_3v30), since CI enters only its second half adder, while fa28_1 is faster from A to CO and draws less energy per pair of A edges (669 against 976 fJ). The report also gives the 4:2 compressor's area (97.68 um²), its 56 devices and OpenSTA's slowest path to each of S, C and CO at the FO4 point (1961, 1622 and 663 ps at tt_025C_3v30), and report/second_sources.tcl holds the path to CO to a transistor-level deck of the two extracted fa28_1 (639 ps, 3.6 % apart).
 
 ## Block
 
-block/ivhalf_block.v is an 8-bit incrementer whose stages alternate ha16_1, ha18_1 and haxs_1, with its carry in from conb_1, beside a 4-bit equality check of four xnor2_1, two nand2_1 and a nor2_1, and a 4-bit ripple-carry adder of the same a and b whose stages alternate fa28_1 and ivhalf_fa38. buf_2 drives the outputs and inv_1 gives the not-equal output. block/flow.tcl places and routes it with OpenROAD on ten rows of ivhalf_site (51.84 by 48.84 um, 40 logic cells, 58 tap_1 and 487 fill_1), and Magic streams it. The flow keeps taps 7 um apart unless the widest row cell would not fit between two of them, and checks/taps.py (tests/test_taps.py) holds every row cell to the flow's tap gap and every device of the routed block to within 15 um of a tap. `make` prints the block's worst input-to-output path at the slow corner (x[0] to incremented[7], 4.677 ns in the build of this revision), and tests/test_block.py simulates the routed netlist through every increment and through every a, b and carry in.
+block/ivhalf_block.v holds four parts, with buf_2 on every output:
+
+| part | cells | outputs |
+|---|---|---|
+| 8-bit incrementer of x | stages alternating ha16_1, ha18_1 and haxs_1, with the carry in from conb_1 | incremented[7:0], overflow |
+| 4-bit equality of a and b | four xnor2_1, two nand2_1 and a nor2_1, with inv_1 giving the not-equal output | eq, ne |
+| 4-bit ripple-carry adder of a, b and cin | stages alternating fa28_1 and ivhalf_fa38 | sum[3:0], cout |
+| sum of four 4-bit numbers term0 to term3 | a column of four ivhalf_cmp42 with its carries chained from bit 0 to bit 3, finished by a ripple of fa28_1 | column_sum[5:0] |
+
+block/flow.tcl places and routes it with OpenROAD on 14 rows of ivhalf_site (61.44 by 65.12 um, 58 logic cells, 92 tap_1 and 791 fill_1), and Magic streams it. The flow keeps taps 7 um apart unless the widest row cell would not fit between two of them, and checks/taps.py (tests/test_taps.py) holds every row cell to the flow's tap gap and every device of the routed block to within 15 um of a tap. block/timing.tcl times the routed block with OpenSTA at ss_100C_3v00 and prints the worst path of each part. The incrementer, the equality check and the adder keep a bound of 5.0 ns from input to output (worst x[0] to incremented[7], 4.766 ns in the build of this revision). The column has no bound: its worst path, term2[1] to column_sum[4], takes 7.073 ns, and stands as an open item in signoff/pending. tests/test_block.py simulates the routed netlist in Icarus through every increment, every a, b and carry in, and 2,000 seeded vectors of the column with all-zero and all-one inputs.
 
 ## Commands
 
