@@ -237,22 +237,10 @@ proc second::wrapper {netlist cell} {
     error "$netlist has no .subckt $cell"
 }
 
-proc second::run_deck {cell netlist corner side load slew folder} {
-    variable deck
-    set models [char::models]
-    set vdd [dict get $corner vdd]
-    file mkdir $folder
-    set point [list "* $cell at [dict get $corner name], B=$side, load $load F, slew $slew s (20 to 80 %)" \
-        ".lib $models [dict get $corner process]" \
-        ".include [file normalize $netlist]" \
-        ".temp [dict get $corner temp]" \
-        [wrapper $netlist $cell] \
-        ".param vdd = $vdd" \
-        ".param side = $side" \
-        ".param load = $load" \
-        ".param ramp = [expr {$slew / 0.6}]"]
+# writes the point's parameters beside a copy of the deck, runs ngspice there and reads the named measures
+proc second::simulate {label folder lines deck names} {
     set channel [open [file join $folder point.sp] w]
-    puts $channel [join $point \n]
+    puts $channel [join $lines \n]
     close $channel
     file copy -force $deck [file join $folder deck.sp]
     set channel [open [file join $folder .spiceinit] w]
@@ -267,15 +255,33 @@ proc second::run_deck {cell netlist corner side load slew folder} {
     puts $channel $output
     close $channel
     if {$status} {
-        error "$cell: ngspice failed in $folder: [lindex [split $output \n] end]"
+        error "$label: ngspice failed in $folder: [lindex [split $output \n] end]"
     }
     set measured [dict create]
-    foreach name {delay_rise delay_fall energy_rise energy_fall s_start s_high_a s_end co_start co_high_a co_end} {
+    foreach name $names {
         if {![regexp -line "^$name\\s*=\\s*(\\S+)" $output -> value] || ![string is double -strict $value]} {
-            error "$cell: the deck in $folder gave no $name"
+            error "$label: the deck in $folder gave no $name"
         }
         dict set measured $name $value
     }
+    return $measured
+}
+
+proc second::run_deck {cell netlist corner side load slew folder} {
+    variable deck
+    set models [char::models]
+    set vdd [dict get $corner vdd]
+    file mkdir $folder
+    set point [list "* $cell at [dict get $corner name], B=$side, load $load F, slew $slew s (20 to 80 %)" \
+        ".lib $models [dict get $corner process]" \
+        ".include [file normalize $netlist]" \
+        ".temp [dict get $corner temp]" \
+        [wrapper $netlist $cell] \
+        ".param vdd = $vdd" \
+        ".param side = $side" \
+        ".param load = $load" \
+        ".param ramp = [expr {$slew / 0.6}]"]
+    set measured [simulate "$cell" $folder $point $deck {delay_rise delay_fall energy_rise energy_fall s_start s_high_a s_end co_start co_high_a co_end}]
 
     # A rises, then falls; every output must start, turn and end at the rails the function gives
     foreach output {s co} {
@@ -415,31 +421,7 @@ proc second::adder_deck {cell netlist corner side tables folder} {
         ".param side_ci = [dict get $side CI]" \
         ".param load = [dict get $point load]" \
         ".param ramp = [expr {[dict get $point slew] / 0.6}]"]
-    set channel [open [file join $folder point.sp] w]
-    puts $channel [join $lines \n]
-    close $channel
-    file copy -force $adder_deck [file join $folder deck.sp]
-    set channel [open [file join $folder .spiceinit] w]
-    puts $channel "set num_threads=1"
-    close $channel
-
-    set here [pwd]
-    cd $folder
-    set status [catch {exec ngspice -b deck.sp 2>@1} output]
-    cd $here
-    set channel [open [file join $folder output.txt] w]
-    puts $channel $output
-    close $channel
-    if {$status} {
-        error "$cell: ngspice failed in $folder: [lindex [split $output \n] end]"
-    }
-    set measured [dict create]
-    foreach name {energy_rise energy_fall s_start s_high_a s_end co_start co_high_a co_end} {
-        if {![regexp -line "^$name\\s*=\\s*(\\S+)" $output -> value] || ![string is double -strict $value]} {
-            error "$cell: the deck in $folder gave no $name"
-        }
-        dict set measured $name $value
-    }
+    set measured [simulate "$cell" $folder $lines $adder_deck {energy_rise energy_fall s_start s_high_a s_end co_start co_high_a co_end}]
     foreach output {S CO} {
         foreach key {start high_a end} a {0 1 0} {
             set expected [report::full_adder_value $output [dict merge $side [dict create A $a]]]
@@ -709,31 +691,7 @@ proc second::compressor_deck {plan netlist_pattern corner tables folder} {
         lappend lines ".param side[incr index] = [dict get $plan side $input]"
     }
     lappend lines ".param load = [dict get $point load]" ".param ramp = [expr {[dict get $point slew] / 0.6}]"
-    set channel [open [file join $folder point.sp] w]
-    puts $channel [join $lines \n]
-    close $channel
-    file copy -force $compressor_deck [file join $folder deck.sp]
-    set channel [open [file join $folder .spiceinit] w]
-    puts $channel "set num_threads=1"
-    close $channel
-
-    set here [pwd]
-    cd $folder
-    set status [catch {exec ngspice -b deck.sp 2>@1} output]
-    cd $here
-    set channel [open [file join $folder output.txt] w]
-    puts $channel $output
-    close $channel
-    if {$status} {
-        error "[dict get $plan module name]: ngspice failed in $folder: [lindex [split $output \n] end]"
-    }
-    set measured [dict create]
-    foreach name {delay_rise delay_fall out_start out_high_in out_end} {
-        if {![regexp -line "^$name\\s*=\\s*(\\S+)" $output -> value] || ![string is double -strict $value]} {
-            error "[dict get $plan module name]: the deck in $folder gave no $name"
-        }
-        dict set measured $name $value
-    }
+    set measured [simulate "[dict get $plan module name]" $folder $lines $compressor_deck {delay_rise delay_fall out_start out_high_in out_end}]
 
     # the input rises, then falls; the output must start, turn and end at the module's levels
     foreach key {start high_in end} level {0 1 0} {
