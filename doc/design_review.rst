@@ -91,7 +91,7 @@ Findings R1 to R14 come from the design review of the plan, held before any layo
      - The planned cells of the second release would add 75 to 106 minutes of characterisation on 2 cores against a budget of 25.
      - serious
      - The full adder of two half adders and the 4:2 compressor are Verilog modules of existing cells. The characteriser runs each arc block as its own ngspice process, on a cut-down model file with KLU.
-     - modules/ivhalf_fa38.v; tests/char.test (split-parts, split-equals-whole, split-failed-part, order-longest-first and the models cases). The build prints the time of each cell and corner, and CI the time of each stage. The compressor is not built yet (unbuilt:module:ivhalf_cmp42).
+     - modules/ivhalf_fa38.v; tests/char.test (split-parts, split-equals-whole, split-failed-part, order-longest-first and the models cases). modules/ivhalf_cmp42.v holds the compressor as two fa28_1. The build prints the time of each cell and corner, and CI the time of each stage.
    * - T2
      - One side state per timing group leaves one edge of a mirror carry stage up to 25 % optimistic.
      - serious
@@ -121,7 +121,7 @@ Findings R1 to R14 come from the design review of the plan, held before any layo
      - A compressor cell's C and CO energies would fail signoff's arcs check without a row.
      - minor
      - The compressor is a module, with no Liberty of its own.
-     - Not built yet (unbuilt:module:ivhalf_cmp42).
+     - modules/ivhalf_cmp42.v, timed by OpenSTA from its cells' Liberty in the comparison report; signoff's arcs check sees only its cells.
    * - T8
      - or2_1 would be placed nowhere in the block.
      - minor
