@@ -2,7 +2,7 @@
 
 CELLS := ivhalf__inv_1 ivhalf__tap_1 ivhalf__fill_1 ivhalf__conb_1 ivhalf__buf_2 \
 	ivhalf__nand2_1 ivhalf__nor2_1 ivhalf__xnor2_1 ivhalf__ha16_1 ivhalf__ha18_1 ivhalf__haxs_1 \
-	ivhalf__or2_1 ivhalf__fa28_1
+	ivhalf__or2_1 ivhalf__fa28_1 ivhalf__dfxtp_1
 
 ifndef PDK_ROOT
 $(error PDK_ROOT must name the folder that holds sky130A)

@@ -6,13 +6,14 @@ from pathlib import Path
 
 from picks import PickError, instances
 
-# transistors expected in each extracted adder cell, and in each module as the sum of its cells
+# transistors expected in each extracted adder and sequential cell, and in each module as the sum of its cells
 EXPECTED = {
     "ivhalf__ha16_1": 16,
     "ivhalf__ha18_1": 18,
     "ivhalf__haxs_1": 18,
     "ivhalf__or2_1": 6,
     "ivhalf__fa28_1": 28,
+    "ivhalf__dfxtp_1": 24,
     "ivhalf_fa38": 38,
 }
 MODULES = {"ivhalf_fa38": "modules/ivhalf_fa38.v"}

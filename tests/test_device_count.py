@@ -69,6 +69,14 @@ for cell, count, width in (("ivhalf__ha18_1", 18, "20.250"), ("ivhalf__haxs_1", 
            True, f"{cell}: {count} devices", width)
 
 
+# the flip-flop, built and one device either side of its count
+DFF = "ivhalf__dfxtp_1"
+expect("built ivhalf__dfxtp_1 has 24 devices and 21.360 um of gate", f"build/extracted/{DFF}.spice", DFF,
+       True, f"{DFF}: 24 devices", "21.360")
+expect("23 devices of ivhalf__dfxtp_1 fail", CASES / "dfxtp_23.spice", DFF, False, "23 devices, 24 expected")
+expect("25 devices of ivhalf__dfxtp_1 fail", CASES / "dfxtp_25.spice", DFF, False, "25 devices, 24 expected")
+
+
 def expect_module(name, module_file, passes, needle):
     with guarded(name):
         status, lines = run_check("--module-file", module_file, "ivhalf_fa38")

@@ -16,6 +16,7 @@ ivhalf is a standard-cell library of thick-oxide cells for SKY130 at 3.3 V, and 
 | ivhalf__haxs_1 | as ha16_1, from the 12-transistor XNOR of "CMOS XNOR gate: twelve transistors", an output inverter for S and CO = NOR(A', B') | 18 | 9.12 |
 | ivhalf__or2_1 | X = A \| B, a nor2 into an inverter | 6 | 3.36 |
 | ivhalf__fa28_1 | S = A ^ B ^ CI, CO = AB + CI(A + B): the mirror adder, a 10-transistor carry stage for CO', a 14-transistor sum stage for S' and two output inverters | 28 | 12.00 |
+| ivhalf__dfxtp_1 | Q = D at the rising edge of CLK, a master and a slave latch of transmission gates with the clock inverters inside | 24 | 11.04 |
 | ivhalf__conb_1 | HI = 1, LO = 0 | 4 | 2.40 |
 | ivhalf__tap_1 | n-tap to VPWR, p-tap to VGND; also the endcap | 0 | 0.48 |
 | ivhalf__fill_1 | rails, wells and bands only; the filler | 0 | 0.48 |
@@ -23,6 +24,8 @@ ivhalf is a standard-cell library of thick-oxide cells for SKY130 at 3.3 V, and 
 Ports follow the kit's order: inputs, then VGND VNB VPB VPWR, then outputs. The cells still to come, and every other open item, are listed in signoff/pending.
 
 fa28_1's width is set by its single diffusion break: CO, S, CO' and one inner node each join an odd number of devices, so no gate order shares diffusion along the whole row.
+
+dfxtp_1 keeps its four feedback devices of each latch at W = 0.42 um, at the bottom of the nfet row and the top of the pfet row, and every other device at the unit sizes. Its rows take one diffusion break, between the clock inverters and the slave's inverter, and the nfet and pfet loops of each latch run in opposite directions, so that each transmission gate shares its column with a feedback device of the same clock. Four columns carry different signals in their two rows, with the poly split between the rows and the narrow device's half contacted under the nfets or inside the pfet row. The clocks and the latch nodes run on met1 between 0.81 and 2.89 um, which the LEF gives as an obstruction, while CLK, D and Q lie under the nfets and are reached on the met1 track at 0.555 um. The width is set by the break and the diffusion steps beside the narrow devices.
 
 ## Modules
 
