@@ -17,6 +17,9 @@ namespace eval char {
     variable sources [dict create \
         netlist build/extracted/{cell}.spice \
         function cells/{cell}/{cell}.func]
+
+    variable flip_flop_constraints {setup_rising setup hold_rising hold}
+    variable transition_variables {related_pin_transition constrained_pin_transition}
 }
 
 proc char::liberty_arcs {library cell} {
@@ -121,6 +124,283 @@ proc char::verilog_text {cell arcs point source} {
     return [join $lines \n]\n
 }
 
+# a flip-flop's function file holds the line 'ff STATE INVERSE clocked_on CLOCK next_state DATA'
+# and outputs that each give STATE or INVERSE; a file without an ff line returns nothing
+proc char::flip_flop_function {path} {
+    if {![file exists $path]} {
+        error "no function file $path"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+
+    set name {[A-Za-z_][A-Za-z0-9_]*}
+    set lines {}
+    set ff {}
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        set line [string trim [regsub {#.*} $line ""]]
+        if {$line eq ""} {
+            continue
+        }
+        if {[regexp {^ff(\s|$)} $line]} {
+            if {![regexp "^ff\\s+($name)\\s+($name)\\s+clocked_on\\s+($name)\\s+next_state\\s+($name)\$" \
+                    $line -> state inverse clock data] || $state eq $inverse || $clock eq $data} {
+                error "$path:$number: cannot read the ff line '$line'"
+            }
+            if {[dict size $ff]} {
+                error "$path:$number: a second ff line"
+            }
+            set ff [dict create state $state inverse $inverse clock $clock data $data]
+            continue
+        }
+        lappend lines $number $line
+    }
+    if {![dict size $ff]} {
+        return {}
+    }
+
+    set outputs {}
+    foreach {number line} $lines {
+        if {![regexp "^($name)\\s*=\\s*($name)\$" $line -> output source]
+                || $source ni [list [dict get $ff state] [dict get $ff inverse]]} {
+            error "$path:$number: a flip-flop's output must be [dict get $ff state] or [dict get $ff inverse], not '$line'"
+        }
+        if {[dict exists $outputs $output]} {
+            error "$path:$number: $output is given twice"
+        }
+        dict set outputs $output [expr {$source eq [dict get $ff state] ? "positive" : "negative"}]
+    }
+    if {![dict size $outputs]} {
+        error "$path: the ff drives no output"
+    }
+    dict set ff outputs $outputs
+    return $ff
+}
+
+# ports of the netlist: the supplies, the ff's clock and data, and its outputs
+proc char::flip_flop_cell {name netlist ff} {
+    variable supplies
+    set ports [subckt_ports $netlist $name]
+    set signals [concat [dict get $ff clock] [dict get $ff data] [dict keys [dict get $ff outputs]]]
+    foreach port [concat $supplies $signals] {
+        if {$port ni $ports} {
+            error "$name: the netlist has no port $port"
+        }
+    }
+    foreach port $ports {
+        if {$port ni $supplies && $port ni $signals} {
+            error "$name: the port $port is neither a supply nor a pin of the ff"
+        }
+    }
+    return [dict merge $ff [dict create name $name ports $ports]]
+}
+
+# a constraint table at one slew of its pins; the table's variables must be transitions,
+# so that the point of a two-pin table is the same whichever pin comes first
+proc char::constraint_value {library group slew where} {
+    variable transition_variables
+    set template [lindex $group 2 0]
+    if {[catch {liberty_find $library lu_table_template $template} definition]} {
+        error "$where: no lu_table_template $template"
+    }
+    foreach variable {variable_1 variable_2} index {index_1 index_2} {
+        set kind [liberty_attribute $definition $variable]
+        set values [liberty_attribute $group $index]
+        if {$kind eq ""} {
+            if {$values ne ""} {
+                error "$where: $index without $variable in $template"
+            }
+            continue
+        }
+        if {$kind ni $transition_variables} {
+            error "$where: $template varies $kind, not a pin transition"
+        }
+        if {$values eq ""} {
+            error "$where: no $index"
+        }
+    }
+    set table [liberty_table $group]
+    if {![llength [dict get $table slews]] || ![llength [dict get $table values]]} {
+        error "$where: no index_1 or values"
+    }
+    foreach row [dict get $table values] {
+        foreach value $row {
+            if {![string is double -strict $value]} {
+                error "$where: '$value' is not a number"
+            }
+        }
+    }
+
+    foreach index [concat [list [dict get $table slews]] [expr {[llength [dict get $table loads]] ? [list [dict get $table loads]] : {}}]] {
+        if {$slew < [lindex $index 0] || $slew > [lindex $index end]} {
+            error "$where: the slew $slew lies outside the table"
+        }
+    }
+
+    # a table of one pin holds one row, spread here over a second index that is never read
+    if {![llength [dict get $table loads]]} {
+        set row [lindex [dict get $table values] 0]
+        if {[llength [dict get $table values]] != 1 || [llength $row] != [llength [dict get $table slews]]} {
+            error "$where: the values do not fit index_1"
+        }
+        dict set table loads {0 1}
+        dict set table values [lmap value $row {list $value $value}]
+        return [interpolate $table $slew 0]
+    }
+    if {[llength [dict get $table values]] != [llength [dict get $table slews]]
+            || [llength [lindex [dict get $table values] 0]] != [llength [dict get $table loads]]} {
+        error "$where: the values do not fit index_1 and index_2"
+    }
+    return [interpolate $table $slew $slew]
+}
+
+# the arc of each output from the clock's rising edge, and the constraints on the clock and
+# data; setup and hold take the larger of the data's two edges
+proc char::flip_flop_timing {library cell point} {
+    variable flip_flop_constraints
+    set name [dict get $cell name]
+    set clock [dict get $cell clock]
+    set data [dict get $cell data]
+    set group [liberty_find $library cell $name]
+    set slew [dict get $point slew]
+    set result [dict create]
+
+    foreach output [dict keys [dict get $cell outputs]] {
+        set found {}
+        foreach timing [liberty_groups [liberty_find $group pin $output] timing] {
+            if {[liberty_attribute $timing related_pin] eq $clock && [liberty_attribute $timing timing_type] eq "rising_edge"} {
+                lappend found $timing
+            }
+        }
+        if {[llength $found] != 1} {
+            error "$name: [llength $found] rising_edge arcs from $clock to $output, expected one"
+        }
+        foreach kind {cell_rise cell_fall} {
+            set tables [liberty_groups [lindex $found 0] $kind]
+            if {[llength $tables] != 1} {
+                error "$name: the arc from $clock to $output has no $kind"
+            }
+            dict set result $output $kind [interpolate [liberty_table [lindex $tables 0]] $slew [dict get $point load]]
+        }
+    }
+
+    set pins [dict create $data [liberty_find $group pin $data] $clock [liberty_find $group pin $clock]]
+    foreach {type key} [concat $flip_flop_constraints min_pulse_width width] {
+        set pin [expr {$type eq "min_pulse_width" ? $clock : $data}]
+        set found {}
+        foreach timing [liberty_groups [dict get $pins $pin] timing] {
+            if {[liberty_attribute $timing timing_type] eq $type} {
+                lappend found $timing
+            }
+        }
+        if {[llength $found] != 1} {
+            error "$name: [llength $found] $type groups on $pin, expected one"
+        }
+        set timing [lindex $found 0]
+        if {[liberty_attribute $timing related_pin] ne $clock} {
+            error "$name: the $type group on $pin is not related to $clock"
+        }
+        foreach edge {rise fall} {
+            set tables [liberty_groups $timing ${edge}_constraint]
+            if {[llength $tables] != 1} {
+                error "$name: the $type group on $pin has no ${edge}_constraint"
+            }
+            dict set result $key $edge [constraint_value $library [lindex $tables 0] $slew \
+                "$name: $type ${edge}_constraint on $pin"]
+        }
+    }
+    foreach key {setup hold} {
+        dict set result $key worst [tcl::mathfunc::max {*}[dict values [dict get $result $key]]]
+    }
+    return $result
+}
+
+proc char::flip_flop_text {cell timing point source} {
+    set name [dict get $cell name]
+    set clock [dict get $cell clock]
+    set data [dict get $cell data]
+    set state [dict get $cell state]
+    set primitive ${name}_ff
+    set slew [format %.4f [dict get $point slew]]
+    set lines {}
+    lappend lines "// written by char/verilog.tcl from $source"
+    lappend lines "// specify delays at the FO4 point: input slew $slew ns, load [format %.5f [dict get $point load]] pF"
+    lappend lines "// setup, hold and pulse widths at $clock and $data slews of $slew ns;\
+setup and hold are the larger of $data rising and falling"
+    lappend lines "`timescale 1ns / 1ps"
+    lappend lines ""
+    lappend lines "// Yosys cannot read a user-defined primitive, so it reads the always block below instead"
+    lappend lines "`ifndef SYNTHESIS"
+    lappend lines "primitive $primitive ($state, $data, $clock, notifier);"
+    lappend lines "    output $state;"
+    lappend lines "    input $data, $clock, notifier;"
+    lappend lines "    reg $state;"
+    lappend lines ""
+    lappend lines "    table"
+    lappend lines [format "    // %-3s %-5s %-8s : %-3s : %s" $data $clock notifier $state next]
+    foreach row {
+        {1 (01) ? ? 1}
+        {0 (01) ? ? 0}
+        {1 (x1) ? 1 1}
+        {0 (x1) ? 0 0}
+        {1 (0x) ? 1 1}
+        {0 (0x) ? 0 0}
+        {? (?0) ? ? -}
+        {* b ? ? -}
+        {? ? * ? x}
+    } {
+        lappend lines [format "       %-3s %-5s %-8s : %-3s : %s;" {*}$row]
+    }
+    lappend lines "    endtable"
+    lappend lines "endprimitive"
+    lappend lines "`endif"
+    lappend lines ""
+    lappend lines "module $name ("
+    set declarations {}
+    foreach port [dict get $cell ports] {
+        if {$port in [list $clock $data]} {
+            lappend declarations "    input  $port"
+        } elseif {[dict exists $cell outputs $port]} {
+            lappend declarations "    output $port"
+        } else {
+            lappend declarations "    inout  $port"
+        }
+    }
+    lappend lines [join $declarations ",\n"]
+    lappend lines ");"
+    lappend lines "    reg notifier;"
+    lappend lines ""
+    lappend lines "`ifdef SYNTHESIS"
+    lappend lines "    reg $state;"
+    lappend lines ""
+    lappend lines "    always @(posedge $clock)"
+    lappend lines "        $state <= $data;"
+    lappend lines "`else"
+    lappend lines "    wire $state;"
+    lappend lines ""
+    lappend lines "    $primitive ff ($state, $data, $clock, notifier);"
+    lappend lines "`endif"
+    lappend lines ""
+    dict for {output sense} [dict get $cell outputs] {
+        lappend lines "    assign $output = [expr {$sense eq "positive" ? "" : "!"}]$state;"
+    }
+    lappend lines ""
+    lappend lines "    specify"
+    dict for {output sense} [dict get $cell outputs] {
+        lappend lines "        (posedge $clock => ($output [expr {$sense eq "positive" ? "+" : "-"}]: $data)) =\
+([format %.3f [dict get $timing $output cell_rise]], [format %.3f [dict get $timing $output cell_fall]]);"
+    }
+    lappend lines "        \$setuphold(posedge $clock, $data, [format %.3f [dict get $timing setup worst]],\
+[format %.3f [dict get $timing hold worst]], notifier);"
+    lappend lines "        \$width(posedge $clock, [format %.3f [dict get $timing width rise]], 0, notifier);"
+    lappend lines "        \$width(negedge $clock, [format %.3f [dict get $timing width fall]], 0, notifier);"
+    lappend lines "    endspecify"
+    lappend lines "endmodule"
+    return [join $lines \n]\n
+}
+
 # ports in the netlist's order, logic from the function file, delays from Liberty
 proc char::write_verilog {liberty folder names} {
     variable sources
@@ -129,14 +409,21 @@ proc char::write_verilog {liberty folder names} {
     foreach name $names {
         set function [string map [list \{cell\} $name] [dict get $sources function]]
         set netlist [string map [list \{cell\} $name] [dict get $sources netlist]]
-        set cell [describe_cell $name $netlist $function]
-        set arcs [expr {[llength [dict get $cell outputs]] ? [liberty_arcs $library $name] : {}}]
         set source "$function and [file tail $liberty]"
+        set ff [flip_flop_function $function]
+        if {[dict size $ff]} {
+            set cell [flip_flop_cell $name $netlist $ff]
+            set text [flip_flop_text $cell [flip_flop_timing $library $cell $point] $point $source]
+        } else {
+            set cell [describe_cell $name $netlist $function]
+            set arcs [expr {[llength [dict get $cell outputs]] ? [liberty_arcs $library $name] : {}}]
+            set text [verilog_text $cell $arcs $point $source]
+        }
         set path [file join $folder $name.v]
         file mkdir $folder
         set temporary $path.[pid].tmp
         set channel [open $temporary w]
-        puts -nonewline $channel [verilog_text $cell $arcs $point $source]
+        puts -nonewline $channel $text
         close $channel
         file rename -force $temporary $path
     }
