@@ -75,8 +75,9 @@ $(REPORT): $(RIVALS:%=build/lef/%.lef) $(RIVALS:%=build/extracted/%.spice) $(LIB
 	tclsh report/compare.tcl -out $@
 
 $(SECOND_SOURCES): $(REPORT) report/second_sources.tcl report/decks/half_adder_edge.sp \
-		report/decks/full_adder_edge.sp report/decks/compressor_path.sp $(COMPRESSOR_TIMING) modules/$(COMPRESSOR).v \
-		$(LIBERTY) build/extracted/ivhalf__ha16_1.spice \
+		report/decks/full_adder_edge.sp report/decks/compressor_path.sp report/decks/flip_flop_clock.sp \
+		$(COMPRESSOR_TIMING) modules/$(COMPRESSOR).v $(LIBERTY) build/extracted/ivhalf__ha16_1.spice \
+		build/extracted/ivhalf__dfxtp_1.spice \
 		build/extracted/$(FULL_ADDER_CELL).spice build/report/kit/extracted/sky130_fd_sc_hd__ha_1.spice
 	tclsh report/second_sources.tcl -work build/report/second_sources > build/report/second_sources.log 2>&1 \
 		|| { cat build/report/second_sources.log; exit 1; }

@@ -2,7 +2,7 @@
 # usage: tclsh report/second_sources.tcl [-report FILE] [-netlist PATTERN] [-kit-netlist PATTERN]
 #     [-corners FILE] [-kit-corners FILE] [-liberty PATTERN] [-compressor PATTERN] [-module PATTERN]
 #     [-work FOLDER] [CHECK...]
-# checks: width, ha16_energy, kit_ha_1, fa28_delay, fa28_energy, cmp42_delay (default: all six)
+# checks: width, ha16_energy, kit_ha_1, fa28_delay, fa28_energy, cmp42_delay, dfxtp_clock (default: all seven)
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here compare.tcl]
@@ -21,7 +21,8 @@ namespace eval second {
     variable deck [file join [file dirname [file normalize [info script]]] decks half_adder_edge.sp]
     variable adder_deck [file join [file dirname [file normalize [info script]]] decks full_adder_edge.sp]
     variable compressor_deck [file join [file dirname [file normalize [info script]]] decks compressor_path.sp]
-    variable checks {width ha16_energy kit_ha_1 fa28_delay fa28_energy cmp42_delay}
+    variable flip_flop_deck [file join [file dirname [file normalize [info script]]] decks flip_flop_clock.sp]
+    variable checks {width ha16_energy kit_ha_1 fa28_delay fa28_energy cmp42_delay dfxtp_clock}
 
     # hand calculation of gate width: unit nfets of 0.75 um and pfets of 1.5 um
     variable nfet_width 0.75
@@ -56,6 +57,10 @@ namespace eval second {
     # OpenSTA's delay of a stage and the Liberty's at the state that the deck holds; OpenSTA
     # prints to 0.1 ps
     variable stage_tolerance 0.01
+
+    variable flip_flop ivhalf__dfxtp_1
+    variable flip_flop_corner tt_025C_3v30
+    variable flip_flop_ports [dict create CLK clk D d VGND vgnd VNB vgnd VPB vpwr VPWR vpwr Q q]
 
     variable ports [dict create A a B b VGND vgnd VNB vgnd VPB vpwr VPWR vpwr S s SUM s CO co COUT co]
     variable adder_ports [dict create A a B b CI ci CIN ci VGND vgnd VNB vgnd VPB vpwr VPWR vpwr S s SUM s CO co COUT co]
@@ -720,6 +725,139 @@ proc second::compressor_findings {tables cell corner plan measured} {
         [dict get $row {delay (ps)}] [expr {[dict get $measured delay_$edge] * 1e12}] ps]]
 }
 
+# the flip-flop's CLK energy: the Liberty's rise plus fall power of CLK at the FO4 slew for
+# each stored level, against edge pairs of a hand-built deck that leave Q unchanged
+
+proc second::flip_flop_wrapper {netlist cell} {
+    variable flip_flop_ports
+    set nodes {}
+    foreach port [char::subckt_ports $netlist $cell] {
+        if {![dict exists $flip_flop_ports $port]} {
+            error "$netlist: $cell has the port $port, which the deck cannot connect"
+        }
+        lappend nodes [dict get $flip_flop_ports $port]
+    }
+    foreach node {clk d vgnd vpwr q} {
+        if {$node ni $nodes} {
+            error "$netlist: $cell has no port for $node"
+        }
+    }
+    return ".subckt flip_flop clk d vgnd vpwr q\nxcell $nodes $cell\n.ends"
+}
+
+proc second::flip_flop_deck {cell netlist corner point folder} {
+    variable flip_flop_deck
+    variable settled
+    set vdd [dict get $corner vdd]
+    if {![file exists $netlist]} {
+        error "no netlist $netlist"
+    }
+    file mkdir $folder
+    set lines [list "* $cell at [dict get $corner name], CLK edge pairs" \
+        ".lib [char::models] [dict get $corner process]" \
+        ".include [file normalize $netlist]" \
+        ".temp [dict get $corner temp]" \
+        [flip_flop_wrapper $netlist $cell] \
+        ".param vdd = $vdd" \
+        ".param load = [dict get $point load]" \
+        ".param ramp = [expr {[dict get $point slew] / 0.6}]"]
+    set names {}
+    foreach pair {low switch high} {
+        lappend names energy_${pair}_rise energy_${pair}_fall q_${pair}_start q_${pair}_end
+    }
+    set measured [simulate $cell $folder $lines $flip_flop_deck $names]
+    foreach pair {low switch high} start {0 0 1} end {0 1 1} {
+        foreach key {start end} expected [list $start $end] {
+            set level [dict get $measured q_${pair}_$key]
+            if {abs($level - $expected * $vdd) > $settled * $vdd} {
+                error "$cell: Q is at $level V at the $key of the $pair pair in $folder, not settled at [expr {$expected * $vdd}] V"
+            }
+        }
+    }
+    return $measured
+}
+
+# a table of CLK's internal power at one slew: one row over input_transition_time, or a
+# grid read at the given load
+proc second::power_at {table point where} {
+    set values [char::liberty_table $table]
+    set slews [dict get $values slews]
+    set slew [dict get $point slew]
+    foreach value [concat $slews {*}[dict get $values values]] {
+        report::number $value $where
+    }
+    if {[llength [dict get $values loads]]} {
+        return [report::lookup $table $slew [dict get $point load] $where]
+    }
+    set row [lindex [dict get $values values] 0]
+    if {[llength [dict get $values values]] != 1 || [llength $row] != [llength $slews] || [llength $slews] < 2} {
+        error "$where: the table is not one row over two or more slews"
+    }
+    if {$slew < [lindex $slews 0] || $slew > [lindex $slews end]} {
+        error "$where: the slew $slew lies outside the table"
+    }
+    dict set values loads {0 1}
+    dict set values values [lmap value $row {list $value $value}]
+    return [char::interpolate $values $slew 0]
+}
+
+# the energy of a CLK pair at each stored level, from the internal_power group whose 'when'
+# holds with D and Q at that level; a group without 'when' holds at both
+proc second::liberty_clock_energy {path cell} {
+    set library [char::read_liberty $path]
+    set units [report::units $library $path]
+    set point [report::operating_point $library $path $report::inverter]
+    set pin [report::find [report::find $library cell $cell $path] pin CLK "$path: $cell"]
+    set groups [char::liberty_groups $pin internal_power]
+    if {![llength $groups]} {
+        error "$path: $cell/CLK has no internal_power"
+    }
+    set result {}
+    foreach stored {0 1} {
+        set state [dict create D $stored Q $stored IQ $stored IQ_N [expr {!$stored}]]
+        set found {}
+        foreach group $groups {
+            set when [report::liberty_attribute $group when]
+            if {$when ne ""} {
+                if {[catch {char::parse_expression $when} tree]} {
+                    error "$path: $cell/CLK: cannot read when '$when'"
+                }
+                foreach name [char::variables $tree] {
+                    if {![dict exists $state $name]} {
+                        error "$path: $cell/CLK: when '$when' names $name, which is no stored level"
+                    }
+                }
+                if {![char::evaluate $tree $state]} {
+                    continue
+                }
+            }
+            lappend found $group
+        }
+        if {[llength $found] != 1} {
+            error "$path: $cell/CLK has [llength $found] internal_power groups for D and Q at $stored, expected one"
+        }
+        set energy 0.0
+        foreach kind {rise_power fall_power} {
+            set where "$path: $cell/CLK $kind with D and Q at $stored"
+            set energy [expr {$energy + [power_at [report::one_group [lindex $found 0] $kind $where] $point $where]}]
+        }
+        dict set result $stored [expr {$energy * [dict get $units energy]}]
+    }
+    dict set result point [dict create slew [expr {[dict get $point slew] * [dict get $units time] * 1e-12}] \
+        load [expr {[dict get $point load] * [dict get $units capacitance] * 1e-15}]]
+    return $result
+}
+
+proc second::flip_flop_findings {cell corner_name liberty measured} {
+    set findings {}
+    foreach stored {0 1} pair {low high} {
+        set deck [expr {([dict get $measured energy_${pair}_rise] + [dict get $measured energy_${pair}_fall]) * 1e15}]
+        lappend findings [compare "$cell at $corner_name, energy of a CLK rise and fall with D and Q at $stored" \
+            [dict get $liberty $stored] $deck fJ "the hand-built deck" {} "from its Liberty"]
+    }
+    return $findings
+}
+
 proc second::main {arguments} {
     variable options
     set checks {}
@@ -741,7 +879,11 @@ proc second::main {arguments} {
     if {![llength $checks]} {
         set checks $second::checks
     }
-    set tables [read_report [dict get $options report]]
+    # the flip-flop's check reads its point from the Liberty and needs no report
+    set tables {}
+    if {[llength [lsearch -all -inline -exact -not $checks dfxtp_clock]]} {
+        set tables [read_report [dict get $options report]]
+    }
     set work [dict get $options work]
     set fa28_names {A A B B CI CI S S CO CO}
 
@@ -788,6 +930,16 @@ proc second::main {arguments} {
                     [report::expand [dict get $options module] cell $compressor] $compressor_output]
                 set measured [compressor_deck $plan [dict get $options netlist] $corner $tables [file join $work cmp42]]
                 lappend findings {*}[compressor_findings $tables $compressor $compressor_corner $plan $measured]
+            }
+            dfxtp_clock {
+                variable flip_flop
+                variable flip_flop_corner
+                set corner [corner [dict get $options corners] $flip_flop_corner]
+                set liberty [liberty_clock_energy [report::expand [dict get $options liberty] corner $flip_flop_corner] \
+                    $flip_flop]
+                set measured [flip_flop_deck $flip_flop [report::expand [dict get $options netlist] cell $flip_flop] \
+                    $corner [dict get $liberty point] [file join $work dfxtp_1]]
+                lappend findings {*}[flip_flop_findings $flip_flop $flip_flop_corner $liberty $measured]
             }
         }
     }

@@ -8,10 +8,14 @@ set slews {0.02 0.04472 0.1 0.2236 0.5 1.118 2.5}
 set loads {0.002 0.004 0.008 0.016 0.032 0.064 0.128}
 set constraint_slews {0.02 0.2236 2.5}
 
-# the CLK energy of one edge pair with Q unchanged is set near that of the hand-built deck of
-# report/second_sources.tcl on tests/cases/flip_flop/extracted at tt_025C_3v30 (in pJ, rise and
-# fall for each stored state)
-set clock_energy [dict create 0 {0.0421 0.0520} 1 {0.0431 0.0534}]
+# the CLK energy of one edge pair with Q unchanged is set 3 % above that of the hand-built deck
+# of report/second_sources.tcl on tests/cases/flip_flop/extracted at tt_025C_3v30, which gave
+# 49.7 and 101.7 fJ with D and Q low and 60.3 and 91.1 fJ with both high (in pJ, rise and fall
+# for each stored level); lib_switching holds, for D and Q low, the rise of 321.7 fJ of the
+# deck's pair that switches Q
+set variants [dict create \
+    lib [dict create 0 {0.0512 0.1048} 1 {0.0621 0.0938}] \
+    lib_switching [dict create 0 {0.3217 0.1048} 1 {0.0621 0.0938}]]
 
 proc quoted {values} {
     return "\"[join [lmap value $values {format %.6g $value}] {, }]\""
@@ -33,8 +37,8 @@ proc two_index {indent kind template first second formula} {
     return [join $lines \n]
 }
 
-proc flip_flop {scale} {
-    global slews loads constraint_slews clock_energy
+proc flip_flop {scale clock_energy} {
+    global slews loads constraint_slews
     set k $scale
     set out {}
     lappend out "    cell (\"ivhalf__dfxtp_1\") \{"
@@ -140,32 +144,34 @@ proc flip_flop {scale} {
     return [join $out \n]
 }
 
-foreach corner {tt_025C_3v30 ss_100C_3v00} scale {1.0 1.5} {
-    set channel [open tests/cases/datasheet/lib/ivhalf__$corner.lib]
-    set source [split [read $channel] \n]
-    close $channel
-    set header [lrange $source 1 [expr {[lsearch $source {    cell ("ivhalf__inv_1") \{}] - 2}]]
-    set start [lsearch $source {    cell ("ivhalf__inv_1") \{}]
-    set end [lsearch -start $start $source "    \}"]
-    set templates [list \
-        "    lu_table_template (\"constraint_3\") \{" \
-        "        variable_1 : related_pin_transition;" \
-        "        index_1 ([quoted $constraint_slews]);" \
-        "    \}" \
-        "    lu_table_template (\"constraint_3_3\") \{" \
-        "        variable_1 : related_pin_transition;" \
-        "        variable_2 : constrained_pin_transition;" \
-        "        index_1 ([quoted $constraint_slews]);" \
-        "        index_2 ([quoted $constraint_slews]);" \
-        "    \}" \
-        "    power_lut_template (\"energy_7\") \{" \
-        "        variable_1 : input_transition_time;" \
-        "        index_1 ([quoted $slews]);" \
-        "    \}"]
-    set text [concat [list "/* written by tests/cases/flip_flop/make_lib.tcl from tests/cases/datasheet/lib and made-up tables */"] \
-        $header $templates [list ""] [lrange $source $start $end] [list "" [flip_flop $scale] "\}"]]
-    file mkdir $here/lib
-    set channel [open $here/lib/ivhalf__$corner.lib w]
-    puts $channel [join $text \n]
-    close $channel
+dict for {folder clock_energy} $variants {
+    foreach corner {tt_025C_3v30 ss_100C_3v00} scale {1.0 1.5} {
+        set channel [open tests/cases/datasheet/lib/ivhalf__$corner.lib]
+        set source [split [read $channel] \n]
+        close $channel
+        set header [lrange $source 1 [expr {[lsearch $source {    cell ("ivhalf__inv_1") \{}] - 2}]]
+        set start [lsearch $source {    cell ("ivhalf__inv_1") \{}]
+        set end [lsearch -start $start $source "    \}"]
+        set templates [list \
+            "    lu_table_template (\"constraint_3\") \{" \
+            "        variable_1 : related_pin_transition;" \
+            "        index_1 ([quoted $constraint_slews]);" \
+            "    \}" \
+            "    lu_table_template (\"constraint_3_3\") \{" \
+            "        variable_1 : related_pin_transition;" \
+            "        variable_2 : constrained_pin_transition;" \
+            "        index_1 ([quoted $constraint_slews]);" \
+            "        index_2 ([quoted $constraint_slews]);" \
+            "    \}" \
+            "    power_lut_template (\"energy_7\") \{" \
+            "        variable_1 : input_transition_time;" \
+            "        index_1 ([quoted $slews]);" \
+            "    \}"]
+        set text [concat [list "/* written by tests/cases/flip_flop/make_lib.tcl from tests/cases/datasheet/lib and made-up tables */"] \
+            $header $templates [list ""] [lrange $source $start $end] [list "" [flip_flop $scale $clock_energy] "\}"]]
+        file mkdir $here/$folder
+        set channel [open $here/$folder/ivhalf__$corner.lib w]
+        puts $channel [join $text \n]
+        close $channel
+    }
 }

@@ -263,22 +263,22 @@ library ("ivhalf__ss_100C_3v00") {
                 when : "!D&!Q";
                 rise_power ("energy_7") {
                     index_1 ("0.02, 0.04472, 0.1, 0.2236, 0.5, 1.118, 2.5");
-                    values ("0.0620526, 0.0622009, 0.0625326, 0.0632742, 0.0649326, 0.0686406, 0.0769326");
+                    values ("0.0757026, 0.0758509, 0.0761826, 0.0769242, 0.0785826, 0.0822906, 0.0905826");
                 }
                 fall_power ("energy_7") {
                     index_1 ("0.02, 0.04472, 0.1, 0.2236, 0.5, 1.118, 2.5");
-                    values ("0.0769026, 0.0770509, 0.0773826, 0.0781242, 0.0797826, 0.0834906, 0.0917826");
+                    values ("0.156103, 0.156251, 0.156583, 0.157324, 0.158983, 0.162691, 0.170983");
                 }
             }
             internal_power () {
                 when : "D&Q";
                 rise_power ("energy_7") {
                     index_1 ("0.02, 0.04472, 0.1, 0.2236, 0.5, 1.118, 2.5");
-                    values ("0.0635526, 0.0637009, 0.0640326, 0.0647742, 0.0664326, 0.0701406, 0.0784326");
+                    values ("0.0920526, 0.0922009, 0.0925326, 0.0932742, 0.0949326, 0.0986406, 0.106933");
                 }
                 fall_power ("energy_7") {
                     index_1 ("0.02, 0.04472, 0.1, 0.2236, 0.5, 1.118, 2.5");
-                    values ("0.0790026, 0.0791509, 0.0794826, 0.0802242, 0.0818826, 0.0855906, 0.0938826");
+                    values ("0.139603, 0.139751, 0.140083, 0.140824, 0.142483, 0.146191, 0.154483");
                 }
             }
             timing () {

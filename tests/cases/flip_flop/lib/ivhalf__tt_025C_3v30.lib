@@ -263,22 +263,22 @@ library ("ivhalf__tt_025C_3v30") {
                 when : "!D&!Q";
                 rise_power ("energy_7") {
                     index_1 ("0.02, 0.04472, 0.1, 0.2236, 0.5, 1.118, 2.5");
-                    values ("0.0413684, 0.0414673, 0.0416884, 0.0421828, 0.0432884, 0.0457604, 0.0512884");
+                    values ("0.0504684, 0.0505673, 0.0507884, 0.0512828, 0.0523884, 0.0548604, 0.0603884");
                 }
                 fall_power ("energy_7") {
                     index_1 ("0.02, 0.04472, 0.1, 0.2236, 0.5, 1.118, 2.5");
-                    values ("0.0512684, 0.0513673, 0.0515884, 0.0520828, 0.0531884, 0.0556604, 0.0611884");
+                    values ("0.104068, 0.104167, 0.104388, 0.104883, 0.105988, 0.10846, 0.113988");
                 }
             }
             internal_power () {
                 when : "D&Q";
                 rise_power ("energy_7") {
                     index_1 ("0.02, 0.04472, 0.1, 0.2236, 0.5, 1.118, 2.5");
-                    values ("0.0423684, 0.0424673, 0.0426884, 0.0431828, 0.0442884, 0.0467604, 0.0522884");
+                    values ("0.0613684, 0.0614673, 0.0616884, 0.0621828, 0.0632884, 0.0657604, 0.0712884");
                 }
                 fall_power ("energy_7") {
                     index_1 ("0.02, 0.04472, 0.1, 0.2236, 0.5, 1.118, 2.5");
-                    values ("0.0526684, 0.0527673, 0.0529884, 0.0534828, 0.0545884, 0.0570604, 0.0625884");
+                    values ("0.0930684, 0.0931673, 0.0933884, 0.0938828, 0.0949884, 0.0974604, 0.102988");
                 }
             }
             timing () {
