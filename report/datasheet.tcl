@@ -5,7 +5,9 @@
 # a PATTERN holds {cell} or {corner}; the cells default to [library] cells of the configuration
 
 set here [file dirname [file normalize [info script]]]
-source [file join $here compare.tcl]
+foreach part {compare.tcl second_sources.tcl ../char/verilog.tcl} {
+    source [file join [file dirname [file normalize [info script]]] $part]
+}
 
 namespace eval datasheet {
     variable options [dict create \
@@ -37,7 +39,9 @@ a 14-transistor mirror sum stage gives S' from CO', A, B and CI, and an inverter
 transistor of the other kind." \
         ivhalf__tap_1 "It is one site wide, with a p-tap under VGND and an n-tap in the n-well tied to VPWR,\
 and also serves as the endcap of a row." \
-        ivhalf__fill_1 "It is one site wide and holds only the rails, the wells and the implant and marker bands."]
+        ivhalf__fill_1 "It is one site wide and holds only the rails, the wells and the implant and marker bands." \
+        ivhalf__dfxtp_1 "It is a master and a slave latch of transmission gates, with two clock inverters inside,\
+and an inverter drives Q."]
 
     variable supply_roles [dict create primary_power "power rail" primary_ground "ground rail" \
         nwell "n-well" pwell "p-well"]
@@ -504,6 +508,10 @@ proc datasheet::cell_data {cell corners config options} {
     set netlist [report::expand [dict get $options netlist] cell $cell]
     set function [report::expand [dict get $options function] cell $cell]
     set lef [report::expand [dict get $options lef] cell $cell]
+    set ff [char::flip_flop_function $function]
+    if {[dict size $ff]} {
+        return [flip_flop_data $cell $ff $corners $netlist $lef]
+    }
     set description [char::describe_cell $cell $netlist $function]
     set physical [dict get $description physical]
     set inputs [dict get $description inputs]
@@ -558,6 +566,228 @@ proc datasheet::cell_data {cell corners config options} {
         dict set data levels [levels $description $entry $corners]
     }
     return $data
+}
+
+# a flip-flop: its pins, the arc from the clock's rising edge, the constraints and the
+# clock's energy at the FO4 point of each corner
+
+proc datasheet::flip_flop_data {cell ff corners netlist lef} {
+    variable supply_roles
+    set description [char::flip_flop_cell $cell $netlist $ff]
+    set clock [dict get $ff clock]
+    set data [dict get $ff data]
+    set outputs [dict get $ff outputs]
+    set result [dict create cell $cell description $description size [size $cell $lef $netlist ""] \
+        ports {} timing {} constraints {} clock_energy {} leakage {}]
+    foreach corner $corners {
+        set name [dict get $corner name]
+        set path [dict get $corner path]
+        set library [dict get $corner library]
+        set units [dict get $corner units]
+        set point [dict get $corner point]
+        set group [report::find $library cell $cell $path]
+        foreach port [dict get $description ports] {
+            if {$port in [list $clock $data]} {
+                set pin [report::find $group pin $port "$path: $cell"]
+                if {[report::liberty_attribute $pin direction] ne "input"} {
+                    error "$path: $cell/$port is not an input in the Liberty"
+                }
+                set view [dict create path $path cell $cell pins [dict create $port $pin]]
+                dict set result ports $port capacitance $name \
+                    [report::input_capacitance $view $port [dict get $units capacitance]]
+            } elseif {[dict exists $outputs $port]} {
+                set pin [report::find $group pin $port "$path: $cell"]
+                if {[report::liberty_attribute $pin direction] ne "output"} {
+                    error "$path: $cell/$port is not an output in the Liberty"
+                }
+                dict set result ports $port {}
+            } else {
+                set type [report::liberty_attribute [report::find $group pg_pin $port "$path: $cell"] pg_type]
+                if {![dict exists $supply_roles $type]} {
+                    error "$path: $cell/$port has the pg_type '$type'"
+                }
+                dict set result ports $port role [dict get $supply_roles $type]
+            }
+        }
+
+        set timing [char::flip_flop_timing $library $description $point]
+        foreach output [dict keys $outputs] {
+            set arc [flip_flop_arc $group $output $clock "$path: $cell/$output from $clock"]
+            set row [dict create corner $name output $output]
+            foreach edge {rise fall} {
+                foreach {key kind table} [list delay cell_$edge timing slew ${edge}_transition timing energy ${edge}_power power] {
+                    set where "$path: $cell/$output $kind"
+                    set factor [dict get $units [expr {$key eq "energy" ? "energy" : "time"}]]
+                    dict set row $key $edge [expr {[report::lookup [report::one_group [dict get $arc $table] $kind $where] \
+                        [dict get $point slew] [dict get $point load] $where] * $factor}]
+                }
+            }
+            dict lappend result timing $row
+        }
+        set row [dict create corner $name]
+        foreach key {setup hold width} {
+            foreach edge {rise fall} {
+                dict set row $key $edge [expr {[dict get $timing $key $edge] * [dict get $units time]}]
+            }
+        }
+        dict lappend result constraints $row
+        set energy [second::liberty_clock_energy $path $cell]
+        dict lappend result clock_energy [dict create corner $name low [dict get $energy 0] high [dict get $energy 1]]
+
+        set states [lmap state [char::liberty_groups $group leakage_power] {
+            expr {[report::number [report::liberty_attribute $state value] "$path: $cell leakage_power"] * [dict get $corner leakage]}
+        }]
+        if {[llength $states] != 8} {
+            error "$path: $cell has [llength $states] leakage_power states, expected 8 of $clock, $data and the stored level"
+        }
+        set total [report::number [report::liberty_attribute $group cell_leakage_power] "$path: $cell cell_leakage_power"]
+        dict lappend result leakage [dict create corner $name total [expr {$total * [dict get $corner leakage]}] \
+            low [tcl::mathfunc::min {*}$states] high [tcl::mathfunc::max {*}$states]]
+    }
+    return $result
+}
+
+# the timing and internal_power groups of an output from the clock's rising edge
+proc datasheet::flip_flop_arc {group output clock where} {
+    set pin [report::find $group pin $output $where]
+    set arc {}
+    foreach kind {timing internal_power} key {timing power} {
+        set found [lmap entry [char::liberty_groups $pin $kind] {
+            if {[report::liberty_attribute $entry related_pin] ne $clock} continue
+            if {$kind eq "timing" && [report::liberty_attribute $entry timing_type] ne "rising_edge"} continue
+            set entry
+        }]
+        if {[llength $found] != 1} {
+            error "$where: [llength $found] $kind groups from $clock, expected one"
+        }
+        dict set arc $key [lindex $found 0]
+    }
+    return $arc
+}
+
+proc datasheet::flip_flop_page {data corners} {
+    variable structures
+    set cell [dict get $data cell]
+    set description [dict get $data description]
+    set clock [dict get $description clock]
+    set input [dict get $description data]
+    set state [dict get $description state]
+    set names [lmap corner $corners {dict get $corner name}]
+
+    set out {}
+    lappend out ".. written by report/datasheet.tcl from the function file, LEF, extracted netlist and Liberty of $cell,\
+and the sign-off configuration"
+    lappend out ""
+    lappend out $cell
+    lappend out [string repeat = [string length $cell]]
+    lappend out ""
+    set functions [lmap {output sense} [dict get $description outputs] {
+        literal "$output = [expr {$sense eq "positive" ? "" : "!"}]$input"
+    }]
+    set text "$cell is a positive-edge D flip-flop with the function [join_words $functions] at the rising edge of $clock.\
+Its stored state is $state in the Liberty."
+    if {[dict exists $structures $cell]} {
+        append text " " [dict get $structures $cell]
+    }
+    lappend out $text
+    lappend out ""
+
+    lappend out [report::section Ports]
+    lappend out ""
+    set headers [concat {port direction function} [lmap name $names {string cat "C at " $name " (fF)"}]]
+    set table {}
+    dict for {port entry} [dict get $data ports] {
+        if {[dict exists $entry capacitance]} {
+            set line [list $port input [expr {$port eq $clock ? "clock, rising edge" : "data"}]]
+            foreach name $names {
+                set capacitance [dict get $entry capacitance $name]
+                lappend line [format "%.3f (%.3f-%.3f)" [dict get $capacitance value] \
+                    [dict get $capacitance low] [dict get $capacitance high]]
+            }
+        } elseif {[dict exists $entry role]} {
+            set line [list $port supply [dict get $entry role]]
+        } else {
+            set sense [dict get $description outputs $port]
+            set line [list $port output [literal [expr {$sense eq "positive" ? $state : "!$state"}]]]
+        }
+        while {[llength $line] < [llength $headers]} {
+            lappend line ""
+        }
+        lappend table $line
+    }
+    lappend out [sheet_table $headers $table]
+    lappend out ""
+    lappend out "Pin capacitance is the Liberty's, with the range over edges and states in parentheses."
+    lappend out ""
+
+    lappend out [report::section Size]
+    lappend out ""
+    set size [dict get $data size]
+    lappend out [sheet_table {{width (um)} {height (um)} {area (um2)} devices {gate width (um)}} \
+        [list [list [format %.2f [dict get $size width]] [format %.2f [dict get $size height]] \
+            [format %.3f [dict get $size area]] [dict get $size devices] [format %.2f [dict get $size gate]]]]]
+    lappend out ""
+
+    lappend out [report::section "Operating point"]
+    lappend out ""
+    lappend out "Every figure below is read at the library's FO4 point, a load of four inputs of $report::inverter\
+and that inverter's own output slew into it, by interpolation in the Liberty's tables.\
+Setup, hold and pulse width take that slew on both $clock and $input."
+    lappend out ""
+    lappend out [sheet_table {corner {VDD (V)} {load (fF)} {input slew (ps)}} [lmap corner $corners {
+        set point [dict get $corner point]
+        set units [dict get $corner units]
+        list [dict get $corner name] [format %.2f [dict get $corner vdd]] \
+            [format %.3f [expr {[dict get $point load] * [dict get $units capacitance]}]] \
+            [format %.2f [expr {[dict get $point slew] * [dict get $units time]}]]
+    }]]
+    lappend out ""
+
+    lappend out [report::section Timing]
+    lappend out ""
+    lappend out "Delays from $clock rising at 50 % and slews from 20 % to 80 % of the supply are in ps,\
+and the internal energy of the output's edge in fJ."
+    lappend out ""
+    lappend out [sheet_table {output corner {rise delay} {fall delay} {rise slew} {fall slew} {rise energy} {fall energy}} \
+        [lmap row [dict get $data timing] {
+            concat [list [dict get $row output] [dict get $row corner]] \
+                [lmap key {{delay rise} {delay fall} {slew rise} {slew fall} {energy rise} {energy fall}} {
+                    format %.1f [dict get $row {*}$key]
+                }]
+        }]]
+    lappend out ""
+
+    lappend out [report::section Constraints]
+    lappend out ""
+    lappend out "Setup and hold of $input rising and falling against $clock rising, and the least\
+width of $clock high and low, in ps."
+    lappend out ""
+    lappend out [sheet_table {corner {setup rise} {setup fall} {hold rise} {hold fall} {high width} {low width}} \
+        [lmap row [dict get $data constraints] {
+            concat [list [dict get $row corner]] [lmap key {{setup rise} {setup fall} {hold rise} {hold fall}
+                {width rise} {width fall}} {format %.1f [dict get $row {*}$key]}]
+        }]]
+    lappend out ""
+
+    lappend out [report::section "Clock energy"]
+    lappend out ""
+    lappend out "The internal energy of one rise and one fall of $clock that leave Q unchanged, in fJ,\
+with $input and the stored level both low or both high."
+    lappend out ""
+    lappend out [sheet_table {corner {both low} {both high}} [lmap row [dict get $data clock_energy] {
+        list [dict get $row corner] [format %.1f [dict get $row low]] [format %.1f [dict get $row high]]
+    }]]
+    lappend out ""
+
+    lappend out [report::section Leakage]
+    lappend out ""
+    lappend out [sheet_table {corner {cell_leakage_power (pW)} {range over states (pW)}} [lmap row [dict get $data leakage] {
+        list [dict get $row corner] [significant [dict get $row total]] \
+            "[significant [dict get $row low]]-[significant [dict get $row high]]"
+    }]]
+    lappend out ""
+    lappend out "The range covers the eight states of $clock, $input and the stored level."
+    return [join $out \n]\n
 }
 
 # the bench that stands in for the logic and arcs of a cell without logic
@@ -1048,7 +1278,11 @@ proc datasheet::main {arguments} {
                 lappend problems $data
                 continue
             }
-            dict set pages $cell [page $data $corners]
+            if {[dict exists $data description clock]} {
+                dict set pages $cell [flip_flop_page $data $corners]
+            } else {
+                dict set pages $cell [page $data $corners]
+            }
         }
     }
     if {[llength $problems]} {

@@ -561,5 +561,117 @@ test datasheet-widths-table-read-back {the indented table reads back as the simp
     second::read_report $path
 } -result {Size {{{width (um)} 8.16 devices 16}}}
 
+# the flip-flop: tests/cases/flip_flop holds inv_1 and a made-up dfxtp_1 whose tables are linear
+# in each index, so that every figure at the FO4 point is known by hand
+
+proc flip_flop_folder {name} {
+    global work
+    set folder [file join $work $name]
+    file delete -force $folder
+    file mkdir $folder
+    foreach part {lib lef extracted func ivhalf.toml} {
+        file copy tests/cases/flip_flop/$part $folder/$part
+    }
+    return $folder
+}
+
+proc flip_flop_page {folder} {
+    run_datasheets $folder ivhalf__dfxtp_1
+    return [page $folder ivhalf__dfxtp_1]
+}
+
+# the printed FO4 point of a corner, in ns and pF
+proc printed_point {tables corner} {
+    set printed [row $tables "Operating point" [dict create corner $corner]]
+    return [list [expr {[dict get $printed "input slew (ps)"] / 1e3}] [expr {[dict get $printed "load (fF)"] / 1e3}]]
+}
+
+proc near {printed hand} {
+    return [expr {abs($printed - $hand) <= 0.1}]
+}
+
+test datasheet-ff-sections {the flip-flop page has its ports, size, point, timing, constraints, clock energy and leakage} -body {
+    set tables [flip_flop_page [flip_flop_folder ff_sections]]
+    lsort [dict keys $tables]
+} -result {{Clock energy} Constraints Leakage {Operating point} Ports Size Timing}
+
+test datasheet-ff-delay {CLK to Q delays and slews at each corner are the tables at the printed point} -body {
+    set tables [flip_flop_page [flip_flop_folder ff_delay]]
+    set result {}
+    foreach corner {tt_025C_3v30 ss_100C_3v00} scale {1.0 1.5} {
+        lassign [printed_point $tables $corner] slew load
+        set printed [row $tables Timing [dict create output Q corner $corner]]
+        lappend result [near [dict get $printed "rise delay"] [expr {(0.40 + 0.3 * $slew + 4.0 * $load) * $scale * 1e3}]] \
+            [near [dict get $printed "fall slew"] [expr {(0.08 + 0.05 * $slew + 5.0 * $load) * $scale * 1e3}]]
+    }
+    set result
+} -result {1 1 1 1}
+
+test datasheet-ff-constraints {setup, hold and widths of both D edges at both corners are the tables at the printed slew} -body {
+    set tables [flip_flop_page [flip_flop_folder ff_constraints]]
+    set result {}
+    foreach corner {tt_025C_3v30 ss_100C_3v00} scale {1.0 1.5} {
+        set slew [lindex [printed_point $tables $corner] 0]
+        set printed [row $tables Constraints [dict create corner $corner]]
+        foreach {column formula} {
+            "setup rise" {0.10 + 0.3 * $slew} "setup fall" {0.12 + 0.05 * $slew}
+            "hold rise" {-0.02 + 0.02 * $slew} "hold fall" {0.01 + 0.05 * $slew}
+            "high width" {0.30 + 0.2 * $slew} "low width" {0.35 + 0.1 * $slew}} {
+            lappend result [near [dict get $printed $column] [expr "($formula) * $scale * 1e3"]]
+        }
+    }
+    set result
+} -result {1 1 1 1 1 1 1 1 1 1 1 1}
+
+test datasheet-ff-clock-energy {the CLK pair energy of each stored level is rise plus fall power at the printed slew} -body {
+    set tables [flip_flop_page [flip_flop_folder ff_energy]]
+    set slew [lindex [printed_point $tables tt_025C_3v30] 0]
+    set printed [row $tables "Clock energy" {corner tt_025C_3v30}]
+    list [near [dict get $printed "both low"] [expr {(0.0512 + 0.1048 + 0.008 * ($slew - 0.2029)) * 1e3}]] \
+        [near [dict get $printed "both high"] [expr {(0.0621 + 0.0938 + 0.008 * ($slew - 0.2029)) * 1e3}]]
+} -result {1 1}
+
+test datasheet-ff-leakage {the leakage range spans the eight states of the case} -body {
+    set tables [flip_flop_page [flip_flop_folder ff_leakage]]
+    dict get [row $tables Leakage {corner tt_025C_3v30}] "range over states (pW)"
+} -result {26.5-33.5}
+
+test datasheet-ff-function {the page gives Q = D at the rising edge of CLK} -body {
+    set folder [flip_flop_folder ff_function]
+    flip_flop_page $folder
+    string match "*with the function ``Q = D`` at the rising edge of CLK.*" [read_text $folder/out/ivhalf__dfxtp_1.rst]
+} -result 1
+
+test datasheet-ff-no-pulse-width {a Liberty without min_pulse_width fails and writes no page} -body {
+    set folder [flip_flop_folder ff_no_width]
+    edit $folder/lib/ivhalf__ss_100C_3v00.lib {{cell ("ivhalf__dfxtp_1")}} min_pulse_width minimum_period
+    list [catch {flip_flop_page $folder} message] $message [file exists $folder/out/ivhalf__dfxtp_1.rst]
+} -match glob -result {1 {no datasheet written*ivhalf__dfxtp_1: 0 min_pulse_width groups on CLK, expected one} 0}
+
+test datasheet-ff-no-hold {a Liberty without hold_rising fails} -body {
+    set folder [flip_flop_folder ff_no_hold]
+    edit $folder/lib/ivhalf__tt_025C_3v30.lib {{cell ("ivhalf__dfxtp_1")}} hold_rising hold_falling
+    flip_flop_page $folder
+} -returnCodes error -match glob -result {*ivhalf__dfxtp_1: 0 hold_rising groups on D, expected one}
+
+test datasheet-ff-no-arc {a Q without its rising_edge arc fails} -body {
+    set folder [flip_flop_folder ff_no_arc]
+    edit $folder/lib/ivhalf__tt_025C_3v30.lib {{cell ("ivhalf__dfxtp_1")}} rising_edge falling_edge
+    flip_flop_page $folder
+} -returnCodes error -match glob -result {*rising_edge arc*}
+
+test datasheet-ff-seven-leakage-states {a Liberty with seven of the eight leakage states fails} -body {
+    set folder [flip_flop_folder ff_leakage_states]
+    edit $folder/lib/ivhalf__tt_025C_3v30.lib {{cell ("ivhalf__dfxtp_1")}} "leakage_power () \{" "other_power () \{"
+    flip_flop_page $folder
+} -returnCodes error -match glob -result {*ivhalf__dfxtp_1 has 7 leakage_power states, expected 8 of CLK, D and the stored level}
+
+test datasheet-ff-garbled-function {a function file with a garbled ff line fails} -body {
+    set folder [flip_flop_folder ff_garbled]
+    write_text $folder/func/ivhalf__dfxtp_1.func "ff IQ clocked_on CLK next_state D\nQ = IQ\n"
+    flip_flop_page $folder
+} -returnCodes error -match glob -result {*cannot read the ff line*}
+
+
 cleanupTests
 exit [expr {$failed > 0}]
