@@ -28,6 +28,7 @@ TARGETS := $(NETLISTS) $(MAGS) $(GDS) $(LEFS) $(EXTRACTED)
 VIEW_TARGETS :=
 
 include char/char.mk
+include synth/synth.mk
 include report/report.mk
 include report/datasheet.mk
 include block/block.mk

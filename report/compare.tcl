@@ -1,8 +1,8 @@
 #!/usr/bin/env tclsh
 # usage: tclsh report/compare.tcl [-out FILE] [-corners FILE] [-liberty PATTERNS] [-lef PATTERN]
 #     [-netlist PATTERN] [-kit-corners FILE] [-kit-liberty PATTERNS] [-kit-lef PATTERN] [-kit-netlist PATTERN]
-#     [-module PATTERN] [-bench PATTERN] [-compressor PATTERN]
-# a PATTERN holds {cell} or {corner}; a Liberty is looked up in each of its PATTERNS in turn
+#     [-module PATTERN] [-bench PATTERN] [-compressor PATTERN] [-incrementer PATTERN] [-incrementer-netlist PATTERN]
+# a PATTERN holds {cell}, {corner} or {mapping}; a Liberty is looked up in each of its PATTERNS in turn
 
 set here [file dirname [file normalize [info script]]]
 foreach part {logic config liberty verilog deck} {
@@ -22,7 +22,9 @@ namespace eval report {
         kit-netlist build/report/kit/extracted/{cell}.spice \
         module modules/{cell}.v \
         bench build/report/full_adder/{cell}__{corner}.txt \
-        compressor build/report/compressor/{cell}__{corner}.txt]
+        compressor build/report/compressor/{cell}__{corner}.txt \
+        incrementer build/report/incrementer/{mapping}/{cell}__{corner}.txt \
+        incrementer-netlist build/report/incrementer/{mapping}/{cell}.v]
 
     variable rivals {ivhalf__ha16_1 ivhalf__ha18_1 ivhalf__haxs_1}
     variable inverter ivhalf__inv_1
@@ -39,6 +41,10 @@ namespace eval report {
     # compressors, Verilog modules timed by OpenSTA
     variable compressors {ivhalf_cmp42}
     variable compressor_outputs {S C CO}
+
+    # incrementers of each width, as a chain of each rival and as abc maps them alone
+    variable incrementers {8 ivhalf_incrementer8 16 ivhalf_incrementer16}
+    variable abc_mapping abc
 
     # an output and the input that it must never wait for
     variable independent {CO CI}
@@ -688,7 +694,7 @@ proc report::read_module {path name} {
         set pins [dict create]
         foreach item [split $list ,] {
             set item [string trim $item]
-            if {![regexp {^\.([A-Za-z_][A-Za-z0-9_]*)\s*\(\s*([A-Za-z_][A-Za-z0-9_]*)?\s*\)$} $item -> pin net]} {
+            if {![regexp {^\.([A-Za-z_][A-Za-z0-9_]*)\s*\(\s*([A-Za-z_][A-Za-z0-9_]*(?:\[[0-9]+\])?)?\s*\)$} $item -> pin net]} {
                 error "$path: $instance has the connection '$item', which is not .PIN(NET)"
             }
             if {[dict exists $pins $pin]} {
@@ -1114,6 +1120,239 @@ proc report::compressor_rows {compressors corners points module_pattern lef_patt
     return [dict create rows $rows modules $parts]
 }
 
+# incrementers: the netlists that synth/synth.tcl writes, and OpenSTA's paths through them
+
+proc report::incrementer_size {module mapping width lef_pattern} {
+    variable rivals
+    variable inverter
+    set counts [dict create]
+    foreach instance [dict get $module instances] {
+        dict incr counts [dict get $instance cell]
+    }
+    set name [dict get $module name]
+    if {$mapping in $rivals} {
+        set expected [dict create $mapping [expr {$width - 1}] $inverter 1]
+        if {[lsort -stride 2 $counts] ne [lsort -stride 2 $expected]} {
+            error "$name mapped as a chain of $mapping holds [join_words [lmap {cell count} $counts {string cat "$count $cell"}]],\
+not [expr {$width - 1}] $mapping and one $inverter"
+        }
+    }
+    set area 0.0
+    dict for {cell count} $counts {
+        set area [expr {$area + $count * [char::lef_area [expand $lef_pattern cell $cell] $cell]}]
+    }
+    return [dict create area $area cells [llength [dict get $module instances]]]
+}
+
+# the slowest path from any input to any output, checked to be at the report's own point
+
+proc report::worst_path {timing path module corner point} {
+    variable bench_tolerance
+    if {[dict get $timing module] ne $module || [dict get $timing corner] ne [dict get $corner name]} {
+        error "$path holds [dict get $timing module] at [dict get $timing corner], not $module at [dict get $corner name]"
+    }
+    set units [dict get $point units]
+    set load [expr {[dict get $point load] * [dict get $units capacitance] * 1e-15}]
+    set slew [expr {[dict get $point slew] * [dict get $units time] * 1e-12}]
+    foreach {key value} [list load $load slew $slew] {
+        if {abs([dict get $timing $key] - $value) > $bench_tolerance * abs($value)} {
+            error "$path: OpenSTA ran with $key [dict get $timing $key], and the report's $key is [format %.6g $value]"
+        }
+    }
+    set worst {}
+    foreach candidate [dict get $timing paths] {
+        if {$worst eq "" || [dict get $candidate arrival] > [dict get $worst arrival]} {
+            set worst $candidate
+        }
+    }
+    return $worst
+}
+
+proc report::incrementer_rows {corners points lef_pattern netlist_pattern timing_pattern} {
+    variable incrementers
+    variable rivals
+    variable abc_mapping
+    set problems {}
+    set rows {}
+    foreach {width name} $incrementers {
+        foreach mapping [concat $rivals [list $abc_mapping]] {
+            if {[catch {
+                set module [read_module [expand $netlist_pattern cell $name mapping $mapping] $name]
+                set size [incrementer_size $module $mapping $width $lef_pattern]
+            } message]} {
+                lappend problems $message
+                continue
+            }
+            set row [dict merge [dict create name $name width $width mapping $mapping] $size [dict create paths {}]]
+            foreach corner $corners {
+                set corner_name [dict get $corner name]
+                set path [expand $timing_pattern cell $name mapping $mapping corner $corner_name]
+                if {[catch {
+                    dict set row paths $corner_name [worst_path [read_timing $path] $path $name $corner \
+                        [dict get $points $corner_name]]
+                } message]} {
+                    lappend problems $message
+                }
+            }
+            lappend rows $row
+        }
+    }
+    if {[llength $problems]} {
+        error [join $problems \n]
+    }
+    return $rows
+}
+
+# the entry with the least value of a key; entries within the tolerance of it tie,
+# and a tie is returned with its names sorted, never in list order
+
+proc report::least {entries key tolerance} {
+    set values [lmap entry $entries {dict get $entry $key}]
+    set minimum [tcl::mathfunc::min {*}$values]
+    set names [lsort [lmap entry $entries {
+        if {[dict get $entry $key] - $minimum > $tolerance} continue
+        dict get $entry name
+    }]]
+    return [dict create outcome [expr {[llength $names] == 1 ? "least" : "tie"}] names $names value $minimum]
+}
+
+proc report::mapping_label {mapping {words 0}} {
+    variable abc_mapping
+    if {$mapping eq $abc_mapping} {
+        return [expr {$words ? "abc's netlist" : "abc"}]
+    }
+    return "$mapping chain"
+}
+
+proc report::incrementer_text {rows corners} {
+    variable abc_mapping
+    variable area_tolerance
+    set corner_names [lmap corner $corners {dict get $corner name}]
+    set out {}
+    lappend out "Incrementers"
+    lappend out "============"
+    lappend out ""
+    lappend out "An incrementer gives y = x + 1 and an overflow output.\
+synth/synth.tcl maps it onto a chain of one half adder, with ivhalf__inv_1 as its first stage, since bit 0 of an increment\
+by one is !x\[0\] and its carry is x\[0\] itself. Each of the three half adders is tried in turn.\
+The abc rows come from the same script with the chain mapping off, so that abc maps the plain RTL onto the library alone.\
+The area is the sum of the cells' LEF areas. Each delay is that of the slowest path from any input to any output,\
+as OpenSTA finds it on the netlist with the corner's Liberty, at the operating point (section Operating point above)."
+    lappend out ""
+
+    lappend out [section "Incrementer size and delay"]
+    lappend out ""
+    lappend out "Delays in ps."
+    lappend out ""
+    set table [lmap row $rows {
+        concat [list [dict get $row width] [mapping_label [dict get $row mapping]] [dict get $row cells] \
+            [format %.3f [dict get $row area]]] \
+            [lmap corner $corner_names {format %.1f [expr {[dict get $row paths $corner arrival] * 1e3}]}]
+    }]
+    lappend out [simple_table [concat {bits mapping cells {LEF area (um2)}} \
+        [lmap corner $corner_names {string cat $corner " (ps)"}]] $table]
+    lappend out ""
+
+    lappend out [section "Incrementer paths"]
+    lappend out ""
+    set table {}
+    foreach row $rows {
+        foreach corner $corner_names {
+            set path [dict get $row paths $corner]
+            lappend table [list [dict get $row width] [mapping_label [dict get $row mapping]] $corner \
+                [dict get $path start] [dict get $path end]]
+        }
+    }
+    lappend out [simple_table {bits mapping corner from to} $table]
+    lappend out ""
+
+    lappend out [section "Smallest and fastest incrementer"]
+    lappend out ""
+    set widths {}
+    foreach row $rows {
+        if {[dict get $row width] ni $widths} {
+            lappend widths [dict get $row width]
+        }
+    }
+    foreach width $widths {
+        set entries [lmap row $rows {
+            if {[dict get $row width] != $width} continue
+            set entry [dict create name [dict get $row mapping] area [dict get $row area]]
+            foreach corner $corner_names {
+                dict set entry $corner [expr {[dict get $row paths $corner arrival] * 1e3}]
+            }
+            set entry
+        }]
+        lappend out [join [incrementer_sentences $width $entries $corner_names] " "]
+        lappend out ""
+    }
+    return $out
+}
+
+proc report::the {words} {
+    return [expr {[string match "abc's*" $words] ? $words : "the $words"}]
+}
+
+# the figures' own words: which is smallest and fastest, and how the best chain stands against abc
+
+proc report::incrementer_sentences {width entries corner_names} {
+    variable abc_mapping
+    variable area_tolerance
+    set figures [dict create]
+    foreach entry $entries {
+        dict set figures [dict get $entry name] $entry
+    }
+    set sentences {}
+    set smallest [least $entries area $area_tolerance]
+    set names [lmap name [dict get $smallest names] {mapping_label $name 1}]
+    set verb [expr {[dict get $smallest outcome] eq "tie" ? "tie for the smallest" : "is the smallest"}]
+    lappend sentences "At $width bits [the [join_words $names]] $verb, at [format %.3f [dict get $smallest value]] um2."
+
+    # OpenSTA prints to 0.1 ps, so nearer delays tie
+    foreach corner $corner_names {
+        set fastest [least $entries $corner 0.1]
+        set names [lmap name [dict get $fastest names] {mapping_label $name 1}]
+        set verb [expr {[dict get $fastest outcome] eq "tie" ? "tie for the fastest" : "is the fastest"}]
+        lappend sentences "At $corner [the [join_words $names]] $verb, at [format %.1f [dict get $fastest value]] ps."
+    }
+
+    if {![dict exists $figures $abc_mapping]} {
+        return $sentences
+    }
+    set abc [dict get $figures $abc_mapping]
+    set chains [lmap entry $entries {
+        if {[dict get $entry name] eq $abc_mapping} continue
+        set entry
+    }]
+    if {![llength $chains]} {
+        return $sentences
+    }
+    set best [lindex [dict get [least $chains area $area_tolerance] names] 0]
+    set chain [dict get $figures $best]
+    set area_share [expr {100.0 * ([dict get $abc area] - [dict get $chain area]) / [dict get $abc area]}]
+    set delays {}
+    set faster 0
+    foreach corner $corner_names {
+        set share [expr {100.0 * ([dict get $abc $corner] - [dict get $chain $corner]) / [dict get $abc $corner]}]
+        if {$share > 0} {
+            incr faster
+        }
+        lappend delays [format "%.1f %% %s at %s" [expr {abs($share)}] [expr {$share > 0 ? "shorter" : "longer"}] $corner]
+    }
+    set area_words [format "%.1f %% %s" [expr {abs($area_share)}] [expr {$area_share > 0 ? "less" : "more"}]]
+    set won [list [expr {$area_share > 0 ? "wins on area" : "loses on area"}]]
+    if {$faster == [llength $corner_names]} {
+        lappend won "wins on delay at every corner"
+    } elseif {$faster == 0} {
+        lappend won "loses on delay at every corner"
+    } else {
+        lappend won "wins on delay at $faster of [llength $corner_names] corners"
+    }
+    lappend sentences "The smallest chain, of [dict get $chain name], takes $area_words area than abc's netlist,\
+and its worst path is [join_words $delays]. Against what synthesis makes on its own, the chain [join $won { and }]."
+    return $sentences
+}
+
 proc report::check_voltage {library path corner} {
     set vdd [dict get $corner vdd]
     set nominal [liberty_attribute $library nom_voltage]
@@ -1220,7 +1459,7 @@ proc report::section {title} {
     return "$title\n[string repeat - [string length $title]]"
 }
 
-proc report::rst {rival_data kit_data {compressor_data {}}} {
+proc report::rst {rival_data kit_data {compressor_data {}} {incrementer_data {}}} {
     variable rivals
     set rows [concat [dict get $rival_data rows] [dict get $kit_data rows]]
     set points [dict merge [dict get $rival_data points] [dict get $kit_data points]]
@@ -1228,7 +1467,7 @@ proc report::rst {rival_data kit_data {compressor_data {}}} {
 
     set out {}
     lappend out ".. written by report/compare.tcl from the LEF, extracted netlists and Liberty of each cell,\
-the results of the full-adder bench and OpenSTA's paths of the compressor"
+the results of the full-adder bench and OpenSTA's paths of the compressor and the incrementers"
     lappend out ""
     lappend out "Half-adder comparison"
     lappend out "====================="
@@ -1338,6 +1577,9 @@ The last column is per rise and fall pair of A, the mean over the two levels of 
     lappend out {*}[full_adder_text $rival_data $kit_data]
     if {$compressor_data ne "" && [llength [dict get $compressor_data rows]]} {
         lappend out {*}[compressor_text $compressor_data]
+    }
+    if {$incrementer_data ne ""} {
+        lappend out {*}[incrementer_text $incrementer_data [dict get $rival_data corners]]
     }
     return [join [lrange $out 0 end-1] \n]\n
 }
@@ -1567,11 +1809,15 @@ proc report::main {arguments} {
         [dict get $options compressor]} compressor_data]} {
         lappend problems $compressor_data
     }
+    if {![llength $problems] && [catch {incrementer_rows [dict get $rival_data corners] [dict get $rival_data points] \
+        [dict get $options lef] [dict get $options incrementer-netlist] [dict get $options incrementer]} incrementer_data]} {
+        lappend problems $incrementer_data
+    }
     if {[llength $problems]} {
         error "no report written, since these inputs are missing or cannot be read:\n[join $problems \n]"
     }
 
-    set text [rst $rival_data $kit_data $compressor_data]
+    set text [rst $rival_data $kit_data $compressor_data $incrementer_data]
     file mkdir [file dirname $out]
     set temporary $out.[pid].tmp
     set channel [open $temporary w]
@@ -1580,7 +1826,8 @@ proc report::main {arguments} {
     file rename -force $temporary $out
     puts "wrote $out: [llength [dict get $rival_data rows]] rows of half adders and\
 [llength [dict get $rival_data adder_rows]] of full adders, [llength [dict get $kit_data rows]]\
-and [llength [dict get $kit_data adder_rows]] context rows, [llength [dict get $compressor_data rows]] of compressors"
+and [llength [dict get $kit_data adder_rows]] context rows, [llength [dict get $compressor_data rows]] of compressors,\
+[llength $incrementer_data] of incrementers"
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

@@ -29,6 +29,13 @@ KIT_ADDER_BENCH := $(KIT_CORNERS:%=build/report/full_adder/$(KIT_FULL_ADDER)__%.
 COMPRESSOR := ivhalf_cmp42
 COMPRESSOR_TIMING := $(CHAR_CORNERS:%=build/report/compressor/$(COMPRESSOR)__%.txt)
 
+# incrementers of 8 and 16 bits, synthesized by synth/synth.mk's script as a chain of each rival
+# and by abc alone, then timed by OpenSTA at each corner
+INCREMENTERS := ivhalf_incrementer8 ivhalf_incrementer16
+INCREMENTER_MAPPINGS := $(RIVALS) abc
+INCREMENTER_NETLISTS := $(foreach mapping,$(INCREMENTER_MAPPINGS),$(INCREMENTERS:%=build/report/incrementer/$(mapping)/%.v))
+INCREMENTER_TIMING := $(foreach netlist,$(INCREMENTER_NETLISTS),$(CHAR_CORNERS:%=$(netlist:.v=)__%.txt))
+
 TARGETS += $(REPORT) $(SECOND_SOURCES)
 
 ifeq ($(KIT_CORNERS),)
@@ -68,15 +75,31 @@ build/report/compressor/$(COMPRESSOR)__%.txt: modules/$(COMPRESSOR).v build/lib/
 		report/compressor_timing.tcl $(BENCH_SOURCES) signoff/ivhalf.limits.toml
 	tclsh report/compressor_timing.tcl -corner $* -out $@ $(COMPRESSOR)
 
+# abc stands for the script's chain mapping turned off
+define incrementer_rules
+build/report/incrementer/$(1)/%.v: report/incrementer.v $$(SYNTH_SOURCES) $$(SYNTH_LIBERTY)
+	mkdir -p $$(@D)
+	$$(YOSYS) -l $$(@:.v=.log) -c synth/synth.tcl -- -rtl $$< -top $$* -out $$@ -liberty $$(SYNTH_LIBERTY) \
+		-half-adder $(if $(filter abc,$(1)),none,$(1))
+
+build/report/incrementer/$(1)/%.txt: build/report/incrementer/$(1)/$$$$(firstword $$$$(subst __, ,$$$$*)).v \
+		build/lib/ivhalf__$$$$(lastword $$$$(subst __, ,$$$$*)).lib report/compressor_timing.tcl $$(BENCH_SOURCES) \
+		signoff/ivhalf.limits.toml
+	tclsh report/compressor_timing.tcl -corner $$(lastword $$(subst __, ,$$*)) -module $$(<D)/{cell}.v \
+		-work $$(@D)/work -out $$@ $$(firstword $$(subst __, ,$$*))
+endef
+$(foreach mapping,$(INCREMENTER_MAPPINGS),$(eval $(call incrementer_rules,$(mapping))))
+
 $(REPORT): $(RIVALS:%=build/lef/%.lef) $(RIVALS:%=build/extracted/%.spice) $(LIBERTY) $(KIT_LIBERTY) \
 		$(KIT_EXTRACTED) $(LEFS) $(EXTRACTED) modules/$(FULL_ADDER_MODULE).v $(ADDER_BENCH) $(KIT_ADDER_BENCH) \
-		modules/$(COMPRESSOR).v $(COMPRESSOR_TIMING) \
+		modules/$(COMPRESSOR).v $(COMPRESSOR_TIMING) $(INCREMENTER_NETLISTS) $(INCREMENTER_TIMING) \
 		report/compare.tcl $(CHAR_SOURCES) signoff/ivhalf.limits.toml report/kit_corners.toml
 	tclsh report/compare.tcl -out $@
 
 $(SECOND_SOURCES): $(REPORT) report/second_sources.tcl report/decks/half_adder_edge.sp \
 		report/decks/full_adder_edge.sp report/decks/compressor_path.sp $(COMPRESSOR_TIMING) modules/$(COMPRESSOR).v \
-		$(LIBERTY) build/extracted/ivhalf__ha16_1.spice \
+		report/decks/incrementer_path.sp $(INCREMENTER_NETLISTS) $(INCREMENTER_TIMING) \
+		$(LIBERTY) build/extracted/ivhalf__inv_1.spice build/extracted/ivhalf__ha16_1.spice \
 		build/extracted/$(FULL_ADDER_CELL).spice build/report/kit/extracted/sky130_fd_sc_hd__ha_1.spice
 	tclsh report/second_sources.tcl -work build/report/second_sources > build/report/second_sources.log 2>&1 \
 		|| { cat build/report/second_sources.log; exit 1; }

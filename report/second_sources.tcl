@@ -2,7 +2,7 @@
 # usage: tclsh report/second_sources.tcl [-report FILE] [-netlist PATTERN] [-kit-netlist PATTERN]
 #     [-corners FILE] [-kit-corners FILE] [-liberty PATTERN] [-compressor PATTERN] [-module PATTERN]
 #     [-work FOLDER] [CHECK...]
-# checks: width, ha16_energy, kit_ha_1, fa28_delay, fa28_energy, cmp42_delay (default: all six)
+# checks: width, ha16_energy, kit_ha_1, fa28_delay, fa28_energy, cmp42_delay, inc8_delay (default: all seven)
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here compare.tcl]
@@ -21,7 +21,7 @@ namespace eval second {
     variable deck [file join [file dirname [file normalize [info script]]] decks half_adder_edge.sp]
     variable adder_deck [file join [file dirname [file normalize [info script]]] decks full_adder_edge.sp]
     variable compressor_deck [file join [file dirname [file normalize [info script]]] decks compressor_path.sp]
-    variable checks {width ha16_energy kit_ha_1 fa28_delay fa28_energy cmp42_delay}
+    variable checks {width ha16_energy kit_ha_1 fa28_delay fa28_energy cmp42_delay inc8_delay}
 
     # hand calculation of gate width: unit nfets of 0.75 um and pfets of 1.5 um
     variable nfet_width 0.75
@@ -461,6 +461,231 @@ proc second::adder_energy_findings {tables cell corner liberty names side measur
     return $findings
 }
 
+# the 8-bit incrementer as a chain of ha16_1: the report's worst path at tt_025C_3v30 against a
+# transistor-level run of its extracted cells, with the other inputs held so that the path switches
+
+proc second::incrementer_setup {} {
+    return [dict create module ivhalf_incrementer8 width 8 mapping ivhalf__ha16_1 inverter ivhalf__inv_1 \
+        corner tt_025C_3v30 timing build/report/incrementer/{mapping}/{cell}__{corner}.txt \
+        verilog build/report/incrementer/{mapping}/{cell}.v]
+}
+
+proc second::incrementer_value {output levels width} {
+    set value 0
+    dict for {net level} $levels {
+        if {![regexp {^x\[([0-9]+)\]$} $net -> bit]} {
+            error "the incrementer has no input $net"
+        }
+        incr value [expr {$level << $bit}]
+    }
+    set result [expr {$value + 1}]
+    if {$output eq "overflow"} {
+        return [expr {($result >> $width) & 1}]
+    }
+    if {![regexp {^y\[([0-9]+)\]$} $output -> bit]} {
+        error "the incrementer has no output $output"
+    }
+    return [expr {($result >> $bit) & 1}]
+}
+
+proc second::incrementer_plan {timing_path liberty module_path setup} {
+    variable stage_tolerance
+    set timing [report::read_timing $timing_path]
+    set module [report::read_module $module_path [dict get $timing module]]
+    set slowest {}
+    foreach path [dict get $timing paths] {
+        if {$slowest eq "" || [dict get $path arrival] > [dict get $slowest arrival]} {
+            set slowest $path
+        }
+    }
+    set library [char::read_liberty $liberty]
+    set units [report::units $library $liberty]
+    set nets [dict create]
+    foreach instance [dict get $module instances] {
+        dict set nets [dict get $instance name] [dict get $instance pins]
+    }
+    set start [dict get $slowest start]
+    set levels [dict create]
+    foreach stage [stages $slowest] {
+        set name [dict get $stage instance]
+        set cell [dict get $stage cell]
+        set input [dict get $stage input]
+        set out [dict get $stage output]
+        set rising [expr {[dict get $stage input_edge] eq "rise"}]
+        set edge [dict get $stage output_edge]
+        if {$cell eq [dict get $setup inverter]} {
+            if {$input ne "A" || $out ne "Y" || $edge eq [dict get $stage input_edge]} {
+                error "$timing_path: $name is $cell from $input [dict get $stage input_edge] to $out $edge"
+            }
+            continue
+        }
+        set view [report::half_adder $library $liberty $cell {S S CO CO}]
+        set other [expr {$input eq "A" ? "B" : "A"}]
+        set slew [expr {[dict get $stage slew] * 1000 / [dict get $units time]}]
+        set load [expr {[dict get $stage load] * 1000 / [dict get $units capacitance]}]
+        set best {}
+        foreach level {0 1} {
+            set before [expr {$out eq "S" ? !$rising ^ $level : !$rising & $level}]
+            set after [expr {$out eq "S" ? $rising ^ $level : $rising & $level}]
+            if {$before == $after || ($after ? "rise" : "fall") ne $edge} {
+                continue
+            }
+            set where "$liberty: $cell/$out"
+            set group [report::state_group [dict get $view pins $out] timing $input [dict create $other $level] $where]
+            set table [report::one_group $group cell_$edge "$where timing from $input"]
+            set delay [report::lookup $table $slew $load "$where cell_$edge from $input"]
+            if {$best eq "" || $delay > [dict get $best delay]} {
+                set best [dict create level $level delay $delay]
+            }
+        }
+        if {$best eq ""} {
+            error "$timing_path: no level of $name/$other gives $input [dict get $stage input_edge] to $out $edge"
+        }
+        set reported [expr {[dict get $stage delay] * 1000 / [dict get $units time]}]
+        if {![within [dict get $best delay] $reported $stage_tolerance]} {
+            error "$timing_path: $name takes [dict get $stage delay] ns from $input to $out, and its slowest\
+side state in $liberty gives [format %.4f [expr {[dict get $best delay] * [dict get $units time] / 1000}]] ns"
+        }
+        set net [dict get $nets $name $other]
+        if {![regexp {^x\[[0-9]+\]$} $net] || $net eq $start} {
+            error "$timing_path: the side input $name/$other is the net $net, which the deck cannot hold"
+        }
+        dict set levels $net [dict get $best level]
+    }
+    for {set bit 0} {$bit < [dict get $setup width]} {incr bit} {
+        if {"x\[$bit\]" ne $start && ![dict exists $levels "x\[$bit\]"]} {
+            dict set levels "x\[$bit\]" 0
+        }
+    }
+    return [dict create module $module path $slowest input $start output [dict get $slowest end] side $levels \
+        input_edge [dict get [lindex [dict get $slowest points] 0] edge] \
+        output_edge [dict get [lindex [dict get $slowest points] end] edge]]
+}
+
+proc second::incrementer_node {net} {
+    return [string tolower [string map {\[ _ \] {}} $net]]
+}
+
+proc second::incrementer_wrapper {plan netlist_pattern} {
+    set module [dict get $plan module]
+    set nodes [dict create VGND vgnd VPWR vpwr VNB vgnd VPB vpwr [dict get $plan input] in [dict get $plan output] out]
+    dict for {net level} [dict get $plan side] {
+        dict set nodes $net [expr {$level ? "vpwr" : "vgnd"}]
+    }
+    set lines [list ".subckt incrementer_path in vgnd vpwr out"]
+    set netlists {}
+    set loaded {}
+    foreach instance [dict get $module instances] {
+        set cell [dict get $instance cell]
+        set netlist [report::expand $netlist_pattern cell $cell]
+        if {![file exists $netlist]} {
+            error "no netlist $netlist"
+        }
+        set pins [dict get $instance pins]
+        set connected {}
+        foreach port [char::subckt_ports $netlist $cell] {
+            if {[dict exists $pins $port]} {
+                set net [dict get $pins $port]
+                set node [expr {[dict exists $nodes $net] ? [dict get $nodes $net] : "net_[incrementer_node $net]"}]
+                if {[regexp {^(y\[[0-9]+\]|overflow)$} $net] && $net ne [dict get $plan output] && $node ni $loaded} {
+                    lappend loaded $node
+                }
+                lappend connected $node
+            } elseif {$port in {VGND VPWR VNB VPB}} {
+                lappend connected [dict get $nodes $port]
+            } else {
+                error "[dict get $instance name] leaves $cell/$port open"
+            }
+        }
+        lappend lines "x[string trim [incrementer_node [dict get $instance name]] _] $connected $cell"
+        if {$netlist ni $netlists} {
+            lappend netlists $netlist
+        }
+    }
+    foreach node $loaded {
+        lappend lines "c$node $node vgnd {load}"
+    }
+    lappend lines ".ends"
+    return [dict create lines $lines netlists $netlists]
+}
+
+proc second::incrementer_deck {plan netlist_pattern corner tables folder setup} {
+    variable settled
+    set deck [file join [file dirname $second::deck] incrementer_path.sp]
+    set point [operating_point $tables [dict get $corner name]]
+    set vdd [dict get $corner vdd]
+    set wrapper [incrementer_wrapper $plan $netlist_pattern]
+    file mkdir $folder
+    set lines [list "* [dict get $plan input] to [dict get $plan output] of [dict get $plan module name] at\
+[dict get $corner name], [join [lmap {net level} [dict get $plan side] {string cat $net = $level}] { }]" \
+        ".lib [char::models] [dict get $corner process]"]
+    foreach netlist [dict get $wrapper netlists] {
+        lappend lines ".include [file normalize $netlist]"
+    }
+    lappend lines ".temp [dict get $corner temp]" {*}[dict get $wrapper lines] ".param vdd = $vdd" \
+        ".param load = [dict get $point load]" ".param ramp = [expr {[dict get $point slew] / 0.6}]"
+    set measured [simulate [dict get $plan module name] $folder $lines $deck {delay_rise delay_fall out_start out_high_in out_end}]
+
+    # the input rises, then falls; the output must start, turn and end at the incrementer's levels
+    foreach key {start high_in end} level {0 1 0} {
+        set inputs [dict merge [dict get $plan side] [dict create [dict get $plan input] $level]]
+        set expected [incrementer_value [dict get $plan output] $inputs [dict get $setup width]]
+        set value [dict get $measured out_$key]
+        if {abs($value - $expected * $vdd) > $settled * $vdd} {
+            error "[dict get $plan output] is at $value V with [dict get $plan input]=$level in $folder,\
+not settled at [expr {$expected * $vdd}] V"
+        }
+    }
+    return $measured
+}
+
+proc second::incrementer_findings {tables plan measured setup} {
+    set corner [dict get $setup corner]
+    set bits [dict get $setup width]
+    set mapping "[dict get $setup mapping] chain"
+    foreach title {"Incrementer size and delay" "Incrementer paths"} {
+        if {![dict exists $tables $title]} {
+            error "the report has no section '$title'"
+        }
+    }
+    set sizes [lmap row [dict get $tables "Incrementer size and delay"] {
+        if {[dict get $row bits] ne $bits || [dict get $row mapping] ne $mapping} continue
+        set row
+    }]
+    set paths [lmap row [dict get $tables "Incrementer paths"] {
+        if {[dict get $row bits] ne $bits || [dict get $row mapping] ne $mapping || [dict get $row corner] ne $corner} continue
+        set row
+    }]
+    if {[llength $sizes] != 1 || [llength $paths] != 1} {
+        error "the report has [llength $sizes] delay rows and [llength $paths] path rows for the $bits-bit $mapping"
+    }
+    set header "$corner (ps)"
+    set reported [dict get [lindex $sizes 0] $header]
+    if {![string is double -strict $reported]} {
+        error "the report gives '$reported' for the $bits-bit $mapping at $corner"
+    }
+    set row [lindex $paths 0]
+    if {[dict get $row from] ne [dict get $plan input] || [dict get $row to] ne [dict get $plan output]} {
+        error "the report's path of the $bits-bit $mapping at $corner runs from [dict get $row from] to [dict get $row to],\
+and OpenSTA's from [dict get $plan input] to [dict get $plan output]"
+    }
+    set edge [dict get $plan input_edge]
+    return [list [compare "[dict get $plan module name] ($mapping) at $corner, worst path [dict get $plan input] $edge to\
+[dict get $plan output] [dict get $plan output_edge]" $reported [expr {[dict get $measured delay_$edge] * 1e12}] ps]]
+}
+
+proc second::incrementer_check {options tables work} {
+    set setup [incrementer_setup]
+    set corner_name [dict get $setup corner]
+    set corner [corner [dict get $options corners] $corner_name]
+    set names [list cell [dict get $setup module] mapping [dict get $setup mapping] corner $corner_name]
+    set plan [incrementer_plan [report::expand [dict get $setup timing] {*}$names] \
+        [report::expand [dict get $options liberty] corner $corner_name] \
+        [report::expand [dict get $setup verilog] {*}$names] $setup]
+    set measured [incrementer_deck $plan [dict get $options netlist] $corner $tables [file join $work inc8] $setup]
+    return [incrementer_findings $tables $plan $measured $setup]
+}
+
 # the compressor's slowest path to one output, as the report names it, against a
 # transistor-level run of the module's extracted cells sensitised along that path
 
@@ -788,6 +1013,9 @@ proc second::main {arguments} {
                     [report::expand [dict get $options module] cell $compressor] $compressor_output]
                 set measured [compressor_deck $plan [dict get $options netlist] $corner $tables [file join $work cmp42]]
                 lappend findings {*}[compressor_findings $tables $compressor $compressor_corner $plan $measured]
+            }
+            inc8_delay {
+                lappend findings {*}[incrementer_check $options $tables $work]
             }
         }
     }

@@ -58,6 +58,14 @@ block/ivhalf_block.v holds four parts, with buf_2 on every output:
 
 block/flow.tcl places and routes it with OpenROAD on 14 rows of ivhalf_site (61.44 by 65.12 um, 58 logic cells, 92 tap_1 and 791 fill_1), and Magic streams it. The flow keeps taps 7 um apart unless the widest row cell would not fit between two of them, and checks/taps.py (tests/test_taps.py) holds every row cell to the flow's tap gap and every device of the routed block to within 15 um of a tap. block/timing.tcl times the routed block with OpenSTA at ss_100C_3v00 and prints the worst path of each part. The incrementer, the equality check and the adder keep a bound of 5.0 ns from input to output (worst x[0] to incremented[7], 4.766 ns in the build of this revision). The column has no bound: its worst path, term2[1] to column_sum[4], takes 7.073 ns, and stands as an open item in signoff/pending. tests/test_block.py simulates the routed netlist in Icarus through every increment, every a, b and carry in, and 2,000 seeded vectors of the column with all-zero and all-one inputs.
 
+## Synthesis
+
+synth/synth.tcl maps RTL onto the library with Yosys and the typical Liberty, and is run as `yosys -c synth/synth.tcl -- -rtl FILE -top MODULE`, with its other options after the `--`. Flip-flops are mapped by dfflibmap and the rest of the logic by abc, constants become conb_1, and an output that carries an input or another output is given its own buf_2. abc skips cells with two outputs, so an increment by one is mapped by the script itself (synth/increment.v) onto a chain of the half adder that the half-adder study picks, read from the comparison report through checks/picks.py, with inv_1 as its first stage. `-half-adder` names another half adder, or `none` to leave the increment to abc. tap_1 and fill_1 are passed to dfflibmap and abc as dont_use, and the script stops if either, or any cell that is not a library cell, remains in the netlist. It writes a flat netlist and a `stat -liberty` summary beside it.
+
+block/counter.v is the 8-bit counter with enable and synchronous clear (clear wins) that the block will hold. `make counter` synthesizes it into build/synth/counter.v. It needs ivhalf__dfxtp_1 in the Liberty, and until then tests/test_synth.py synthesizes it with a stand-in library (tests/cases/synth/) and simulates the netlist in Icarus against the RTL through 300 clocks with a wrap, an enable low and a clear.
+
+The comparison report's incrementer table sets 8- and 16-bit incrementers (y = x + 1 with an overflow output) mapped as a chain of each half adder against abc's own mapping of the same RTL, with OpenSTA's worst path at both corners. In the build of this revision the ha16_1 chain is the smallest at both widths, 238.34 um² in 8 cells at 8 bits against 285.23 um² in 24 cells from abc, while abc's netlist is about 8 % faster (2365 against 2572 ps at tt_025C_3v30). report/second_sources.tcl holds the 8-bit ha16_1 chain's worst path to a transistor-level deck of its extracted cells.
+
 ## Commands
 
 Build the library and the study from source into build/:
@@ -86,7 +94,8 @@ The build needs PDK_ROOT set to the folder that holds sky130A, and these tools o
 | netgen | 1.5.321 | LVS, through signoff |
 | KLayout | 0.30.8, and the klayout Python module in $PYTHON_EXE | geometry checks, DRC through signoff |
 | ngspice | 45 | characterisation and benches |
-| OpenROAD and OpenSTA | 26Q2, 3.1.0 | the routed block |
+| OpenROAD and OpenSTA | 26Q2, 3.1.0 | the routed block, and the timing of the compressor and the incrementers |
+| Yosys | 0.69 | synthesis (synth/synth.tcl) |
 | Icarus Verilog | 13.0 | simulation of the routed block and of ivhalf_fa38 |
 | Tcl | 8.6 with tcllib and tcltest | layout scripts and tests |
 | GNU Make | 4.4 | the build |
