@@ -1,4 +1,4 @@
-.. written by report/compare.tcl from the LEF, extracted netlists and Liberty of each cell, the results of the full-adder bench and OpenSTA's paths of the compressor
+.. written by report/compare.tcl from the LEF, extracted netlists and Liberty of each cell, the results of the full-adder bench and OpenSTA's paths of the compressor and the incrementers
 
 Half-adder comparison
 =====================
@@ -204,3 +204,57 @@ ivhalf_cmp42  ss_100C_3v00  S       2739.4      X3 fall, u_first/S rise, u_secon
 ivhalf_cmp42  ss_100C_3v00  C       2254.7      X3 fall, u_first/S rise, u_second/CO rise, C rise
 ivhalf_cmp42  ss_100C_3v00  CO      901.0       X3 fall, u_first/CO fall, CO fall
 ============  ============  ======  ==========  =================================================
+
+Incrementers
+============
+
+An incrementer gives y = x + 1 and an overflow output. synth/synth.tcl maps it onto a chain of one half adder, with ivhalf__inv_1 as its first stage, since bit 0 of an increment by one is !x[0] and its carry is x[0] itself. Each of the three half adders is tried in turn. The abc rows come from the same script with the chain mapping off, so that abc maps the plain RTL onto the library alone. The area is the sum of the cells' LEF areas. Each delay is that of the slowest path from any input to any output, as OpenSTA finds it on the netlist with the corner's Liberty, at the operating point (section Operating point above).
+
+Incrementer size and delay
+--------------------------
+
+Delays in ps.
+
+====  ====================  =====  ==============  =================  =================
+bits  mapping               cells  LEF area (um2)  tt_025C_3v30 (ps)  ss_100C_3v00 (ps)
+====  ====================  =====  ==============  =================  =================
+8     ivhalf__ha16_1 chain  8      238.339         2571.5             3567.4
+8     ivhalf__ha18_1 chain  8      252.014         2558.7             3541.4
+8     ivhalf__haxs_1 chain  8      265.690         3148.1             4329.3
+8     abc                   24     285.226         2365.1             3318.7
+16    ivhalf__ha16_1 chain  16     504.029         5277.9             7345.4
+16    ivhalf__ha18_1 chain  16     533.333         5305.6             7374.7
+16    ivhalf__haxs_1 chain  16     562.637         6507.7             8952.3
+16    abc                   50     601.709         4854.6             6820.2
+====  ====================  =====  ==============  =================  =================
+
+Incrementer paths
+-----------------
+
+====  ====================  ============  ====  =====
+bits  mapping               corner        from  to
+====  ====================  ============  ====  =====
+8     ivhalf__ha16_1 chain  tt_025C_3v30  x[1]  y[7]
+8     ivhalf__ha16_1 chain  ss_100C_3v00  x[1]  y[7]
+8     ivhalf__ha18_1 chain  tt_025C_3v30  x[0]  y[7]
+8     ivhalf__ha18_1 chain  ss_100C_3v00  x[0]  y[7]
+8     ivhalf__haxs_1 chain  tt_025C_3v30  x[1]  y[7]
+8     ivhalf__haxs_1 chain  ss_100C_3v00  x[1]  y[7]
+8     abc                   tt_025C_3v30  x[1]  y[7]
+8     abc                   ss_100C_3v00  x[1]  y[7]
+16    ivhalf__ha16_1 chain  tt_025C_3v30  x[1]  y[15]
+16    ivhalf__ha16_1 chain  ss_100C_3v00  x[1]  y[15]
+16    ivhalf__ha18_1 chain  tt_025C_3v30  x[0]  y[15]
+16    ivhalf__ha18_1 chain  ss_100C_3v00  x[0]  y[15]
+16    ivhalf__haxs_1 chain  tt_025C_3v30  x[1]  y[15]
+16    ivhalf__haxs_1 chain  ss_100C_3v00  x[1]  y[15]
+16    abc                   tt_025C_3v30  x[1]  y[15]
+16    abc                   ss_100C_3v00  x[1]  y[15]
+====  ====================  ============  ====  =====
+
+Smallest and fastest incrementer
+--------------------------------
+
+At 8 bits the ivhalf__ha16_1 chain is the smallest, at 238.339 um2. At tt_025C_3v30 abc's netlist is the fastest, at 2365.1 ps. At ss_100C_3v00 abc's netlist is the fastest, at 3318.7 ps. The smallest chain, of ivhalf__ha16_1, takes 16.4 % less area than abc's netlist, and its worst path is 8.7 % longer at tt_025C_3v30 and 7.5 % longer at ss_100C_3v00. Against what synthesis makes on its own, the chain wins on area and loses on delay at every corner.
+
+At 16 bits the ivhalf__ha16_1 chain is the smallest, at 504.029 um2. At tt_025C_3v30 abc's netlist is the fastest, at 4854.6 ps. At ss_100C_3v00 abc's netlist is the fastest, at 6820.2 ps. The smallest chain, of ivhalf__ha16_1, takes 16.2 % less area than abc's netlist, and its worst path is 8.7 % longer at tt_025C_3v30 and 7.7 % longer at ss_100C_3v00. Against what synthesis makes on its own, the chain wins on area and loses on delay at every corner.
