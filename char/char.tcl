@@ -4,7 +4,7 @@
 # a PATTERN holds {cell}, as in build/extracted/{cell}.spice
 
 set here [file dirname [file normalize [info script]]]
-foreach part {logic config models deck results liberty} {
+foreach part {logic config models deck results liberty sequential} {
     source [file join $here $part.tcl]
 }
 
@@ -98,8 +98,12 @@ proc char::prepare {plan parts models} {
         write_file [file join $part_folder deck.sp] [deck $plan $netlist $models $part]
 
         # a capacitance run lasts about as long as two arc points
-        set work [expr {[llength [dict get $part blocks]] * $points
-            + [dict get $part capacitance] * 2 * [llength [dict get $plan capacitance]]}]
+        if {[sequential $plan]} {
+            set work [sequential_work $plan $part]
+        } else {
+            set work [expr {[llength [dict get $part blocks]] * $points
+                + [dict get $part capacitance] * 2 * [llength [dict get $plan capacitance]]}]
+        }
         lappend jobs [dict create name $name corner $corner plan $plan part $part \
             parts [llength $parts] folder $part_folder estimate [expr {$work * $size}]]
     }
@@ -171,8 +175,14 @@ proc char::gather {job records} {
 
     set result [tables $plan [merge_records $plan [dict get $entry records]]]
     set points [expr {[llength [dict get $plan blocks]] * [llength [dict get $plan slews]] * [llength [dict get $plan loads]]}]
-    puts [format "%s: %d arc points, %d capacitance runs, %d ngspice runs, %.1f s of ngspice, %.1f s from first start to last end" \
-        [join $key] $points [llength [dict get $plan capacitance]] [dict get $entry parts] [dict get $entry seconds] \
+    set constraints ""
+    if {[sequential $plan]} {
+        set points [expr {[llength [dict get $plan slews]] * [llength [dict get $plan loads]]}]
+        set constraints [format ", %d constraints in %d trials" [llength [dict get $plan constraints]] \
+            [dict get $result trials]]
+    }
+    puts [format "%s: %d arc points, %d capacitance runs%s, %d ngspice runs, %.1f s of ngspice, %.1f s from first start to last end" \
+        [join $key] $points [llength [dict get $plan capacitance]] $constraints [dict get $entry parts] [dict get $entry seconds] \
         [expr {([dict get $entry ended] - [dict get $entry started]) / 1000.0}]]
     flush stdout
     write_file [file join [file dirname [dict get $job folder]] result.tcl] "$result\n"

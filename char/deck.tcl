@@ -62,6 +62,9 @@ proc char::plan {cell corner args} {
     variable loads
     set grid_slews [expr {[dict exists $args slews] ? [dict get $args slews] : $slews}]
     set grid_loads [expr {[dict exists $args loads] ? [dict get $args loads] : $loads}]
+    if {[sequential_cell $cell]} {
+        return [sequential_plan $cell $corner $grid_slews $grid_loads]
+    }
 
     set leakage [states [dict get $cell inputs]]
 
@@ -89,6 +92,9 @@ proc char::plan {cell corner args} {
 # or some of its arc blocks; records keep the plan's own indices
 
 proc char::whole {plan} {
+    if {[sequential $plan]} {
+        return [sequential_whole $plan]
+    }
     set blocks {}
     for {set index 0} {$index < [llength [dict get $plan blocks]]} {incr index} {
         lappend blocks $index
@@ -97,6 +103,9 @@ proc char::whole {plan} {
 }
 
 proc char::parts {plan} {
+    if {[sequential $plan]} {
+        return [sequential_parts $plan]
+    }
     set parts [list [dict create name leakage_capacitance leakage 1 capacitance 1 blocks {}]]
     for {set index 0} {$index < [llength [dict get $plan blocks]]} {incr index} {
         lappend parts [dict create name arc_$index leakage 0 capacitance 0 blocks [list $index]]
@@ -141,6 +150,9 @@ proc char::deck {plan netlist models {part {}}} {
     set outputs [dict get $cell outputs]
     if {$part eq ""} {
         set part [whole $plan]
+    }
+    if {[sequential $plan]} {
+        return [sequential_deck $plan $netlist $models $part]
     }
 
     set lines {}

@@ -99,6 +99,9 @@ proc char::liberty_text {library header corner slews loads cells} {
     lappend out "        index_1 ([quoted_list $slews]);"
     lappend out "        index_2 ([quoted_list $loads]);"
     lappend out "    \}"
+    if {[llength [lsearch -all -inline -exact [lmap entry $cells {sequential_cell [dict get $entry cell]}] 1]]} {
+        lappend out {*}[sequential_templates $slews]
+    }
 
     foreach entry $cells {
         set cell [dict get $entry cell]
@@ -121,6 +124,13 @@ proc char::liberty_text {library header corner slews loads cells} {
                 }
             }
         }
+        if {[sequential_cell $cell]} {
+            set ff [dict get $cell ff]
+            lappend out "        ff (\"[dict get $ff state]\",\"[dict get $ff inverse]\") \{"
+            lappend out "            clocked_on : \"[dict get $ff clocked_on]\";"
+            lappend out "            next_state : \"[dict get $ff next_state]\";"
+            lappend out "        \}"
+        }
         lappend out "        pg_pin (\"VGND\") \{"
         lappend out "            pg_type : \"primary_ground\";"
         lappend out "            related_bias_pin : \"VNB\";"
@@ -142,6 +152,11 @@ proc char::liberty_text {library header corner slews loads cells} {
         lappend out "            voltage_name : \"VPWR\";"
         lappend out "        \}"
 
+        if {[sequential_cell $cell]} {
+            lappend out {*}[sequential_pins $cell $result $slews $loads]
+            lappend out "    \}"
+            continue
+        }
         foreach input [dict get $cell inputs] {
             set summary [dict get $result capacitance $input]
             lappend out "        pin (\"$input\") \{"

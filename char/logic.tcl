@@ -3,7 +3,8 @@ namespace eval char {
 }
 
 # a function file holds one output a line, as NAME = EXPRESSION in Liberty syntax;
-# a cell without logic has the single line 'physical tap' or 'physical filler'
+# a cell without logic has the single line 'physical tap' or 'physical filler';
+# a flip-flop adds the line 'ff STATE INVERSE clocked_on PIN next_state PIN'
 
 proc char::read_function {path} {
     if {![file exists $path]} {
@@ -15,6 +16,7 @@ proc char::read_function {path} {
 
     set outputs {}
     set physical ""
+    set ff {}
     set number 0
     foreach line [split $text \n] {
         incr number
@@ -24,6 +26,18 @@ proc char::read_function {path} {
         }
         if {[regexp {^physical\s+(tap|filler)$} $line -> kind]} {
             set physical $kind
+            continue
+        }
+        if {[regexp {^ff(\s|$)} $line]} {
+            set name {[A-Za-z_][A-Za-z0-9_]*}
+            if {![regexp "^ff\\s+($name)\\s+($name)\\s+clocked_on\\s+($name)\\s+next_state\\s+($name)\$" \
+                $line -> state inverse clock data] || $state eq $inverse} {
+                error "$path:$number: cannot read the ff line '$line'"
+            }
+            if {[dict size $ff]} {
+                error "$path:$number: a second ff"
+            }
+            set ff [dict create state $state inverse $inverse clocked_on $clock next_state $data]
             continue
         }
         if {![regexp {^([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(.+)$} $line -> pin expression]} {
@@ -37,10 +51,13 @@ proc char::read_function {path} {
         }
         dict set outputs $pin [dict create text $expression tree $tree]
     }
-    if {$physical ne "" && [dict size $outputs] > 0} {
+    if {$physical ne "" && ([dict size $outputs] > 0 || [dict size $ff] > 0)} {
         error "$path: a $physical cell has no logic"
     }
-    return [dict create outputs $outputs physical $physical]
+    if {[dict size $ff] && [dict size $outputs] == 0} {
+        error "$path: the ff drives no output"
+    }
+    return [dict create outputs $outputs physical $physical ff $ff]
 }
 
 # boolean expressions in Liberty syntax
@@ -244,15 +261,32 @@ proc char::describe_cell {cell netlist function_file} {
             lappend inputs $port
         }
     }
-    dict for {output entry} [dict get $function outputs] {
-        foreach name [variables [dict get $entry tree]] {
-            if {$name ni $inputs} {
-                error "$cell: $output depends on $name, which is not an input"
+    set ff [dict get $function ff]
+    set known $inputs
+    set used {}
+    if {[dict size $ff]} {
+        foreach key {clocked_on next_state} {
+            if {[dict get $ff $key] ni $inputs} {
+                error "$cell: the ff's $key [dict get $ff $key] is not an input"
+            }
+            lappend used [dict get $ff $key]
+        }
+        foreach key {state inverse} {
+            if {[dict get $ff $key] in $ports} {
+                error "$cell: the ff's $key [dict get $ff $key] is also a port"
             }
         }
+        lappend known [dict get $ff state] [dict get $ff inverse]
     }
-    set used {}
     dict for {output entry} [dict get $function outputs] {
+        foreach name [variables [dict get $entry tree]] {
+            if {$name ni $known} {
+                error "$cell: $output depends on $name, which is not an input"
+            }
+            if {[dict size $ff] && $name in $inputs} {
+                error "$cell: $output depends on the input $name besides the ff, which the characteriser does not handle"
+            }
+        }
         lappend used {*}[variables [dict get $entry tree]]
     }
     foreach input $inputs {
@@ -261,7 +295,7 @@ proc char::describe_cell {cell netlist function_file} {
         }
     }
     return [dict create name $cell ports $ports inputs $inputs outputs $outputs \
-        functions [dict get $function outputs] physical [dict get $function physical]]
+        functions [dict get $function outputs] physical [dict get $function physical] ff $ff]
 }
 
 proc char::output_value {cell output values} {
@@ -273,6 +307,9 @@ proc char::output_value {cell output values} {
 
 proc char::arcs {cell} {
     set arcs {}
+    if {[dict exists $cell ff] && [dict size [dict get $cell ff]]} {
+        return {}
+    }
     foreach output [dict get $cell outputs] {
         foreach input [dict get $cell inputs] {
             set others [lsearch -all -inline -exact -not [dict get $cell inputs] $input]

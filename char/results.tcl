@@ -26,7 +26,37 @@ proc char::point_label {plan index row column} {
     return "[block_label $plan $index], slew $slew ns, load $load pF"
 }
 
+# for each tag of a plan's records: how many indices, the values a record holds, the
+# place of its window's end and reached time (-1 for none), and the values that join
+# its index in the key
+
+proc char::record_shapes {plan} {
+    if {[sequential $plan]} {
+        return [sequential_shapes $plan]
+    }
+    return [dict create \
+        leak [dict create count [llength [dict get $plan leakage]] width 1 window -1 key 0] \
+        cap [dict create count [llength [dict get $plan capacitance]] \
+            width [expr {4 + 2 * [llength [dict get $plan cell outputs]]}] window 0 key 0] \
+        arc [dict create count [llength [dict get $plan blocks]] width 14 window 3 key 2]]
+}
+
+proc char::runs_record {plan part tag index} {
+    if {[sequential $plan]} {
+        return [sequential_runs $part $tag $index]
+    }
+    switch -- $tag {
+        leak {return [dict get $part leakage]}
+        cap {return [dict get $part capacitance]}
+        arc {return [expr {$index in [dict get $part blocks]}]}
+    }
+    return 0
+}
+
 proc char::record_label {plan tag index fields} {
+    if {[sequential $plan]} {
+        return [sequential_label $plan $tag $index $fields]
+    }
     switch -- $tag {
         leak {
             return "leakage in state [state_label [lindex [dict get $plan leakage] $index]]"
@@ -61,9 +91,7 @@ proc char::parse_output {plan stdout stderr {part {}}} {
     if {$part eq ""} {
         set part [whole $plan]
     }
-    set counts [dict create leak [llength [dict get $plan leakage]] \
-        cap [llength [dict get $plan capacitance]] arc [llength [dict get $plan blocks]]]
-    set widths [dict create leak 1 cap [expr {4 + 2 * [llength [dict get $plan cell outputs]]}] arc 14]
+    set shapes [record_shapes $plan]
 
     # ngspice 45 can end a transient one rounding step short of its stop time and
     # report the step as too small; such a run is complete, and the window end that
@@ -92,7 +120,7 @@ proc char::parse_output {plan stdout stderr {part {}}} {
     }
     set hint [expr {[llength $failures] ? " (ngspice: [lindex $failures 0])" : ""}]
 
-    set records [dict create leak {} cap {} arc {}]
+    set records [dict map {tag shape} $shapes {list}]
     set finishes {}
     set done 0
     set last "the start of the run"
@@ -116,12 +144,11 @@ proc char::parse_output {plan stdout stderr {part {}}} {
         set words [regexp -all -inline {\S+} $line]
         set tag [string range [lindex $words 0] 1 end]
         set index [lindex $words 1]
-        if {![dict exists $counts $tag] || ![string is integer -strict $index]
-            || $index < 0 || $index >= [dict get $counts $tag]} {
+        if {![dict exists $shapes $tag] || ![string is integer -strict $index]
+            || $index < 0 || $index >= [dict get $shapes $tag count]} {
             error "$where: after $last: garbled ngspice output '$line'"
         }
-        if {($tag eq "leak" && ![dict get $part leakage]) || ($tag eq "cap" && ![dict get $part capacitance])
-            || ($tag eq "arc" && $index ni [dict get $part blocks])} {
+        if {![runs_record $plan $part $tag $index]} {
             error "$where: after $last: a record that [dict get $part name] does not run: '$line'"
         }
         set fields [lrange $words 2 end]
@@ -129,25 +156,31 @@ proc char::parse_output {plan stdout stderr {part {}}} {
         if {$failed ne ""} {
             error "$where: $label: a measure failed ('$failed')"
         }
-        if {[llength $fields] != [dict get $widths $tag]} {
-            error "$where: $label: expected [dict get $widths $tag] values, found [llength $fields], so a measure failed or the line is garbled$hint"
+        set width [dict get $shapes $tag width]
+        if {[llength $fields] != $width} {
+            error "$where: $label: expected $width values, found [llength $fields], so a measure failed or the line is garbled$hint"
         }
         foreach field $fields {
             if {![finite $field]} {
                 error "$where: $label: '$field' is not a finite number$hint"
             }
         }
-        if {$tag in {arc cap}} {
-            set offset [expr {$tag eq "arc" ? 3 : 0}]
+        # a run stopped short and run again names the time where it stopped
+        if {[dict exists $shapes $tag stop]} {
+            lappend finishes [lindex $fields [dict get $shapes $tag stop]]
+        }
+        set offset [dict get $shapes $tag window]
+        if {$offset >= 0} {
             lassign [lrange $fields $offset end] finish reached
             if {$reached < $finish * (1 - 1e-6)} {
                 error "$where: $label: the transient stopped at $reached s, short of $finish s$hint"
             }
             lappend finishes $finish
         }
-        if {$tag eq "arc"} {
-            set key [list $index {*}[lrange $fields 0 1]]
-            set values [lrange $fields 2 end]
+        set size [dict get $shapes $tag key]
+        if {$size > 0} {
+            set key [list $index {*}[lrange $fields 0 [expr {$size - 1}]]]
+            set values [lrange $fields $size end]
         } else {
             set key $index
             set values $fields
@@ -188,6 +221,9 @@ proc char::parse_output {plan stdout stderr {part {}}} {
 }
 
 proc char::missing_record {plan part records} {
+    if {[sequential $plan]} {
+        return [sequential_missing $plan $part $records]
+    }
     if {[dict get $part leakage]} {
         for {set index 0} {$index < [llength [dict get $plan leakage]]} {incr index} {
             if {![dict exists $records leak $index]} {
@@ -217,7 +253,7 @@ proc char::missing_record {plan part records} {
 # the records of a plan's parts, each run apart, as one set
 
 proc char::merge_records {plan parts} {
-    set records [dict create leak {} cap {} arc {}]
+    set records [dict map {tag shape} [record_shapes $plan] {list}]
     foreach part_records $parts {
         dict for {tag entries} $part_records {
             dict for {key values} $entries {
@@ -279,6 +315,9 @@ proc char::event_energy {supplied leakage switching loads vdd} {
 # tables and figures of one cell at one corner, in Liberty units (ns, pF, pJ, nW)
 
 proc char::tables {plan records} {
+    if {[sequential $plan]} {
+        return [sequential_tables $plan $records]
+    }
     variable settle_share
     variable ramp_share
     variable lead
