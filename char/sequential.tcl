@@ -581,10 +581,28 @@ proc char::constraint_limit {upper lower} {
     return [expr {max(0, int(ceil(log(($upper - $lower) / $constraint_floor) / log(2))))}]
 }
 
-# a constraint found by bisection in one control loop: the bracket's ends are tried
-# first, then every trial halves it, until it is within the tolerance of its working end
+# a constraint against the clock-to-Q delay with D long settled at its clock slew and
+# Q's new level
 
 proc char::constraint_lines {plan index} {
+    variable degrade_share
+    set entry [lindex [dict get $plan constraints] $index]
+    set suffix [expr {[dict get $entry stored] ? "" : "_fall"}]
+    set row [dict get $entry row]
+    lassign [constraint_bracket $plan $entry] upper lower
+
+    set lines {}
+    lappend lines "let reference = reference${suffix}_delay\[$row\]"
+    lappend lines "let reference_edge = reference${suffix}_slew\[$row\]"
+    lappend lines "let limit_after = [format %.6g [expr {1 + $degrade_share}]] * reference"
+    lappend lines "let after = 2 * reference + 3 * reference_edge"
+    lappend lines {*}[bisection_lines $index $upper $lower [constraint_limit $upper $lower] [trial_lines $plan $index]]
+    return $lines
+}
+
+# the trial of a constraint at the vector value: sets works to 1 where the capture works
+
+proc char::trial_lines {plan index} {
     variable preset_slew
     variable ramp_share
     variable settle_time
@@ -595,10 +613,7 @@ proc char::constraint_lines {plan index} {
     variable max_step
     variable min_step
     variable delay_level
-    variable degrade_share
     variable stored_share
-    variable constraint_share
-    variable constraint_floor
     set entry [lindex [dict get $plan constraints] $index]
     set kind [dict get $entry kind]
     set stored [dict get $entry stored]
@@ -612,8 +627,6 @@ proc char::constraint_lines {plan index} {
     set clock_ramp [seconds [expr {[lindex $slews $row] * 1e-9 / $ramp_share}]]
     set data_ramp [seconds [expr {[lindex $slews [dict get $entry column]] * 1e-9 / $ramp_share}]]
     set fast [expr {$preset_slew * 1e-9 / $ramp_share}]
-    lassign [constraint_bracket $plan $entry] upper lower
-    set limit [constraint_limit $upper $lower]
     set new [expr {$stored * $vdd}]
     set old [expr {(1 - $stored) * $vdd}]
     set preset_end [seconds [expr {$lead + 2 * $fast + $preset_time}]]
@@ -621,26 +634,8 @@ proc char::constraint_lines {plan index} {
     set preset [join [lmap value $preset {seconds $value}]]
     set fast [seconds $fast]
     set settle [seconds $settle_time]
-    set suffix [expr {$stored ? "" : "_fall"}]
 
     set lines {}
-    lappend lines "let reference = reference${suffix}_delay\[$row\]"
-    lappend lines "let reference_edge = reference${suffix}_slew\[$row\]"
-    lappend lines "let limit_after = [format %.6g [expr {1 + $degrade_share}]] * reference"
-    lappend lines "let after = 2 * reference + 3 * reference_edge"
-    lappend lines "let upper_bound = [seconds $upper]"
-    lappend lines "let lower_bound = [seconds $lower]"
-    lappend lines "let works_upper = 0"
-    lappend lines "let works_lower = 1"
-    lappend lines "let n = -2"
-    lappend lines "while n < $limit"
-    lappend lines "  let value = (lower_bound + upper_bound) / 2"
-    lappend lines "  if n = -2"
-    lappend lines "    let value = upper_bound"
-    lappend lines "  end"
-    lappend lines "  if n = -1"
-    lappend lines "    let value = lower_bound"
-    lappend lines "  end"
     switch -- $kind {
         setup {
             # the clock stays low for the settle time after the preset, so that a short
@@ -758,6 +753,31 @@ proc char::constraint_lines {plan index} {
     lappend lines "      let works = 1"
     lappend lines "    end"
     lappend lines "  end"
+    return $lines
+}
+
+# a bisection in one control loop: the bracket's ends are tried first, then every trial
+# halves it, until it is within the tolerance of its working end; the trial's lines set
+# works, finish, reached, output_limit and output_end from the vector value
+
+proc char::bisection_lines {index upper lower limit trial} {
+    variable constraint_share
+    variable constraint_floor
+    set lines {}
+    lappend lines "let upper_bound = [seconds $upper]"
+    lappend lines "let lower_bound = [seconds $lower]"
+    lappend lines "let works_upper = 0"
+    lappend lines "let works_lower = 1"
+    lappend lines "let n = -2"
+    lappend lines "while n < $limit"
+    lappend lines "  let value = (lower_bound + upper_bound) / 2"
+    lappend lines "  if n = -2"
+    lappend lines "    let value = upper_bound"
+    lappend lines "  end"
+    lappend lines "  if n = -1"
+    lappend lines "    let value = lower_bound"
+    lappend lines "  end"
+    lappend lines {*}$trial
     lappend lines "  echo \"@trial $index \$&n \$&value \$&finish \$&reached \$&output_limit \$&output_end \$&works\""
     lappend lines "  let ended = 0"
     lappend lines "  if n = -2"
@@ -1037,7 +1057,8 @@ proc char::sequential_tables {plan records} {
             set reference [dict get $point $edge delay]
             set grid [dict get $table $grid_row 0 $edge delay]
             if {abs($reference - $grid) > 0.01 * $grid} {
-                error "$where: $label: the $edge delay of $reference ns differs from the grid's $grid ns by more than 1 %"
+                error [format "%s: %s: the %s delay of %.4g ns differs from the grid's %.4g ns by more than 1 %%" \
+                    $where $label $edge $reference $grid]
             }
         }
     }

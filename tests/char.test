@@ -596,6 +596,337 @@ test grid-option-reaches-plan {-slews and -loads set the grid that a plan takes}
     lassign $saved char::slews char::loads char::options
 } -result {{0.05 0.1} {0.004 0.008}}
 
+# the flip-flop's function
+
+test function-ff-read {an ff line gives the stored state, its inverse, the clock and the data} -body {
+    dict get [char::read_function $cases/dfxtp_1.func] ff
+} -result {state IQ inverse IQ_N clocked_on CLK next_state D}
+
+test function-ff-garbled {an ff line without its next_state is refused} -body {
+    char::read_function $cases/dfxtp_1_garbled.func
+} -returnCodes error -result {tests/cases/char/dfxtp_1_garbled.func:1: cannot read the ff line 'ff IQ IQ_N clocked_on CLK'}
+
+test function-ff-cell {a flip-flop's inputs are its clock and data, and it has no combinational arc} -body {
+    set cell [char::describe_cell ivhalf__dfxtp_1 $cases/dfxtp_1.spice $cases/dfxtp_1.func]
+    list [dict get $cell inputs] [dict get $cell outputs] [char::arcs $cell]
+} -result {{CLK D} Q {}}
+
+# a flip-flop's records, made up for a plan of two slews by two loads
+
+proc flop_plan {} {
+    set cell [char::describe_cell ivhalf__dfxtp_1 $::cases/dfxtp_1.spice $::cases/dfxtp_1.func]
+    return [char::plan $cell [typical] slews {0.1 0.5} loads {0.004 0.016}]
+}
+
+# every record of the plan, with the values of a settled, working cell; a change is a
+# dict of tag and index to the whole record line that replaces it
+proc flop_stdout {plan {changes {}}} {
+    set vdd [dict get $plan corner vdd]
+    set lines {}
+    set index 0
+    foreach state [dict get $plan leakage] {
+        lappend lines "@leak $index 0.1 0.1 -1.2E-11 -1.2E-11 [expr {[dict get $state Q] * $vdd}]"
+        incr index
+    }
+    set index 0
+    foreach entry [dict get $plan capacitance] {
+        set stored [dict get $entry side Q]
+        set rising_first [expr {[dict get $entry input] eq "CLK" || !$stored}]
+        set charge [expr {3.75e-15 * $vdd}]
+        set first [expr {$rising_first ? -$charge : $charge}]
+        lappend lines "@cap $index 1.3E-08 1.3E-08 $first [expr {-$first}] -1.4E-14 -2.8E-14 [expr {$stored * $vdd}] [expr {$stored * $vdd}]"
+        incr index
+    }
+    set index 0
+    foreach entry [dict get $plan clock_power] {
+        set level [expr {[dict get $entry stored] * $vdd}]
+        lappend lines "@clock $index 1.3E-08 1.3E-08 -1.2E-14 1.2E-14 -1.5E-14 -3.0E-14 $level $level"
+        incr index
+    }
+    foreach row {0 1} {
+        foreach column {0 1} {
+            set delay [expr {3e-10 + 1e-10 * $row + 2e-10 * $column}]
+            set point "2E-09 4E-09 6E-09 8E-09 8E-09 1E-11 0 $delay 5E-11 -5E-14 $vdd $vdd [expr {$delay * 1.02}] 4E-11 -4E-14 0"
+            lappend lines "@clkq 0 $row $column $point"
+            if {$column == 0} {
+                foreach group {0 1 2} {
+                    lappend lines "@reference [expr {3 * $group + $row}] $row 0 $point"
+                }
+            }
+        }
+    }
+    set index 0
+    foreach entry [dict get $plan constraints] {
+        lassign [char::constraint_bracket $plan $entry] upper lower
+        set value [expr {[dict get $entry kind] eq "hold" ? -4e-11 : 1.2e-10 + 1e-11 * [dict get $entry stored]}]
+        lappend lines "@constraint $index 9 [char::constraint_limit $upper $lower] [expr {$value - 4e-13}] $value 1 0 3E-10"
+        incr index
+    }
+    lappend lines "@done"
+    set text [join $lines \n]\n
+    dict for {key line} $changes {
+        set text [regsub -line "^@$key .*\$" $text $line]
+    }
+    return $text
+}
+
+proc flop_result {{changes {}} {stderr ""}} {
+    set plan [flop_plan]
+    return [char::tables $plan [char::parse_output $plan [flop_stdout $plan $changes] $stderr]]
+}
+
+proc constraint_index {kind edge row column {stored ""}} {
+    set index 0
+    foreach entry [dict get [flop_plan] constraints] {
+        if {[dict get $entry kind] eq $kind && [dict get $entry edge] eq $edge && [dict get $entry row] == $row
+            && [dict get $entry column] == $column && ($stored eq "" || [dict get $entry stored] == $stored)} {
+            return $index
+        }
+        incr index
+    }
+    error "no constraint $kind $edge $row $column"
+}
+
+test flop-plan-parts {a flip-flop runs as leakage and capacitance, clock energy, two halves of the grid and each kind of constraint} -body {
+    lmap part [char::parts [flop_plan]] {dict get $part name}
+} -result {leakage_capacitance clock_power clock_to_output_fast clock_to_output_slow setup hold pulse_width}
+
+test flop-records-read {a made-up record set gives the tables} -body {
+    set result [flop_result]
+    list [format %.4f [dict get $result constraints setup rise 1 0]] [dict get $result constraints hold fall 0 1] \
+        [format %.4f [dict get $result clock_to_output 1 1 rise delay]] [dict get $result trials]
+} -result {0.1300 -0.04 0.6000 264}
+
+# constraints found by bisection in ngspice, against a stub that works from a boundary on
+
+proc stub_bisection {boundary {folder stub}} {
+    global work
+    set plan [flop_plan]
+    set entry [lindex [dict get $plan constraints] 0]
+    lassign [char::constraint_bracket $plan $entry] upper lower
+    set trial [list \
+        "  let finish = 1e-9" "  let reached = 1e-9" "  let output_limit = value" "  let output_end = 0" \
+        "  let works = 0" "  if value >= $boundary" "    let works = 1" "  end"]
+    # ngspice in batch mode exits with an error unless the deck runs some analysis
+    set lines [list "* stub bisection" "v1 a 0 1" "r1 a 0 1" ".control" "op" "destroy all" "let reference = 3e-10"]
+    lappend lines {*}[char::bisection_lines 0 $upper $lower [char::constraint_limit $upper $lower] $trial]
+    lappend lines "echo \"@done\"" ".endc" ".end"
+    write_text $work/$folder/.spiceinit "set num_threads=1\n"
+    write_text $work/$folder/deck.sp [join $lines \n]\n
+    set here [pwd]
+    cd $work/$folder
+    set status [catch {exec ngspice -b deck.sp 2> stderr.txt} stdout]
+    cd $here
+    if {$status} {
+        error "ngspice failed: [string range $stdout end-400 end]"
+    }
+    if {![regexp -line {^@constraint 0 (.*)$} $stdout -> fields]} {
+        error "the stub gave no constraint record"
+    }
+    return [char::constraint_value $plan 0 [regexp -all -inline {\S+} $fields]]
+}
+
+proc within_tolerance {value boundary} {
+    set tolerance [expr {max(0.01 * abs($boundary), 0.5e-3)}]
+    expr {$value >= $boundary && $value - $boundary <= $tolerance}
+}
+
+test bisection-positive-boundary {a boundary at 123.4 ps is written at most 1 % on its working side} -body {
+    set value [stub_bisection 123.4e-12]
+    list [within_tolerance $value 0.1234] [format %.4f $value]
+} -result {1 0.1242}
+
+test bisection-negative-boundary {a boundary at -37.3 ps is written at most 0.5 ps on its working side} -body {
+    set value [stub_bisection -37.3e-12]
+    list [within_tolerance $value -0.0373] [format %.4f $value]
+} -result {1 -0.0370}
+
+test bisection-never-works {a stub that works nowhere in the bracket fails the constraint} -body {
+    stub_bisection 2e-9
+} -returnCodes error -match glob -result {*setup of D rise, CLK slew 0.1 ns, D slew 0.1 ns: fails at the working end of its bracket, 1.1666* ns}
+
+test bisection-always-works {a stub that works everywhere in the bracket fails the constraint} -body {
+    stub_bisection -2e-9
+} -returnCodes error -match glob -result {*setup of D rise, CLK slew 0.1 ns, D slew 0.1 ns: works at the failing end of its bracket, -1.1666* ns}
+
+# convergence, just inside and just past the tolerance of each regime
+
+proc converged {lower upper {count 9}} {
+    set plan [flop_plan]
+    lassign [char::constraint_bracket $plan [lindex [dict get $plan constraints] 0]] first_upper first_lower
+    char::constraint_value $plan 0 [list $count [char::constraint_limit $first_upper $first_lower] $lower $upper 1 0 3e-10]
+}
+
+test converge-share-inside {a bracket 1.99 ps wide at 200 ps passes} -body {
+    converged 198.01e-12 200e-12
+} -result 0.2
+
+test converge-share-past {a bracket 2.03 ps wide at 200 ps fails} -body {
+    converged 197.97e-12 200e-12
+} -returnCodes error -match glob -result {*setup of D rise*: did not converge within 13 steps, from 197.97e-12 to 200e-12 s after 9}
+
+test converge-floor-inside {a bracket 0.49 ps wide at 20 ps passes} -body {
+    converged 19.51e-12 20e-12
+} -result 0.02
+
+test converge-floor-past {a bracket 0.51 ps wide at 20 ps fails} -body {
+    converged 19.49e-12 20e-12
+} -returnCodes error -match glob -result {*did not converge within 13 steps*}
+
+test converge-count-past {a bracket that converged in more steps than its count fails} -body {
+    converged 19.51e-12 20e-12 14
+} -returnCodes error -match glob -result {*did not converge within 13 steps*}
+
+test converge-bracket-end {a value at the working end of the first bracket fails} -body {
+    converged 1.1664e-9 1.16667e-9
+} -returnCodes error -match glob -result {*lies at the working end of its bracket*}
+
+# failed, missing and garbled constraint records
+
+test constraint-failed-measure {a trial whose measure fails stops the run and names the constraint} -body {
+    set index [constraint_index hold fall 1 0]
+    set plan [flop_plan]
+    set text [string map [list "@constraint $index " "meas tran output_limit find v(q) at=5e-09 failed!\n@constraint $index "] [flop_stdout $plan]]
+    char::parse_output $plan $text ""
+} -returnCodes error -result {ivhalf__dfxtp_1 tt_025C_3v30: hold of D fall, CLK slew 0.5 ns, D slew 0.1 ns: a measure failed ('meas tran output_limit find v(q) at=5e-09 failed!')}
+
+test constraint-missing {a constraint without its record stops the run} -body {
+    set index [constraint_index setup rise 0 1]
+    flop_result [list "constraint $index" ""]
+} -returnCodes error -result {ivhalf__dfxtp_1 tt_025C_3v30: setup of D rise, CLK slew 0.1 ns, D slew 0.5 ns: no record}
+
+test constraint-garbled {a constraint record with a value that is no number stops the run} -body {
+    set index [constraint_index setup fall 0 0]
+    flop_result [list "constraint $index" "@constraint $index 9 12 1.2E-10 1.2#E-10 1 0 3E-10"]
+} -returnCodes error -match glob -result {ivhalf__dfxtp_1 tt_025C_3v30: setup of D fall, CLK slew 0.1 ns, D slew 0.1 ns: '1.2#E-10' is not a finite number*}
+
+test constraint-short {a constraint record short of a value stops the run} -body {
+    set index [constraint_index setup fall 0 0]
+    flop_result [list "constraint $index" "@constraint $index 9 12 1.2E-10 1.204E-10 1 0"]
+} -returnCodes error -match glob -result {*setup of D fall, CLK slew 0.1 ns, D slew 0.1 ns: expected 7 values, found 6*}
+
+test constraint-retry-stop {a trial that ngspice stopped short and that was run again is complete} -body {
+    set index [constraint_index hold rise 0 0]
+    set plan [flop_plan]
+    set text [string map [list "@constraint $index " "@retry $index 3 3.33333E-12 3.06067E-09 1.99833E-09\n@constraint $index "] [flop_stdout $plan]]
+    set stderr "doAnalyses: TRAN:  Timestep too small; time = 1.99833e-09, timestep = 4.16666e-24: trouble with node \"vpwr#branch\"\n"
+    dict get [char::tables $plan [char::parse_output $plan $text $stderr]] constraints hold rise 0 0
+} -result -0.04
+
+test constraint-unknown-stop {a transient that ngspice stopped short with no retry stops the run} -body {
+    set stderr "doAnalyses: TRAN:  Timestep too small; time = 1.99833e-09, timestep = 4.16666e-24: trouble with node \"vpwr#branch\"\n"
+    flop_result {} $stderr
+} -returnCodes error -match glob -result {*stopped a transient at 1.99833e-09 s, which is no window's end}
+
+# the greater pulse width and clock energy of the two stored levels
+
+proc pulse_case {first second} {
+    set plan [flop_plan]
+    set changes {}
+    foreach stored {1 0} value [list $first $second] {
+        set index [constraint_index high "" 1 1 $stored]
+        dict set changes "constraint $index" "@constraint $index 9 13 [expr {$value - 4e-13}] $value 1 0 3E-10"
+    }
+    dict get [flop_result $changes] constraints pulse rise 1
+}
+
+test pulse-greater-first {the greater high pulse wins when stored 1 comes first} -body {
+    pulse_case 2.5e-10 2.1e-10
+} -result 0.25
+
+test pulse-greater-second {the greater high pulse wins when stored 0 comes second} -body {
+    pulse_case 2.1e-10 2.5e-10
+} -result 0.25
+
+proc clock_energy_case {first second} {
+    set plan [flop_plan]
+    set changes {}
+    set index 0
+    foreach entry [dict get $plan clock_power] {
+        if {[dict get $entry row] == 0} {
+            set supply [expr {[dict get $entry stored] ? $second : $first}]
+            set level [expr {[dict get $entry stored] * 3.3}]
+            dict set changes "clock $index" "@clock $index 1.3E-08 1.3E-08 -1.2E-14 1.2E-14 $supply -3.0E-14 $level $level"
+        }
+        incr index
+    }
+    format %.4f [dict get [flop_result $changes] clock_power 0 rise]
+}
+
+test clock-energy-greater-first {the greater clock rise energy wins when Q=0 gives it} -body {
+    clock_energy_case -2.0E-14 -1.0E-14
+} -result [format %.4f [expr {2.0e-14 * 3.3e12 - 1.2e-11 * 3.3 * 5.2e-9 * 1e12}]]
+
+test clock-energy-greater-second {the greater clock rise energy wins when Q=1 gives it} -body {
+    clock_energy_case -1.0E-14 -2.0E-14
+} -result [format %.4f [expr {2.0e-14 * 3.3e12 - 1.2e-11 * 3.3 * 5.2e-9 * 1e12}]]
+
+# leakage of a stored state, settled or not
+
+test leakage-drift-inside {two windows 1.9 % apart pass} -body {
+    format %.4f [dict get [lindex [dict get [flop_result {"leak 2" "@leak 2 0.1 0.1 -1.0E-11 -1.019E-11 3.3"}] leakage] 2] power]
+} -result 0.0330
+
+test leakage-drift-past {two windows 2.1 % apart fail} -body {
+    flop_result {"leak 2" "@leak 2 0.1 0.1 -1.0E-11 -1.021E-11 3.3"}
+} -returnCodes error -result {ivhalf__dfxtp_1 tt_025C_3v30: leakage in state CLK=1 D=0 Q=1: the supply current moves from -1.021E-11 A to -1.0E-11 A, not settled}
+
+test leakage-wrong-state {a state whose Q did not store stops the run} -body {
+    flop_result {"leak 2" "@leak 2 0.1 0.1 -1.0E-11 -1.0E-11 0.02"}
+} -returnCodes error -result {ivhalf__dfxtp_1 tt_025C_3v30: leakage in state CLK=1 D=0 Q=1: Q ends at 0.02 V, not settled at 1}
+
+test reference-off-grid {a reference delay 1.1 % off the clock-to-Q grid stops the run} -body {
+    set point "2E-09 4E-09 6E-09 8E-09 8E-09 1E-11 0 3.033E-10 5E-11 -5E-14 3.3 3.3 3.06E-10 4E-11 -4E-14 0"
+    flop_result [list "reference 3" "@reference 3 0 0 $point"]
+} -returnCodes error -match glob -result {*reference CLK to Q, slew 0.1 ns, load 0.004 pF: the rise delay of 0.3033 ns differs from the grid's 0.3 ns by more than 1 %}
+
+# the flip-flop's Liberty read back
+
+proc flop_liberty {} {
+    global work
+    set plan [flop_plan]
+    set entry [dict create cell [dict get $plan cell] result [flop_result] area 48.84]
+    set path $work/liberty/flop.lib
+    write_text $path [char::liberty_text ivhalf "written by tests/char.test" [typical] \
+        [dict get $plan slews] [dict get $plan loads] [list $entry]]
+    return [char::liberty_find [char::read_liberty $path] cell ivhalf__dfxtp_1]
+}
+
+test liberty-ff-group {the ff group names its state pair, clock and data} -body {
+    set ff [lindex [char::liberty_groups [flop_liberty] ff] 0]
+    list [lindex $ff 2] [char::liberty_attribute $ff clocked_on] [char::liberty_attribute $ff next_state]
+} -result {{IQ IQ_N} CLK D}
+
+test liberty-clock-pin {CLK is a clock with a min_pulse_width group of rise and fall constraints} -body {
+    set pin [char::liberty_find [flop_liberty] pin CLK]
+    set timing [lindex [char::liberty_groups $pin timing] 0]
+    list [char::liberty_attribute $pin clock] [char::liberty_attribute $timing timing_type] \
+        [char::liberty_attribute $timing related_pin] \
+        [char::liberty_attribute [lindex [char::liberty_groups $timing rise_constraint] 0] values] \
+        [llength [char::liberty_groups $timing fall_constraint]]
+} -result {true min_pulse_width CLK {{0.13, 0.13}} 1}
+
+test liberty-data-pin {D has setup_rising and hold_rising groups on CLK, each with rise and fall constraints} -body {
+    set pin [char::liberty_find [flop_liberty] pin D]
+    lmap timing [char::liberty_groups $pin timing] {
+        list [char::liberty_attribute $timing timing_type] [char::liberty_attribute $timing related_pin] \
+            [llength [char::liberty_groups $timing rise_constraint]] \
+            [char::liberty_attribute [lindex [char::liberty_groups $timing fall_constraint] 0] values]
+    }
+} -result {{setup_rising CLK 1 {{0.12, 0.12} {0.12, 0.12}}} {hold_rising CLK 1 {{-0.04, -0.04} {-0.04, -0.04}}}}
+
+test liberty-output-pin {Q is IQ, with a rising_edge arc and internal power related to CLK} -body {
+    set pin [char::liberty_find [flop_liberty] pin Q]
+    set timing [lindex [char::liberty_groups $pin timing] 0]
+    list [char::liberty_attribute $pin function] [char::liberty_attribute $timing timing_type] \
+        [char::liberty_attribute $timing related_pin] [char::liberty_attribute $timing timing_sense] \
+        [char::liberty_attribute [lindex [char::liberty_groups $pin internal_power] 0] related_pin]
+} -result {IQ rising_edge CLK non_unate CLK}
+
+test liberty-flop-leakage {eight leakage states, one for each level of CLK, D and Q} -body {
+    lmap group [char::liberty_groups [flop_liberty] leakage_power] {char::liberty_attribute $group when}
+} -result {CLK&D&Q CLK&D&!Q CLK&!D&Q CLK&!D&!Q !CLK&D&Q !CLK&D&!Q !CLK&!D&Q !CLK&!D&!Q}
+
 set failed $tcltest::numTests(Failed)
 cleanupTests
 exit [expr {$failed > 0}]
