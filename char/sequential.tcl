@@ -33,8 +33,8 @@ namespace eval char {
 
     # setup and hold are sought within half-ramps of both pins and this reach on
     # either side of the clock edge, a pulse width from zero to the ramp and this reach (s)
-    variable constraint_reach 1e-9
-    variable pulse_reach 2e-9
+    variable constraint_reach 0.5e-9
+    variable pulse_reach 1e-9
 }
 
 proc char::sequential {plan} {
@@ -111,6 +111,8 @@ proc char::sequential_plan {cell corner slews loads} {
         }
     }
 
+    # constraints take the grid's least load, where a push-out of the delay by a share is
+    # reached at the longest setup or hold
     return [dict create kind sequential cell $cell corner $corner slews $slews loads $loads \
         clock $clock data $data output $output leakage $leakage capacitance $capacitance \
         clock_power $clock_power constraint_slews [lmap row $rows {lindex $slews $row}] \
@@ -124,7 +126,7 @@ proc char::constraint_group {kind} {
     return [dict get {setup 0 hold 1 high 2 low 2} $kind]
 }
 
-proc char::sequential_part {plan name tags args} {
+proc char::sequential_part {name tags args} {
     set part [dict create name $name tags $tags rows {} constraints {} group -1]
     foreach {key value} $args {
         dict set part $key $value
@@ -132,6 +134,7 @@ proc char::sequential_part {plan name tags args} {
     return $part
 }
 
+# the slow rows have the long windows, so the part that runs them takes fewer rows
 proc char::sequential_parts {plan} {
     set count [llength [dict get $plan slews]]
     set split [expr {($count + 1) / 2 + 1}]
@@ -145,10 +148,10 @@ proc char::sequential_parts {plan} {
         }
     }
     set parts [list \
-        [sequential_part $plan leakage_capacitance {leak cap}] \
-        [sequential_part $plan clock_power clock] \
-        [sequential_part $plan clock_to_output_fast clkq rows $fast] \
-        [sequential_part $plan clock_to_output_slow clkq rows $slow]]
+        [sequential_part leakage_capacitance {leak cap}] \
+        [sequential_part clock_power clock] \
+        [sequential_part clock_to_output_fast clkq rows $fast] \
+        [sequential_part clock_to_output_slow clkq rows $slow]]
     foreach {name kinds group} {setup setup 0 hold hold 1 pulse_width {high low} 2} {
         set indices {}
         set index 0
@@ -158,7 +161,7 @@ proc char::sequential_parts {plan} {
             }
             incr index
         }
-        lappend parts [sequential_part $plan $name {reference constraint trial retry} constraints $indices group $group]
+        lappend parts [sequential_part $name {reference constraint trial retry} constraints $indices group $group]
     }
     return $parts
 }
@@ -172,7 +175,7 @@ proc char::sequential_whole {plan} {
     for {set index 0} {$index < [llength [dict get $plan constraints]]} {incr index} {
         lappend indices $index
     }
-    return [sequential_part $plan whole {leak cap clock clkq reference constraint trial retry} \
+    return [sequential_part whole {leak cap clock clkq reference constraint trial retry} \
         rows $rows constraints $indices group -1]
 }
 
@@ -213,8 +216,8 @@ proc char::sequential_shapes {plan} {
         clock [dict merge $pin_run [dict create count [llength [dict get $plan clock_power]]]] \
         clkq [dict create count 1 width 18 window 5 key 2] \
         reference [dict create count 9 width 18 window 5 key 2] \
-        constraint [dict create count [llength [dict get $plan constraints]] width 7 window -1 key 0] \
-        trial [dict create count [llength [dict get $plan constraints]] width 7 window 2 key 1] \
+        constraint [dict create count [llength [dict get $plan constraints]] width 5 window -1 key 0] \
+        trial [dict create count [llength [dict get $plan constraints]] width 8 window 2 key 1] \
         retry [dict create count [llength [dict get $plan constraints]] width 4 window -1 stop 3 key 2]]
 }
 
@@ -650,6 +653,7 @@ proc char::trial_lines {plan index} {
             lappend lines "  let data_end = data_start + $data_ramp"
             lappend lines "  alter @vpin_$clock\[pwl\] = \[ $preset \$&clock_start 0 \$&clock_end $vdd \]"
             lappend lines "  alter @vpin_$data\[pwl\] = \[ 0 $old \$&data_start $old \$&data_end $new \]"
+            lappend lines "  let before_time = clock_start"
             set ends {data_end}
         }
         hold {
@@ -666,6 +670,7 @@ proc char::trial_lines {plan index} {
             lappend lines "  let data_end = data_start + $data_ramp"
             lappend lines "  alter @vpin_$clock\[pwl\] = \[ $preset \$&clock_start 0 \$&clock_end $vdd \]"
             lappend lines "  alter @vpin_$data\[pwl\] = \[ 0 $old \$&set_start $old \$&set_end $new \$&data_start $new \$&data_end $old \]"
+            lappend lines "  let before_time = clock_start"
             set ends {data_end}
         }
         high {
@@ -685,6 +690,7 @@ proc char::trial_lines {plan index} {
             lappend lines "    alter @vpin_$clock\[pwl\] = \[ $preset \$&clock_start 0 \$&peak_time \$&peak \$&clock_end 0 \]"
             lappend lines "  end"
             lappend lines "  alter @vpin_$data\[pwl\] = \[ 0 $old \$&set_start $old \$&set_end $new \]"
+            lappend lines "  let before_time = clock_start"
             set ends {clock_end}
         }
         low {
@@ -703,6 +709,7 @@ proc char::trial_lines {plan index} {
             lappend lines "    alter @vpin_$clock\[pwl\] = \[ 0 0 $lead 0 [seconds [expr {$lead + $fast}]] $vdd \$&fall_start $vdd \$&trough_time \$&trough \$&clock_end $vdd \]"
             lappend lines "  end"
             lappend lines "  alter @vpin_$data\[pwl\] = \[ 0 $old $set_start $old \$&set_end $new \]"
+            lappend lines "  let before_time = fall_start"
             set ends {clock_end}
         }
     }
@@ -740,6 +747,7 @@ proc char::trial_lines {plan index} {
     lappend lines "      end"
     lappend lines "    end"
     lappend lines "  end"
+    lappend lines "  meas tran output_before find v($output) at=\$&before_time"
     lappend lines "  meas tran output_limit find v($output) at=\$&limit_time"
     lappend lines "  let output_end = v($output)\[length(v($output)) - 1\]"
     lappend lines "  let works = 0"
@@ -756,9 +764,10 @@ proc char::trial_lines {plan index} {
     return $lines
 }
 
-# a bisection in one control loop: the bracket's ends are tried first, then every trial
-# halves it, until it is within the tolerance of its working end; the trial's lines set
-# works, finish, reached, output_limit and output_end from the vector value
+# a bisection in one control loop: every trial halves the bracket until it is within
+# the tolerance of its working end; the trial's lines set works, finish, reached and the
+# output's levels from the vector value. The ends of the bracket are never tried, so a
+# value that is no trial's lies at an end, and fails.
 
 proc char::bisection_lines {index upper lower limit trial} {
     variable constraint_share
@@ -766,44 +775,24 @@ proc char::bisection_lines {index upper lower limit trial} {
     set lines {}
     lappend lines "let upper_bound = [seconds $upper]"
     lappend lines "let lower_bound = [seconds $lower]"
-    lappend lines "let works_upper = 0"
-    lappend lines "let works_lower = 1"
-    lappend lines "let n = -2"
+    lappend lines "let n = 0"
     lappend lines "while n < $limit"
     lappend lines "  let value = (lower_bound + upper_bound) / 2"
-    lappend lines "  if n = -2"
-    lappend lines "    let value = upper_bound"
-    lappend lines "  end"
-    lappend lines "  if n = -1"
-    lappend lines "    let value = lower_bound"
-    lappend lines "  end"
     lappend lines {*}$trial
-    lappend lines "  echo \"@trial $index \$&n \$&value \$&finish \$&reached \$&output_limit \$&output_end \$&works\""
-    lappend lines "  let ended = 0"
-    lappend lines "  if n = -2"
-    lappend lines "    let works_upper = works"
-    lappend lines "    let ended = 1 - works"
-    lappend lines "  end"
-    lappend lines "  if n = -1"
-    lappend lines "    let works_lower = works"
-    lappend lines "    let ended = works"
-    lappend lines "  end"
-    lappend lines "  if n >= 0"
-    lappend lines "    if works = 1"
-    lappend lines "      let upper_bound = value"
-    lappend lines "    else"
-    lappend lines "      let lower_bound = value"
-    lappend lines "    end"
+    lappend lines "  echo \"@trial $index \$&n \$&value \$&finish \$&reached \$&output_before \$&output_limit \$&output_end \$&works\""
+    lappend lines "  if works = 1"
+    lappend lines "    let upper_bound = value"
+    lappend lines "  else"
+    lappend lines "    let lower_bound = value"
     lappend lines "  end"
     lappend lines "  let n = n + 1"
     lappend lines "  let tolerance = [format %.6g $constraint_share] * abs(upper_bound)"
     lappend lines "  if tolerance < $constraint_floor"
     lappend lines "    let tolerance = $constraint_floor"
     lappend lines "  end"
-    lappend lines "  if n > 0"
-    lappend lines "    if upper_bound - lower_bound <= tolerance"
-    lappend lines "      let ended = 1"
-    lappend lines "    end"
+    lappend lines "  let ended = 0"
+    lappend lines "  if upper_bound - lower_bound <= tolerance"
+    lappend lines "    let ended = 1"
     lappend lines "  end"
     lappend lines "  set ended = \"\$&ended\""
     lappend lines "  destroy all"
@@ -811,7 +800,7 @@ proc char::bisection_lines {index upper lower limit trial} {
     lappend lines "    break"
     lappend lines "  end"
     lappend lines "end"
-    lappend lines "echo \"@constraint $index \$&n $limit \$&lower_bound \$&upper_bound \$&works_upper \$&works_lower \$&reference\""
+    lappend lines "echo \"@constraint $index \$&n $limit \$&lower_bound \$&upper_bound \$&reference\""
     return $lines
 }
 
@@ -962,12 +951,8 @@ proc char::greater {first second} {
 
 proc char::sequential_tables {plan records} {
     variable ramp_share
-    variable max_step
-    variable lead
-    variable capacitance_slew
-    variable constraint_share
-    variable constraint_floor
     variable settle_time
+    variable stored_share
     set where [where $plan]
     set vdd [dict get $plan corner vdd]
     set clock [dict get $plan clock]
@@ -1063,6 +1048,16 @@ proc char::sequential_tables {plan records} {
         }
     }
 
+    # every trial starts from Q's old level, set by its preset
+    dict for {key values} [dict get $records trial] {
+        lassign $key index
+        lassign $values value finish reached before
+        set old [expr {![dict get [lindex [dict get $plan constraints] $index] stored]}]
+        if {abs($before - $old * $vdd) > $stored_share * $vdd} {
+            error "$where: [sequential_label $plan trial $index [lrange $key 1 end]]: $output is at $before V before the clock edge, not at $old"
+        }
+    }
+
     # constraints
     set constraints {}
     set trials 0
@@ -1071,7 +1066,7 @@ proc char::sequential_tables {plan records} {
         set label [constraint_label $plan $index]
         set value [constraint_value $plan $index [dict get $records constraint $index]]
         lassign [dict get $records constraint $index] count
-        incr trials [expr {$count + 2}]
+        incr trials $count
         set kind [dict get $entry kind]
         set row [dict get $entry row]
         switch -- $kind {
@@ -1149,15 +1144,9 @@ proc char::constraint_value {plan index values} {
     variable constraint_floor
     set where [where $plan]
     set label [constraint_label $plan $index]
-    lassign $values count limit lower upper works_upper works_lower reference
+    lassign $values count limit lower upper reference
     set entry [lindex [dict get $plan constraints] $index]
     lassign [constraint_bracket $plan $entry] first_upper first_lower
-    if {!$works_upper} {
-        error "$where: $label: fails at the working end of its bracket, [expr {$first_upper * 1e9}] ns"
-    }
-    if {$works_lower} {
-        error "$where: $label: works at the failing end of its bracket, [expr {$first_lower * 1e9}] ns"
-    }
     if {$reference <= 0} {
         error "$where: $label: a reference delay of $reference s, which is not positive"
     }
@@ -1167,8 +1156,11 @@ proc char::constraint_value {plan index values} {
     if {$count > $limit || $upper - $lower > $tolerance + $rounding || $upper < $lower} {
         error "$where: $label: did not converge within $limit steps, from $lower to $upper s after $count"
     }
-    if {$upper >= $first_upper * (1 - 1e-5)} {
-        error "$where: $label: lies at the working end of its bracket, [expr {$first_upper * 1e9}] ns"
+    if {$upper >= $first_upper - 1e-5 * abs($first_upper)} {
+        error "$where: $label: no trial worked, so it lies at the working end of its bracket, [expr {$first_upper * 1e9}] ns"
+    }
+    if {$lower <= $first_lower + 1e-5 * abs($first_lower)} {
+        error "$where: $label: no trial failed, so it lies at the failing end of its bracket, [expr {$first_lower * 1e9}] ns"
     }
     return [expr {$upper * 1e9}]
 }

@@ -659,7 +659,7 @@ proc flop_stdout {plan {changes {}}} {
     foreach entry [dict get $plan constraints] {
         lassign [char::constraint_bracket $plan $entry] upper lower
         set value [expr {[dict get $entry kind] eq "hold" ? -4e-11 : 1.2e-10 + 1e-11 * [dict get $entry stored]}]
-        lappend lines "@constraint $index 9 [char::constraint_limit $upper $lower] [expr {$value - 4e-13}] $value 1 0 3E-10"
+        lappend lines "@constraint $index 9 [char::constraint_limit $upper $lower] [expr {$value - 4e-13}] $value 3E-10"
         incr index
     }
     lappend lines "@done"
@@ -695,7 +695,7 @@ test flop-records-read {a made-up record set gives the tables} -body {
     set result [flop_result]
     list [format %.4f [dict get $result constraints setup rise 1 0]] [dict get $result constraints hold fall 0 1] \
         [format %.4f [dict get $result clock_to_output 1 1 rise delay]] [dict get $result trials]
-} -result {0.1300 -0.04 0.6000 264}
+} -result {0.1300 -0.04 0.6000 216}
 
 # constraints found by bisection in ngspice, against a stub that works from a boundary on
 
@@ -705,7 +705,7 @@ proc stub_bisection {boundary {folder stub}} {
     set entry [lindex [dict get $plan constraints] 0]
     lassign [char::constraint_bracket $plan $entry] upper lower
     set trial [list \
-        "  let finish = 1e-9" "  let reached = 1e-9" "  let output_limit = value" "  let output_end = 0" \
+        "  let finish = 1e-9" "  let reached = 1e-9" "  let output_before = 0" "  let output_limit = value" "  let output_end = 0" \
         "  let works = 0" "  if value >= $boundary" "    let works = 1" "  end"]
     # ngspice in batch mode exits with an error unless the deck runs some analysis
     set lines [list "* stub bisection" "v1 a 0 1" "r1 a 0 1" ".control" "op" "destroy all" "let reference = 3e-10"]
@@ -734,27 +734,27 @@ proc within_tolerance {value boundary} {
 test bisection-positive-boundary {a boundary at 123.4 ps is written at most 1 % on its working side} -body {
     set value [stub_bisection 123.4e-12]
     list [within_tolerance $value 0.1234] [format %.4f $value]
-} -result {1 0.1242}
+} -result {1 0.1237}
 
 test bisection-negative-boundary {a boundary at -37.3 ps is written at most 0.5 ps on its working side} -body {
     set value [stub_bisection -37.3e-12]
     list [within_tolerance $value -0.0373] [format %.4f $value]
-} -result {1 -0.0370}
+} -result {1 -0.0371}
 
 test bisection-never-works {a stub that works nowhere in the bracket fails the constraint} -body {
     stub_bisection 2e-9
-} -returnCodes error -match glob -result {*setup of D rise, CLK slew 0.1 ns, D slew 0.1 ns: fails at the working end of its bracket, 1.1666* ns}
+} -returnCodes error -match glob -result {*setup of D rise, CLK slew 0.1 ns, D slew 0.1 ns: no trial worked, so it lies at the working end of its bracket, 0.6666* ns}
 
 test bisection-always-works {a stub that works everywhere in the bracket fails the constraint} -body {
     stub_bisection -2e-9
-} -returnCodes error -match glob -result {*setup of D rise, CLK slew 0.1 ns, D slew 0.1 ns: works at the failing end of its bracket, -1.1666* ns}
+} -returnCodes error -match glob -result {*setup of D rise, CLK slew 0.1 ns, D slew 0.1 ns: no trial failed, so it lies at the failing end of its bracket, -0.6666* ns}
 
 # convergence, just inside and just past the tolerance of each regime
 
 proc converged {lower upper {count 9}} {
     set plan [flop_plan]
     lassign [char::constraint_bracket $plan [lindex [dict get $plan constraints] 0]] first_upper first_lower
-    char::constraint_value $plan 0 [list $count [char::constraint_limit $first_upper $first_lower] $lower $upper 1 0 3e-10]
+    char::constraint_value $plan 0 [list $count [char::constraint_limit $first_upper $first_lower] $lower $upper 3e-10]
 }
 
 test converge-share-inside {a bracket 1.99 ps wide at 200 ps passes} -body {
@@ -763,7 +763,7 @@ test converge-share-inside {a bracket 1.99 ps wide at 200 ps passes} -body {
 
 test converge-share-past {a bracket 2.03 ps wide at 200 ps fails} -body {
     converged 197.97e-12 200e-12
-} -returnCodes error -match glob -result {*setup of D rise*: did not converge within 13 steps, from 197.97e-12 to 200e-12 s after 9}
+} -returnCodes error -match glob -result {*setup of D rise*: did not converge within 12 steps, from 197.97e-12 to 200e-12 s after 9}
 
 test converge-floor-inside {a bracket 0.49 ps wide at 20 ps passes} -body {
     converged 19.51e-12 20e-12
@@ -771,15 +771,15 @@ test converge-floor-inside {a bracket 0.49 ps wide at 20 ps passes} -body {
 
 test converge-floor-past {a bracket 0.51 ps wide at 20 ps fails} -body {
     converged 19.49e-12 20e-12
-} -returnCodes error -match glob -result {*did not converge within 13 steps*}
+} -returnCodes error -match glob -result {*did not converge within 12 steps*}
 
 test converge-count-past {a bracket that converged in more steps than its count fails} -body {
-    converged 19.51e-12 20e-12 14
-} -returnCodes error -match glob -result {*did not converge within 13 steps*}
+    converged 19.51e-12 20e-12 13
+} -returnCodes error -match glob -result {*did not converge within 12 steps*}
 
 test converge-bracket-end {a value at the working end of the first bracket fails} -body {
-    converged 1.1664e-9 1.16667e-9
-} -returnCodes error -match glob -result {*lies at the working end of its bracket*}
+    converged 0.6664e-9 0.666667e-9
+} -returnCodes error -match glob -result {*no trial worked, so it lies at the working end of its bracket*}
 
 # failed, missing and garbled constraint records
 
@@ -797,13 +797,13 @@ test constraint-missing {a constraint without its record stops the run} -body {
 
 test constraint-garbled {a constraint record with a value that is no number stops the run} -body {
     set index [constraint_index setup fall 0 0]
-    flop_result [list "constraint $index" "@constraint $index 9 12 1.2E-10 1.2#E-10 1 0 3E-10"]
+    flop_result [list "constraint $index" "@constraint $index 9 12 1.2E-10 1.2#E-10 3E-10"]
 } -returnCodes error -match glob -result {ivhalf__dfxtp_1 tt_025C_3v30: setup of D fall, CLK slew 0.1 ns, D slew 0.1 ns: '1.2#E-10' is not a finite number*}
 
 test constraint-short {a constraint record short of a value stops the run} -body {
     set index [constraint_index setup fall 0 0]
-    flop_result [list "constraint $index" "@constraint $index 9 12 1.2E-10 1.204E-10 1 0"]
-} -returnCodes error -match glob -result {*setup of D fall, CLK slew 0.1 ns, D slew 0.1 ns: expected 7 values, found 6*}
+    flop_result [list "constraint $index" "@constraint $index 9 12 1.2E-10 1.204E-10"]
+} -returnCodes error -match glob -result {*setup of D fall, CLK slew 0.1 ns, D slew 0.1 ns: expected 5 values, found 4*}
 
 test constraint-retry-stop {a trial that ngspice stopped short and that was run again is complete} -body {
     set index [constraint_index hold rise 0 0]
@@ -818,6 +818,20 @@ test constraint-unknown-stop {a transient that ngspice stopped short with no ret
     flop_result {} $stderr
 } -returnCodes error -match glob -result {*stopped a transient at 1.99833e-09 s, which is no window's end}
 
+test trial-preset-past {a trial whose Q was 10.3 % of the supply from its old level before the clock edge stops the run} -body {
+    set index [constraint_index setup rise 0 0]
+    set plan [flop_plan]
+    set text [string map [list "@constraint $index " "@trial $index 0 1E-10 3E-09 3E-09 0.34 3.3 3.3 1\n@constraint $index "] [flop_stdout $plan]]
+    char::tables $plan [char::parse_output $plan $text ""]
+} -returnCodes error -result {ivhalf__dfxtp_1 tt_025C_3v30: setup of D rise, CLK slew 0.1 ns, D slew 0.1 ns, trial 0: Q is at 0.34 V before the clock edge, not at 0}
+
+test trial-preset-inside {a trial whose Q was 9.7 % of the supply from its old level before the clock edge passes} -body {
+    set index [constraint_index setup rise 0 0]
+    set plan [flop_plan]
+    set text [string map [list "@constraint $index " "@trial $index 0 1E-10 3E-09 3E-09 0.32 3.3 3.3 1\n@constraint $index "] [flop_stdout $plan]]
+    format %.4f [dict get [char::tables $plan [char::parse_output $plan $text ""]] constraints setup rise 0 0]
+} -result 0.1300
+
 # the greater pulse width and clock energy of the two stored levels
 
 proc pulse_case {first second} {
@@ -825,7 +839,7 @@ proc pulse_case {first second} {
     set changes {}
     foreach stored {1 0} value [list $first $second] {
         set index [constraint_index high "" 1 1 $stored]
-        dict set changes "constraint $index" "@constraint $index 9 13 [expr {$value - 4e-13}] $value 1 0 3E-10"
+        dict set changes "constraint $index" "@constraint $index 9 12 [expr {$value - 4e-13}] $value 3E-10"
     }
     dict get [flop_result $changes] constraints pulse rise 1
 }
