@@ -179,7 +179,7 @@ proc char::sequential_whole {plan} {
         rows $rows constraints $indices group -1]
 }
 
-# work of a part, in arc points: a constraint takes about as long as five
+# work of a part, in arc points: a constraint takes about as long as six
 proc char::sequential_work {plan part} {
     set work 0
     foreach tag [dict get $part tags] {
@@ -188,7 +188,7 @@ proc char::sequential_work {plan part} {
             cap {incr work [llength [dict get $plan capacitance]]}
             clock {incr work [llength [dict get $plan clock_power]]}
             clkq {incr work [expr {[llength [dict get $part rows]] * [llength [dict get $plan loads]]}]}
-            constraint {incr work [expr {5 * [llength [dict get $part constraints]]}]}
+            constraint {incr work [expr {6 * [llength [dict get $part constraints]]}]}
         }
     }
     return $work

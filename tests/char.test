@@ -894,6 +894,39 @@ test reference-off-grid {a reference delay 1.1 % off the clock-to-Q grid stops t
     flop_result [list "reference 3" "@reference 3 0 0 $point"]
 } -returnCodes error -match glob -result {*reference CLK to Q, slew 0.1 ns, load 0.004 pF: the rise delay of 0.3033 ns differs from the grid's 0.3 ns by more than 1 %}
 
+# the hold part of a small plan run in ngspice on the reference circuit
+
+proc flop_part_values {name} {
+    global work
+    set netlist [file normalize $::cases/dfxtp_1.spice]
+    set cell [char::describe_cell ivhalf__dfxtp_1 $netlist $::cases/dfxtp_1.func]
+    set plan [char::plan $cell [typical] slews {0.1 0.5} loads {0.004 0.016}]
+    set part [lsearch -inline -index 1 [lmap part [char::parts $plan] {list $part [dict get $part name]}] $name]
+    set part [lindex $part 0]
+    set models [file normalize $work/models/flop_tt.spice]
+    write_text $models [char::trimmed_models tt [list $netlist]]
+    set folder $work/flop_$name
+    file delete -force $folder
+    write_text $folder/.spiceinit "set num_threads=1\n"
+    write_text $folder/deck.sp [char::deck $plan $netlist $models $part]
+    set here [pwd]
+    cd $folder
+    set status [catch {exec ngspice -b deck.sp 2> stderr.txt} stdout]
+    cd $here
+    if {$status} {
+        error "ngspice failed: [string range $stdout end-400 end]"
+    }
+    set records [char::parse_output $plan $stdout [read_text $folder/stderr.txt] $part]
+    return [lmap index [dict get $part constraints] {
+        format %.4f [char::constraint_value $plan $index [dict get $records constraint $index]]
+    }]
+}
+
+test flop-hold-deck {the hold part of a 2 by 2 plan runs in ngspice, and every hold converges inside its bracket within 0.3 ns of the edge} -body {
+    set values [flop_part_values hold]
+    list [llength $values] [llength [lmap value $values {expr {abs($value) < 0.3 ? $value : [continue]}}]]
+} -result {8 8}
+
 # the flip-flop's Liberty read back
 
 proc flop_liberty {} {

@@ -39,6 +39,8 @@ checks/picks.py, run by tests/test_picks.py, fails when a module's adders are no
 
 Liberty for tt_025C_3v30 and ss_100C_3v00 (lib/) comes from the project's characteriser (char/), which simulates with ngspice the netlist that `signoff extract` writes from each layout, with wire resistance and capacitance (tap_1 and fill_1, which have no devices, with capacitance alone). Each arc block of a cell and corner, and the cell's leakage and capacitance runs, is a separate ngspice process, and the processes run longest first up to the core count. They load a model file that each run cuts down from the kit's combined models to the devices of the netlists, and solve with KLU, which signoff's [spice] options also name. The build prints the time of each cell and corner. Verilog models (verilog/) carry specify delays taken from the typical Liberty at the library's FO4 point, and doc/datasheets/ has one page a cell. tests/test_datasheet_pages.py renders each page to A4 with rst2pdf and the style report/datasheet.yaml, and fails one that runs onto a second page.
 
+The flip-flop dfxtp_1 is characterised by the same program, from the ff line of its function file. Its CLK to Q arcs cover the delay grid, and Q's internal energy is that of the CLK edge that switches it. Setup and hold of D and the least CLK pulse, high and low, are found at the first, middle and last slew of the grid and at its least load, by bisection in one ngspice control loop to 1 % of the value or 0.5 ps, whichever is larger. A trial works when Q crosses its delay level no more than 10 % later than with D long settled and then stays within 10 % of its new rail, which is the criterion of the kit's Liberty (violation_delay_degrade_pct 10). The value written is that of the last trial that worked, so it lies on the working side of the boundary. The capacitance of CLK and D and the energy of the CLK pin come from edges that leave Q as it is, and the leakage of each of the eight levels of CLK, D and Q from the end of a 100 ms transient, because the nodes between the off devices of a clocked inverter settle over milliseconds.
+
 ## Adder studies
 
 doc/comparison.rst, written by report/compare.tcl in the build, compares the three half adders at both corners of the specification, with the kit's sky130_fd_sc_hd__ha_1 at 1.8 V as context. In the build of this revision ivhalf__ha16_1 is the smallest, at 33.21 um² (17 sites) against 35.17 um² for ha18_1 and 37.12 um² for haxs_1. ha18_1 is the fastest from A to CO and draws the least energy per edge, at the cost of a larger input capacitance (12.6 and 13.5 fF against about 8.5 fF). report/second_sources.tcl checks the report's gate widths against a hand calculation and one delay and energy of each kind against hand-built ngspice decks.
