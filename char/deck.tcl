@@ -55,6 +55,11 @@ proc char::state_label {state} {
     return [join $terms " "]
 }
 
+# a flip-flop's plan and decks are in sequential.tcl
+proc char::sequential {plan} {
+    return [expr {[dict exists $plan kind] && [dict get $plan kind] eq "sequential"}]
+}
+
 # what the deck will run, in the order of its records
 
 proc char::plan {cell corner args} {

@@ -298,6 +298,10 @@ proc char::describe_cell {cell netlist function_file} {
         functions [dict get $function outputs] physical [dict get $function physical] ff $ff]
 }
 
+proc char::sequential_cell {cell} {
+    return [expr {[dict exists $cell ff] && [dict size [dict get $cell ff]]}]
+}
+
 proc char::output_value {cell output values} {
     return [evaluate [dict get $cell functions $output tree] $values]
 }
@@ -307,7 +311,7 @@ proc char::output_value {cell output values} {
 
 proc char::arcs {cell} {
     set arcs {}
-    if {[dict exists $cell ff] && [dict size [dict get $cell ff]]} {
+    if {[sequential_cell $cell]} {
         return {}
     }
     foreach output [dict get $cell outputs] {

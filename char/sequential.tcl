@@ -37,14 +37,6 @@ namespace eval char {
     variable pulse_reach 1e-9
 }
 
-proc char::sequential {plan} {
-    return [expr {[dict exists $plan kind] && [dict get $plan kind] eq "sequential"}]
-}
-
-proc char::sequential_cell {cell} {
-    return [expr {[dict exists $cell ff] && [dict size [dict get $cell ff]]}]
-}
-
 # the constraint grid: the first, middle and last slew of the delay grid
 proc char::constraint_rows {slews} {
     set count [llength $slews]
