@@ -9,7 +9,7 @@ TARGETS += $(BLOCK)/final.gds $(BLOCK)/timing.rpt
 
 block: $(BLOCK)/final.gds
 
-$(BLOCK)/final.odb $(BLOCK)/final.def $(BLOCK)/final.v &: block/flow.tcl block/ivhalf_block.v modules/ivhalf_fa38.v modules/ivhalf_cmp42.v \
+$(BLOCK)/final.odb $(BLOCK)/final.def $(BLOCK)/final.v &: block/flow.tcl block/ivhalf_block.v modules/ivhalf_fa38.v modules/ivhalf_cmp42.v $(COUNTER) \
 		lef/ivhalf_site.lef $(LEFS) \
 		build/lib/ivhalf__tt_025C_3v30.lib
 	mkdir -p $(BLOCK)

@@ -13,6 +13,7 @@ foreach lef [lsort [glob build/lef/ivhalf__*.lef]] {
 read_liberty $liberty
 read_verilog modules/ivhalf_fa38.v
 read_verilog modules/ivhalf_cmp42.v
+read_verilog build/synth/counter.v
 read_verilog block/ivhalf_block.v
 link_design ivhalf_block
 
@@ -20,8 +21,8 @@ link_design ivhalf_block
 # the core starts on the 0.48 um site grid and one row above the die edge
 # (11 met1 pitches), so track offsets taken from the die origin hold in every row
 initialize_floorplan -site ivhalf_site \
-    -die_area {0 0 61.44 65.12} \
-    -core_area {1.92 4.07 59.52 61.05}
+    -die_area {0 0 80.64 81.40} \
+    -core_area {1.92 4.07 78.72 77.33}
 
 make_tracks li1  -x_offset 0.24 -x_pitch 0.48 -y_offset 0.185 -y_pitch 0.37
 make_tracks met1 -x_offset 0.24 -x_pitch 0.48 -y_offset 0.185 -y_pitch 0.37

@@ -1,5 +1,5 @@
-module ivhalf_block (VPWR, VGND, x, a, b, cin, term0, term1, term2, term3,
-  incremented, overflow, eq, ne, sum, cout, column_sum);
+module ivhalf_block (VPWR, VGND, x, a, b, cin, term0, term1, term2, term3, clk, enable, clear,
+  incremented, overflow, eq, ne, sum, cout, column_sum, count);
   inout VPWR, VGND;
   input [7:0] x;
   input [3:0] a, b;
@@ -10,6 +10,8 @@ module ivhalf_block (VPWR, VGND, x, a, b, cin, term0, term1, term2, term3,
   output [3:0] sum;
   output cout;
   output [5:0] column_sum;
+  input clk, enable, clear;
+  output [7:0] count;
   wire [8:0] carry;
   wire [7:0] s;
   wire [3:0] same;
@@ -19,6 +21,8 @@ module ivhalf_block (VPWR, VGND, x, a, b, cin, term0, term1, term2, term3,
   wire [3:0] column_s, column_c, column_co;
   wire [4:1] finish_carry;
   wire [5:1] column_total;
+  wire clock;
+  wire [7:0] counted;
 
   // carry in
   ivhalf__conb_1 u_tie (.VGND(VGND), .VNB(VGND), .VPB(VPWR), .VPWR(VPWR), .HI(carry[0]), .LO(low));
@@ -61,6 +65,10 @@ module ivhalf_block (VPWR, VGND, x, a, b, cin, term0, term1, term2, term3,
   ivhalf__fa28_1 u_finish3 (.A(column_s[3]), .B(column_c[2]), .CI(finish_carry[2]), .VGND(VGND), .VNB(VGND), .VPB(VPWR), .VPWR(VPWR), .S(column_total[3]), .CO(finish_carry[3]));
   ivhalf__fa28_1 u_finish4 (.A(column_c[3]), .B(column_co[3]), .CI(finish_carry[3]), .VGND(VGND), .VNB(VGND), .VPB(VPWR), .VPWR(VPWR), .S(column_total[4]), .CO(column_total[5]));
 
+  // counter, synthesized onto the library, on the clock input through buf_2
+  ivhalf__buf_2 u_clock (.A(clk), .VGND(VGND), .VNB(VGND), .VPB(VPWR), .VPWR(VPWR), .X(clock));
+  ivhalf_counter u_counter (.clk(clock), .enable(enable), .clear(clear), .count(counted));
+
   // output buffers
   ivhalf__buf_2 u_inc0 (.A(s[0]), .VGND(VGND), .VNB(VGND), .VPB(VPWR), .VPWR(VPWR), .X(incremented[0]));
   ivhalf__buf_2 u_inc1 (.A(s[1]), .VGND(VGND), .VNB(VGND), .VPB(VPWR), .VPWR(VPWR), .X(incremented[1]));
@@ -83,4 +91,12 @@ module ivhalf_block (VPWR, VGND, x, a, b, cin, term0, term1, term2, term3,
   ivhalf__buf_2 u_column_sum3 (.A(column_total[3]), .VGND(VGND), .VNB(VGND), .VPB(VPWR), .VPWR(VPWR), .X(column_sum[3]));
   ivhalf__buf_2 u_column_sum4 (.A(column_total[4]), .VGND(VGND), .VNB(VGND), .VPB(VPWR), .VPWR(VPWR), .X(column_sum[4]));
   ivhalf__buf_2 u_column_sum5 (.A(column_total[5]), .VGND(VGND), .VNB(VGND), .VPB(VPWR), .VPWR(VPWR), .X(column_sum[5]));
+  ivhalf__buf_2 u_count0 (.A(counted[0]), .VGND(VGND), .VNB(VGND), .VPB(VPWR), .VPWR(VPWR), .X(count[0]));
+  ivhalf__buf_2 u_count1 (.A(counted[1]), .VGND(VGND), .VNB(VGND), .VPB(VPWR), .VPWR(VPWR), .X(count[1]));
+  ivhalf__buf_2 u_count2 (.A(counted[2]), .VGND(VGND), .VNB(VGND), .VPB(VPWR), .VPWR(VPWR), .X(count[2]));
+  ivhalf__buf_2 u_count3 (.A(counted[3]), .VGND(VGND), .VNB(VGND), .VPB(VPWR), .VPWR(VPWR), .X(count[3]));
+  ivhalf__buf_2 u_count4 (.A(counted[4]), .VGND(VGND), .VNB(VGND), .VPB(VPWR), .VPWR(VPWR), .X(count[4]));
+  ivhalf__buf_2 u_count5 (.A(counted[5]), .VGND(VGND), .VNB(VGND), .VPB(VPWR), .VPWR(VPWR), .X(count[5]));
+  ivhalf__buf_2 u_count6 (.A(counted[6]), .VGND(VGND), .VNB(VGND), .VPB(VPWR), .VPWR(VPWR), .X(count[6]));
+  ivhalf__buf_2 u_count7 (.A(counted[7]), .VGND(VGND), .VNB(VGND), .VPB(VPWR), .VPWR(VPWR), .X(count[7]));
 endmodule

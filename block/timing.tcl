@@ -27,6 +27,13 @@ set_input_transition 0.2 [all_inputs]
 set_load 0.016 [all_outputs]
 set_max_delay $bound -from [all_inputs] -to [get_ports $bounded]
 
+# the counter's clock; enable and clear arrive with the clock edge, and count is
+# taken by a register of the same clock outside
+set period 10.0
+create_clock -name clk -period $period [get_ports clk]
+set_input_delay 0 -clock clk [get_ports {enable clear}]
+set_output_delay 0 -clock clk [get_ports count*]
+
 report_checks -path_delay max -fields {slew cap input_pins} -digits 3 -unconstrained
 
 # worst path of each part, then of the bounded parts together
@@ -55,7 +62,12 @@ foreach {part outputs} {incrementer {incremented* overflow} equality {eq ne} add
 }
 worst_path [find_timing_paths -path_delay max -sort_by_slack -unconstrained -to [get_ports column_sum*]] \
     " of the column"
+set counter_slack [worst_path [find_timing_paths -path_delay max -sort_by_slack -to [all_registers -data_pins]] \
+    " into the counter's registers, clock period $period ns,"]
 set slack [worst_path [find_timing_paths -path_delay max -sort_by_slack -to [get_ports $bounded]] ""]
 if {$slack eq "" || $slack < 0} {
     error "the worst bounded path misses its $bound ns bound"
+}
+if {$counter_slack eq "" || $counter_slack < 0} {
+    error "the counter misses its $period ns clock period"
 }

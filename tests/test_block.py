@@ -13,12 +13,16 @@ from harness import failures, guarded, report, run_program  # noqa: E402
 WORK = Path("build/tests/block")
 BENCH = "tests/cases/block/block_tb.v"
 MODULES = ["modules/ivhalf_fa38.v", "modules/ivhalf_cmp42.v"]
+COUNTER = "block/counter.v"
 VECTORS = 256 + 16 * 16 * 2 + 2 + 2000
 RESULT = re.compile(r"^block: (\d+) vectors, (\d+) errors$")
 FULL_ADDER_BENCH = "tests/cases/block/fa38_tb.v"
 FULL_ADDER_RESULT = re.compile(r"^fa38: (\d+) vectors, (\d+) errors$")
 COMPRESSOR_BENCH = "tests/cases/block/cmp42_tb.v"
 COMPRESSOR_RESULT = re.compile(r"^cmp42: (\d+) vectors, (\d+) errors$")
+COUNTER_BENCH = "tests/cases/block/counter_tb.v"
+COUNTER_RESULT = re.compile(r"^counter: (\d+) clocks, (\d+) errors, (\d+) wraps, (\d+) held, (\d+) cleared$")
+COUNTER_CLOCKS = 300
 
 
 def simulate(name, sources, bench=BENCH, result=RESULT):
@@ -47,6 +51,19 @@ def expect_function(name, sources, correct, bench=BENCH, result=RESULT, count=VE
             report(name, vectors == count and errors > 0, log[-10:])
 
 
+def expect_counter(name, sources, correct):
+    """The counter bench must see 300 clocks with a wrap, an enable low and a clear."""
+    with guarded(name):
+        vectors, errors, log = simulate(name, sources, COUNTER_BENCH, COUNTER_RESULT)
+        if vectors is None:
+            report(name, False, log)
+            return
+        line = next(match for match in map(COUNTER_RESULT.match, log) if match)
+        wraps, held, cleared = (int(value) for value in line.groups()[2:])
+        exercised = vectors == COUNTER_CLOCKS and wraps >= 1 and held >= 1 and cleared >= 1
+        report(name, exercised and (errors == 0) == correct, log[-10:])
+
+
 def mutated(source, target, old, new):
     text = Path(source).read_text()
     if old not in text:
@@ -59,8 +76,24 @@ def main():
     WORK.mkdir(parents=True, exist_ok=True)
     expect_function("fa38_adds_every_vector", MODULES[:1], True, FULL_ADDER_BENCH, FULL_ADDER_RESULT, 8)
     expect_function("cmp42_compresses_every_vector", MODULES[1:], True, COMPRESSOR_BENCH, COMPRESSOR_RESULT, 32)
-    expect_function("block_source_increments_adds_and_compares", ["block/ivhalf_block.v", *MODULES], True)
+    expect_function("block_source_increments_adds_and_compares", ["block/ivhalf_block.v", *MODULES, COUNTER], True)
     expect_function("block_routed_increments_adds_and_compares", ["build/block/final.v"], True)
+    expect_counter("counter_source_counts", ["block/ivhalf_block.v", *MODULES, COUNTER], True)
+    expect_counter("counter_routed_counts", ["build/block/final.v"], True)
+
+    # the counter bench must see an enable that is ignored and a clear that loses to enable
+    cases = [
+        ("counter_enable_ignored_fails", "else if (enable)", "else if (1'b1)"),
+        ("counter_clear_after_enable_fails", "if (clear)\n            count <= 8'd0;\n        else if (enable)\n            count <= count + 1;",
+         "if (enable)\n            count <= count + 1;\n        else if (clear)\n            count <= 8'd0;"),
+    ]
+    for name, old, new in cases:
+        with guarded(name):
+            target = mutated(COUNTER, WORK / f"{name}.v", old, new)
+            if target is None:
+                report(name, False, [f"{COUNTER} has no {old!r}"])
+                continue
+            expect_counter(name, ["block/ivhalf_block.v", *MODULES, target], False)
 
     # the benches must see a wrong carry, a wrong equality and a wrong sum
     cases = [
@@ -77,7 +110,7 @@ def main():
             if target is None:
                 report(name, False, [f"block/ivhalf_block.v has no {old}"])
                 continue
-            expect_function(name, [target, *MODULES], False)
+            expect_function(name, [target, *MODULES, COUNTER], False)
     name = "fa38_second_carry_dropped_fails"
     with guarded(name):
         target = mutated(MODULES[0], WORK / f"{name}.v", ".B(carry_ci)", ".B(carry_ab)")
