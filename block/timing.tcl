@@ -63,7 +63,7 @@ foreach {part outputs} {incrementer {incremented* overflow} equality {eq ne} add
 worst_path [find_timing_paths -path_delay max -sort_by_slack -unconstrained -to [get_ports column_sum*]] \
     " of the column"
 set counter_slack [worst_path [find_timing_paths -path_delay max -sort_by_slack -to [all_registers -data_pins]] \
-    " into the counter's registers, clock period $period ns,"]
+    " of the counter at a $period ns clock"]
 set slack [worst_path [find_timing_paths -path_delay max -sort_by_slack -to [get_ports $bounded]] ""]
 if {$slack eq "" || $slack < 0} {
     error "the worst bounded path misses its $bound ns bound"
