@@ -6,6 +6,8 @@ SYNTH_LIBERTY := build/lib/ivhalf__tt_025C_3v30.lib
 YOSYS := yosys -Q -T -q
 COUNTER := build/synth/counter.v
 
+TARGETS += $(COUNTER)
+
 # the chain takes the half adder that the comparison report picks
 .PHONY: counter
 counter: $(COUNTER)

@@ -142,10 +142,9 @@ def simulate(name, netlist):
     """Counter clocks, errors and wraps of the netlist against the RTL."""
     renamed = WORK / f"{name}_renamed.v"
     renamed.write_text(Path(netlist).read_text().replace("module ivhalf_counter(", "module ivhalf_counter_netlist(", 1))
-    models = [path for path in sorted(glob.glob("build/verilog/ivhalf__*.v"))]
+    models = sorted(glob.glob("build/verilog/ivhalf__*.v"))
     binary = WORK / f"{name}.vvp"
-    status, lines = run_program(["iverilog", "-g2012", "-o", binary, CASES / "counter_tb.v", COUNTER, renamed,
-                                 CASES / "ivhalf__dfxtp_1.v", *models])
+    status, lines = run_program(["iverilog", "-g2012", "-o", binary, CASES / "counter_tb.v", COUNTER, renamed, *models])
     expect(status == 0, ["iverilog failed"] + lines)
     status, lines = run_program(["vvp", "-n", binary])
     results = [match for match in map(RESULT.match, lines) if match]

@@ -25,7 +25,7 @@ Ports follow the kit's order: inputs, then VGND VNB VPB VPWR, then outputs. The 
 
 fa28_1's width is set by its single diffusion break: CO, S, CO' and one inner node each join an odd number of devices, so no gate order shares diffusion along the whole row.
 
-dfxtp_1 keeps its four feedback devices of each latch at W = 0.42 um, at the bottom of the nfet row and the top of the pfet row, and every other device at the unit sizes. Its rows take one diffusion break, between the clock inverters and the slave's inverter, and the nfet and pfet loops of each latch run in opposite directions, so that each transmission gate shares its column with a feedback device of the same clock. Four columns carry different signals in their two rows, with the poly split between the rows and the narrow device's half contacted under the nfets or inside the pfet row. The clocks and the latch nodes run on met1 between 0.81 and 2.89 um, which the LEF gives as an obstruction, while CLK, D and Q lie under the nfets and are reached on the met1 track at 0.555 um. The width is set by the break and the diffusion steps beside the narrow devices.
+dfxtp_1 keeps its four feedback devices of each latch at W = 0.42 um, at the bottom of the nfet row and the top of the pfet row, and every other device at the unit sizes. Its rows take one diffusion break, between the clock inverters and the slave's inverter, and the nfet and pfet loops of each latch run in opposite directions, so that each transmission gate shares its column with a feedback device of the same clock. Four columns carry different signals in their two rows, with the poly split between the rows and the narrow device's half contacted under the nfets or inside the pfet row. The clocks and the latch nodes run on met1 between 0.81 and 2.89 um, which the LEF gives as an obstruction, while CLK, D and Q lie under the nfets and are reached on the met1 track at 0.555 um. The width is set by the break and the diffusion steps beside the narrow devices. At the library's FO4 point its CLK to Q delay is 624 ps rising and 661 ps falling at tt_025C_3v30, and 859 and 914 ps at ss_100C_3v00, with a setup of at most 157 ps and 232 ps (doc/datasheets/ivhalf__dfxtp_1.rst, in the build of this revision).
 
 ## Modules
 
@@ -40,7 +40,7 @@ checks/picks.py, run by tests/test_picks.py, fails when a module's adders are no
 
 ## Views
 
-Liberty for tt_025C_3v30 and ss_100C_3v00 (lib/) comes from the project's characteriser (char/), which simulates with ngspice the netlist that `signoff extract` writes from each layout, with wire resistance and capacitance (tap_1 and fill_1, which have no devices, with capacitance alone). Each arc block of a cell and corner, and the cell's leakage and capacitance runs, is a separate ngspice process, and the processes run longest first up to the core count. They load a model file that each run cuts down from the kit's combined models to the devices of the netlists, and solve with KLU, which signoff's [spice] options also name. The build prints the time of each cell and corner. Verilog models (verilog/) carry specify delays taken from the typical Liberty at the library's FO4 point, and doc/datasheets/ has one page a cell. tests/test_datasheet_pages.py renders each page to A4 with rst2pdf and the style report/datasheet.yaml, and fails one that runs onto a second page.
+Liberty for tt_025C_3v30 and ss_100C_3v00 (lib/) comes from the project's characteriser (char/), which simulates with ngspice the netlist that `signoff extract` writes from each layout, with wire resistance and capacitance (tap_1 and fill_1, which have no devices, with capacitance alone). Each arc block of a cell and corner, and the cell's leakage and capacitance runs, is a separate ngspice process, and the processes run longest first up to the core count. They load a model file that each run cuts down from the kit's combined models to the devices of the netlists, and solve with KLU, which signoff's [spice] options also name. The build prints the time of each cell and corner. Verilog models (verilog/) carry specify delays taken from the typical Liberty at the library's FO4 point, and doc/datasheets/ has one page a cell. dfxtp_1's model holds the flip-flop as a user-defined primitive with a notifier, with $setuphold and $width from the Liberty's constraint tables at the FO4 slew. Yosys cannot read a primitive, so under the SYNTHESIS macro the model gives it an always block instead. tests/test_datasheet_pages.py renders each page to A4 with rst2pdf and the style report/datasheet.yaml, and fails one that runs onto a second page.
 
 The flip-flop dfxtp_1 is characterised by the same program, from the ff line of its function file. Its CLK to Q arcs cover the delay grid, and Q's internal energy is that of the CLK edge that switches it. Setup and hold of D and the least CLK pulse, high and low, are found at the first, middle and last slew of the grid and at its least load, by bisection in one ngspice control loop to 1 % of the value or 0.5 ps, whichever is larger. A trial works when Q crosses its delay level no more than 10 % later than with D long settled and then stays within 10 % of its new rail, which is the criterion of the kit's Liberty (violation_delay_degrade_pct 10). The value written is that of the last trial that worked, so it lies on the working side of the boundary. The capacitance of CLK and D and the energy of the CLK pin come from edges that leave Q as it is, and the leakage of each of the eight levels of CLK, D and Q from the end of a 100 ms transient, because the nodes between the off devices of a clocked inverter settle over milliseconds.
 
@@ -52,7 +52,7 @@ The same report compares the two full adders, with the kit's sky130_fd_sc_hd__fa
 
 ## Block
 
-block/ivhalf_block.v holds four parts, with buf_2 on every output:
+block/ivhalf_block.v holds five parts, with buf_2 on every output:
 
 | part | cells | outputs |
 |---|---|---|
@@ -60,14 +60,15 @@ block/ivhalf_block.v holds four parts, with buf_2 on every output:
 | 4-bit equality of a and b | four xnor2_1, two nand2_1 and a nor2_1, with inv_1 giving the not-equal output | eq, ne |
 | 4-bit ripple-carry adder of a, b and cin | stages alternating fa28_1 and ivhalf_fa38 | sum[3:0], cout |
 | sum of four 4-bit numbers term0 to term3 | a column of four ivhalf_cmp42 with its carries chained from bit 0 to bit 3, finished by a ripple of fa28_1 | column_sum[5:0] |
+| 8-bit counter with enable and synchronous clear | block/counter.v, synthesized by synth/synth.tcl in the build: eight dfxtp_1, the increment as a chain of inv_1 and seven ha16_1, and abc's logic for enable and clear, on the clock input clk through buf_2 | count[7:0] |
 
-block/flow.tcl places and routes it with OpenROAD on 14 rows of ivhalf_site (61.44 by 65.12 um, 58 logic cells, 92 tap_1 and 791 fill_1), and Magic streams it. The flow keeps taps 7 um apart unless the widest row cell would not fit between two of them, and checks/taps.py (tests/test_taps.py) holds every row cell to the flow's tap gap and every device of the routed block to within 15 um of a tap. block/timing.tcl times the routed block with OpenSTA at ss_100C_3v00 and prints the worst path of each part. The incrementer, the equality check and the adder keep a bound of 5.0 ns from input to output (worst x[0] to incremented[7], 4.766 ns in the build of this revision). The column has no bound: its worst path, term2[1] to column_sum[4], takes 7.073 ns, and stands as an open item in signoff/pending. tests/test_block.py simulates the routed netlist in Icarus through every increment, every a, b and carry in, and 2,000 seeded vectors of the column with all-zero and all-one inputs.
+block/flow.tcl places and routes it with OpenROAD on 18 rows of ivhalf_site (80.64 by 81.40 um, 116 logic cells, 138 tap_1 and 1,397 fill_1), and Magic streams it. The flow keeps taps 7 um apart unless the widest row cell would not fit between two of them, and checks/taps.py (tests/test_taps.py) holds every row cell to the flow's tap gap and every device of the routed block to within 15 um of a tap. block/timing.tcl times the routed block with OpenSTA at ss_100C_3v00 and prints the worst path of each part. The incrementer, the equality check and the adder keep a bound of 5.0 ns from input to output (worst x[0] to incremented[7], 4.658 ns in the build of this revision). The column has no bound: its worst path, term2[1] to column_sum[4], takes 6.999 ns, and stands as an open item in signoff/pending. The counter is timed at a 10 ns clock, with enable and clear arriving at the clock edge, and its worst setup path runs from the Q of bit 0 through the half-adder chain to the D of bit 7 in 5.442 ns, a slack of 4.260 ns. tests/test_block.py simulates the routed netlist in Icarus through every increment, every a, b and carry in, 2,000 seeded vectors of the column with all-zero and all-one inputs, and 300 clocks of the counter that include a wrap, 20 clocks with enable low and a clear with enable high.
 
 ## Synthesis
 
 synth/synth.tcl maps RTL onto the library with Yosys and the typical Liberty, and is run as `yosys -c synth/synth.tcl -- -rtl FILE -top MODULE`, with its other options after the `--`. Flip-flops are mapped by dfflibmap and the rest of the logic by abc, constants become conb_1, and an output that carries an input or another output is given its own buf_2. abc skips cells with two outputs, so an increment by one is mapped by the script itself (synth/increment.v) onto a chain of the half adder that the half-adder study picks, read from the comparison report through checks/picks.py, with inv_1 as its first stage. `-half-adder` names another half adder, or `none` to leave the increment to abc. tap_1 and fill_1 are passed to dfflibmap and abc as dont_use, and the script stops if either, or any cell that is not a library cell, remains in the netlist. It writes a flat netlist and a `stat -liberty` summary beside it.
 
-block/counter.v is the 8-bit counter with enable and synchronous clear (clear wins) that the block will hold. `make counter` synthesizes it into build/synth/counter.v. It needs ivhalf__dfxtp_1 in the Liberty, and until then tests/test_synth.py synthesizes it with a stand-in library (tests/cases/synth/) and simulates the netlist in Icarus against the RTL through 300 clocks with a wrap, an enable low and a clear.
+block/counter.v is the block's 8-bit counter with enable and synchronous clear (clear wins), and `make counter` synthesizes it into build/synth/counter.v. tests/test_synth.py tries the script on a stand-in library of its own (tests/cases/synth/) and simulates that netlist in Icarus against the RTL through 300 clocks with a wrap, an enable low and a clear, while tests/test_block.py runs the counter of the routed block.
 
 The comparison report's incrementer table sets 8- and 16-bit incrementers (y = x + 1 with an overflow output) mapped as a chain of each half adder against abc's own mapping of the same RTL, with OpenSTA's worst path at both corners. In the build of this revision the ha16_1 chain is the smallest at both widths, 238.34 um² in 8 cells at 8 bits against 285.23 um² in 24 cells from abc, while abc's netlist is about 8 % faster (2365 against 2572 ps at tt_025C_3v30). report/second_sources.tcl holds the 8-bit ha16_1 chain's worst path to a transistor-level deck of its extracted cells.
 
