@@ -494,7 +494,6 @@ proc second::incrementer_value {output levels width} {
 }
 
 proc second::incrementer_plan {timing_path liberty module_path setup} {
-    variable stage_tolerance
     set timing [report::read_timing $timing_path]
     set module [report::read_module $module_path [dict get $timing module]]
     set slowest {}
@@ -516,7 +515,6 @@ proc second::incrementer_plan {timing_path liberty module_path setup} {
         set cell [dict get $stage cell]
         set input [dict get $stage input]
         set out [dict get $stage output]
-        set rising [expr {[dict get $stage input_edge] eq "rise"}]
         set edge [dict get $stage output_edge]
         if {$cell eq [dict get $setup inverter]} {
             if {$input ne "A" || $out ne "Y" || $edge eq [dict get $stage input_edge]} {
@@ -526,36 +524,14 @@ proc second::incrementer_plan {timing_path liberty module_path setup} {
         }
         set view [report::half_adder $library $liberty $cell {S S CO CO}]
         set other [expr {$input eq "A" ? "B" : "A"}]
-        set slew [expr {[dict get $stage slew] * 1000 / [dict get $units time]}]
-        set load [expr {[dict get $stage load] * 1000 / [dict get $units capacitance]}]
-        set best {}
-        foreach level {0 1} {
-            set before [expr {$out eq "S" ? !$rising ^ $level : !$rising & $level}]
-            set after [expr {$out eq "S" ? $rising ^ $level : $rising & $level}]
-            if {$before == $after || ($after ? "rise" : "fall") ne $edge} {
-                continue
-            }
-            set where "$liberty: $cell/$out"
-            set group [report::state_group [dict get $view pins $out] timing $input [dict create $other $level] $where]
-            set table [report::one_group $group cell_$edge "$where timing from $input"]
-            set delay [report::lookup $table $slew $load "$where cell_$edge from $input"]
-            if {$best eq "" || $delay > [dict get $best delay]} {
-                set best [dict create level $level delay $delay]
-            }
-        }
-        if {$best eq ""} {
-            error "$timing_path: no level of $name/$other gives $input [dict get $stage input_edge] to $out $edge"
-        }
-        set reported [expr {[dict get $stage delay] * 1000 / [dict get $units time]}]
-        if {![within [dict get $best delay] $reported $stage_tolerance]} {
-            error "$timing_path: $name takes [dict get $stage delay] ns from $input to $out, and its slowest\
-side state in $liberty gives [format %.4f [expr {[dict get $best delay] * [dict get $units time] / 1000}]] ns"
-        }
+        set sides [list [dict create $other 0] [dict create $other 1]]
+        set side [slowest_side $timing_path $liberty $units $view $stage $sides second::half_adder_value \
+            "no level of $name/$other"]
         set net [dict get $nets $name $other]
         if {![regexp {^x\[[0-9]+\]$} $net] || $net eq $start} {
             error "$timing_path: the side input $name/$other is the net $net, which the deck cannot hold"
         }
-        dict set levels $net [dict get $best level]
+        dict set levels $net [dict get $side $other]
     }
     for {set bit 0} {$bit < [dict get $setup width]} {incr bit} {
         if {"x\[$bit\]" ne $start && ![dict exists $levels "x\[$bit\]"]} {
@@ -736,6 +712,55 @@ proc second::stages {path} {
     return $stages
 }
 
+# the side state, of those given, whose Liberty group is slowest for the stage's edges,
+# which must lie within the stage tolerance of the delay that OpenSTA took
+
+proc second::slowest_side {timing_path liberty units view stage sides value missing} {
+    variable stage_tolerance
+    set name [dict get $stage instance]
+    set cell [dict get $stage cell]
+    set input [dict get $stage input]
+    set out [dict get $stage output]
+    set rising [expr {[dict get $stage input_edge] eq "rise"}]
+    set edge [dict get $stage output_edge]
+    set slew [expr {[dict get $stage slew] * 1000 / [dict get $units time]}]
+    set load [expr {[dict get $stage load] * 1000 / [dict get $units capacitance]}]
+    set best {}
+    foreach side $sides {
+        set before [{*}$value $out [dict merge $side [dict create $input [expr {!$rising}]]]]
+        set after [{*}$value $out [dict merge $side [dict create $input $rising]]]
+        if {$before == $after || ($after ? "rise" : "fall") ne $edge} {
+            continue
+        }
+        set where "$liberty: $cell/$out"
+        set group [report::state_group [dict get $view pins $out] timing $input $side $where]
+        set table [report::one_group $group cell_$edge "$where timing from $input"]
+        set delay [report::lookup $table $slew $load "$where cell_$edge from $input"]
+        if {$best eq "" || $delay > [dict get $best delay]} {
+            set best [dict create side $side delay $delay]
+        }
+    }
+    if {$best eq ""} {
+        error "$timing_path: $missing gives $input [dict get $stage input_edge] to $out $edge"
+    }
+    set reported [expr {[dict get $stage delay] * 1000 / [dict get $units time]}]
+    if {![within [dict get $best delay] $reported $stage_tolerance]} {
+        error "$timing_path: $name takes [dict get $stage delay] ns from $input to $out, and its slowest\
+side state in $liberty gives [format %.4f [expr {[dict get $best delay] * [dict get $units time] / 1000}]] ns"
+    }
+    return [dict get $best side]
+}
+
+proc second::half_adder_value {output values} {
+    set a [dict get $values A]
+    set b [dict get $values B]
+    switch -- $output {
+        S {return [expr {$a ^ $b}]}
+        CO {return [expr {$a & $b}]}
+    }
+    error "a half adder has no output $output"
+}
+
 # the levels of a module's nets, its instances being full adders on A B CI S CO
 
 proc second::module_levels {module inputs} {
@@ -775,7 +800,6 @@ proc second::module_levels {module inputs} {
 
 proc second::compressor_plan {timing_path liberty module_path output} {
     variable compressor_inputs
-    variable stage_tolerance
     set timing [report::read_timing $timing_path]
     set module [report::read_module $module_path [dict get $timing module]]
     set slowest {}
@@ -798,36 +822,10 @@ proc second::compressor_plan {timing_path liberty module_path output} {
         set name [dict get $stage instance]
         set cell [dict get $stage cell]
         set view [report::full_adder_view $library $liberty $cell {A A B B CI CI S S CO CO}]
-        set input [dict get $stage input]
-        set out [dict get $stage output]
-        set rising [expr {[dict get $stage input_edge] eq "rise"}]
-        set edge [dict get $stage output_edge]
-        set slew [expr {[dict get $stage slew] * 1000 / [dict get $units time]}]
-        set load [expr {[dict get $stage load] * 1000 / [dict get $units capacitance]}]
-        set best {}
-        foreach side [char::states [lsearch -all -inline -not -exact {A B CI} $input]] {
-            set before [report::full_adder_value $out [dict merge $side [dict create $input [expr {!$rising}]]]]
-            set after [report::full_adder_value $out [dict merge $side [dict create $input $rising]]]
-            if {$before == $after || ($after ? "rise" : "fall") ne $edge} {
-                continue
-            }
-            set where "$liberty: $cell/$out"
-            set group [report::state_group [dict get $view pins $out] timing $input $side $where]
-            set table [report::one_group $group cell_$edge "$where timing from $input"]
-            set delay [report::lookup $table $slew $load "$where cell_$edge from $input"]
-            if {$best eq "" || $delay > [dict get $best delay]} {
-                set best [dict create side $side delay $delay]
-            }
-        }
-        if {$best eq ""} {
-            error "$timing_path: no side state of $name gives $input [dict get $stage input_edge] to $out $edge"
-        }
-        set reported [expr {[dict get $stage delay] * 1000 / [dict get $units time]}]
-        if {![within [dict get $best delay] $reported $stage_tolerance]} {
-            error "$timing_path: $name takes [dict get $stage delay] ns from $input to $out, and its slowest\
-side state in $liberty gives [format %.4f [expr {[dict get $best delay] * [dict get $units time] / 1000}]] ns"
-        }
-        dict for {pin level} [dict get $best side] {
+        set sides [char::states [lsearch -all -inline -not -exact {A B CI} [dict get $stage input]]]
+        set side [slowest_side $timing_path $liberty $units $view $stage $sides report::full_adder_value \
+            "no side state of $name"]
+        dict for {pin level} $side {
             set net [dict get $nets $name $pin]
             if {$net ni $compressor_inputs || $net eq [dict get $slowest start]} {
                 error "$timing_path: the side input $name/$pin is the net $net, which the deck cannot hold"
