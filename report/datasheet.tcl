@@ -665,6 +665,40 @@ proc datasheet::flip_flop_arc {group output clock where} {
     return $arc
 }
 
+# the parts that the pages of flip-flops and of combinational cells share
+
+proc datasheet::page_head {cell} {
+    return [list ".. written by report/datasheet.tcl from the function file, LEF, extracted netlist and Liberty of $cell,\
+and the sign-off configuration" "" $cell [string repeat = [string length $cell]] ""]
+}
+
+proc datasheet::capacitance_text {capacitance} {
+    return [format "%.3f (%.3f-%.3f)" [dict get $capacitance value] [dict get $capacitance low] [dict get $capacitance high]]
+}
+
+proc datasheet::size_table {size} {
+    return [sheet_table {{width (um)} {height (um)} {area (um2)} devices {gate width (um)}} \
+        [list [list [format %.2f [dict get $size width]] [format %.2f [dict get $size height]] \
+            [format %.3f [dict get $size area]] [dict get $size devices] [format %.2f [dict get $size gate]]]]]
+}
+
+proc datasheet::point_table {corners} {
+    return [sheet_table {corner {VDD (V)} {load (fF)} {input slew (ps)}} [lmap corner $corners {
+        set point [dict get $corner point]
+        set units [dict get $corner units]
+        list [dict get $corner name] [format %.2f [dict get $corner vdd]] \
+            [format %.3f [expr {[dict get $point load] * [dict get $units capacitance]}]] \
+            [format %.2f [expr {[dict get $point slew] * [dict get $units time]}]]
+    }]]
+}
+
+proc datasheet::leakage_table {leakage} {
+    return [sheet_table {corner {cell_leakage_power (pW)} {range over states (pW)}} [lmap row $leakage {
+        list [dict get $row corner] [significant [dict get $row total]] \
+            "[significant [dict get $row low]]-[significant [dict get $row high]]"
+    }]]
+}
+
 proc datasheet::flip_flop_page {data corners} {
     variable structures
     set cell [dict get $data cell]
@@ -674,13 +708,7 @@ proc datasheet::flip_flop_page {data corners} {
     set state [dict get $description state]
     set names [lmap corner $corners {dict get $corner name}]
 
-    set out {}
-    lappend out ".. written by report/datasheet.tcl from the function file, LEF, extracted netlist and Liberty of $cell,\
-and the sign-off configuration"
-    lappend out ""
-    lappend out $cell
-    lappend out [string repeat = [string length $cell]]
-    lappend out ""
+    set out [page_head $cell]
     set functions [lmap {output sense} [dict get $description outputs] {
         literal "$output = [expr {$sense eq "positive" ? "" : "!"}]$input"
     }]
@@ -700,9 +728,7 @@ Its stored state is $state in the Liberty."
         if {[dict exists $entry capacitance]} {
             set line [list $port input [expr {$port eq $clock ? "clock, rising edge" : "data"}]]
             foreach name $names {
-                set capacitance [dict get $entry capacitance $name]
-                lappend line [format "%.3f (%.3f-%.3f)" [dict get $capacitance value] \
-                    [dict get $capacitance low] [dict get $capacitance high]]
+                lappend line [capacitance_text [dict get $entry capacitance $name]]
             }
         } elseif {[dict exists $entry role]} {
             set line [list $port supply [dict get $entry role]]
@@ -722,10 +748,7 @@ Its stored state is $state in the Liberty."
 
     lappend out [report::section Size]
     lappend out ""
-    set size [dict get $data size]
-    lappend out [sheet_table {{width (um)} {height (um)} {area (um2)} devices {gate width (um)}} \
-        [list [list [format %.2f [dict get $size width]] [format %.2f [dict get $size height]] \
-            [format %.3f [dict get $size area]] [dict get $size devices] [format %.2f [dict get $size gate]]]]]
+    lappend out [size_table [dict get $data size]]
     lappend out ""
 
     lappend out [report::section "Operating point"]
@@ -734,13 +757,7 @@ Its stored state is $state in the Liberty."
 and that inverter's own output slew into it, by interpolation in the Liberty's tables.\
 Setup, hold and pulse width take that slew on both $clock and $input."
     lappend out ""
-    lappend out [sheet_table {corner {VDD (V)} {load (fF)} {input slew (ps)}} [lmap corner $corners {
-        set point [dict get $corner point]
-        set units [dict get $corner units]
-        list [dict get $corner name] [format %.2f [dict get $corner vdd]] \
-            [format %.3f [expr {[dict get $point load] * [dict get $units capacitance]}]] \
-            [format %.2f [expr {[dict get $point slew] * [dict get $units time]}]]
-    }]]
+    lappend out [point_table $corners]
     lappend out ""
 
     lappend out [report::section Timing]
@@ -781,10 +798,7 @@ with $input and the stored level both low or both high."
 
     lappend out [report::section Leakage]
     lappend out ""
-    lappend out [sheet_table {corner {cell_leakage_power (pW)} {range over states (pW)}} [lmap row [dict get $data leakage] {
-        list [dict get $row corner] [significant [dict get $row total]] \
-            "[significant [dict get $row low]]-[significant [dict get $row high]]"
-    }]]
+    lappend out [leakage_table [dict get $data leakage]]
     lappend out ""
     lappend out "The range covers the eight states of $clock, $input and the stored level."
     return [join $out \n]\n
@@ -929,13 +943,7 @@ proc datasheet::page {data corners} {
     set outputs [dict get $description outputs]
     set corner_names [lmap corner $corners {dict get $corner name}]
 
-    set out {}
-    lappend out ".. written by report/datasheet.tcl from the function file, LEF, extracted netlist and Liberty of $cell,\
-and the sign-off configuration"
-    lappend out ""
-    lappend out $cell
-    lappend out [string repeat = [string length $cell]]
-    lappend out ""
+    set out [page_head $cell]
     switch -- $physical {
         tap {set text "$cell is the tap cell of the library and has no logic."}
         filler {set text "$cell is the filler cell of the library and has no logic."}
@@ -963,9 +971,7 @@ and the sign-off configuration"
         if {$port in $inputs} {
             set line [list $port input ""]
             foreach name $corner_names {
-                set capacitance [dict get $entry capacitance $name]
-                lappend line [format "%.3f (%.3f-%.3f)" [dict get $capacitance value] \
-                    [dict get $capacitance low] [dict get $capacitance high]]
+                lappend line [capacitance_text [dict get $entry capacitance $name]]
             }
         } elseif {$port in $outputs} {
             set line [list $port output [literal [dict get $description functions $port text]]]
@@ -988,10 +994,7 @@ and the sign-off configuration"
 
     lappend out [report::section Size]
     lappend out ""
-    set size [dict get $data size]
-    lappend out [sheet_table {{width (um)} {height (um)} {area (um2)} devices {gate width (um)}} \
-        [list [list [format %.2f [dict get $size width]] [format %.2f [dict get $size height]] \
-            [format %.3f [dict get $size area]] [dict get $size devices] [format %.2f [dict get $size gate]]]]]
+    lappend out [size_table [dict get $data size]]
     lappend out ""
     lappend out "Width and height are the LEF SIZE, and devices are counted in the extracted netlist."
     lappend out ""
@@ -1006,11 +1009,7 @@ and the sign-off configuration"
         lappend out [report::section Leakage]
         lappend out ""
         if {[llength $inputs]} {
-            set table [lmap row [dict get $data leakage] {
-                list [dict get $row corner] [significant [dict get $row total]] \
-                    "[significant [dict get $row low]]-[significant [dict get $row high]]"
-            }]
-            lappend out [sheet_table {corner {cell_leakage_power (pW)} {range over states (pW)}} $table]
+            lappend out [leakage_table [dict get $data leakage]]
             lappend out ""
             lappend out "cell_leakage_power is the mean over the [expr {2 ** [llength $inputs]}] input states."
         } else {
@@ -1036,14 +1035,7 @@ proc datasheet::timing_text {data corners} {
     lappend out "Timing and energy are read at the library's FO4 point, a load of four inputs of $report::inverter\
 and that inverter's own output slew into it, by bilinear interpolation (Half-adder comparison, section Operating point)."
     lappend out ""
-    set table [lmap corner $corners {
-        set point [dict get $corner point]
-        set units [dict get $corner units]
-        list [dict get $corner name] [format %.2f [dict get $corner vdd]] \
-            [format %.3f [expr {[dict get $point load] * [dict get $units capacitance]}]] \
-            [format %.2f [expr {[dict get $point slew] * [dict get $units time]}]]
-    }]
-    lappend out [sheet_table {corner {VDD (V)} {load (fF)} {input slew (ps)}} $table]
+    lappend out [point_table $corners]
     lappend out ""
 
     if {[llength [dict get $data description inputs]] >= 3} {
