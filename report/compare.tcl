@@ -1027,9 +1027,9 @@ proc report::timing_path {path where} {
     return $path
 }
 
-# the slowest path to each output, in ns, checked to be at the report's own point
+# an OpenSTA report of the module at the corner, run at the report's own point
 
-proc report::compressor_figures {timing path module corner point outputs independent} {
+proc report::check_timing_point {timing path module corner point} {
     variable bench_tolerance
     if {[dict get $timing module] ne $module || [dict get $timing corner] ne [dict get $corner name]} {
         error "$path holds [dict get $timing module] at [dict get $timing corner], not $module at [dict get $corner name]"
@@ -1042,6 +1042,12 @@ proc report::compressor_figures {timing path module corner point outputs indepen
             error "$path: OpenSTA ran with $key [dict get $timing $key], and the report's $key is [format %.6g $value]"
         }
     }
+}
+
+# the slowest path to each output, in ns, checked to be at the report's own point
+
+proc report::compressor_figures {timing path module corner point outputs independent} {
+    check_timing_point $timing $path $module $corner $point
     set slowest [dict create]
     foreach candidate [dict get $timing paths] {
         set end [dict get $candidate end]
@@ -1147,18 +1153,7 @@ not [expr {$width - 1}] $mapping and one $inverter"
 # the slowest path from any input to any output, checked to be at the report's own point
 
 proc report::worst_path {timing path module corner point} {
-    variable bench_tolerance
-    if {[dict get $timing module] ne $module || [dict get $timing corner] ne [dict get $corner name]} {
-        error "$path holds [dict get $timing module] at [dict get $timing corner], not $module at [dict get $corner name]"
-    }
-    set units [dict get $point units]
-    set load [expr {[dict get $point load] * [dict get $units capacitance] * 1e-15}]
-    set slew [expr {[dict get $point slew] * [dict get $units time] * 1e-12}]
-    foreach {key value} [list load $load slew $slew] {
-        if {abs([dict get $timing $key] - $value) > $bench_tolerance * abs($value)} {
-            error "$path: OpenSTA ran with $key [dict get $timing $key], and the report's $key is [format %.6g $value]"
-        }
-    }
+    check_timing_point $timing $path $module $corner $point
     set worst {}
     foreach candidate [dict get $timing paths] {
         if {$worst eq "" || [dict get $candidate arrival] > [dict get $worst arrival]} {
