@@ -367,20 +367,7 @@ proc adder::point {liberty inverter} {
 
 proc adder::main {arguments} {
     variable options
-    set names {}
-    while {[llength $arguments]} {
-        set arguments [lassign $arguments word]
-        if {![string match -* $word]} {
-            lappend names $word
-            continue
-        }
-        set key [string range $word 1 end]
-        if {![dict exists $options $key] || ![llength $arguments]} {
-            error "unknown option or missing value: $word"
-        }
-        set arguments [lassign $arguments value]
-        dict set options $key $value
-    }
+    lassign [report::parse_options $options $arguments] options names
     if {[llength $names] != 1} {
         error "name one full adder"
     }

@@ -5,6 +5,7 @@
 # a PATTERN holds {cell}, {corner} or {mapping}; a Liberty is looked up in each of its PATTERNS in turn
 
 set here [file dirname [file normalize [info script]]]
+source [file join $here options.tcl]
 foreach part {logic config liberty verilog deck} {
     source [file join $here .. char $part.tcl]
 }
@@ -1775,15 +1776,7 @@ proc report::main {arguments} {
     variable adder_pins
     variable kit_adder_pins
     variable compressors
-    while {[llength $arguments]} {
-        set arguments [lassign $arguments word]
-        set key [string range $word 1 end]
-        if {![string match -* $word] || ![dict exists $options $key] || ![llength $arguments]} {
-            error "unknown option or missing value: $word"
-        }
-        set arguments [lassign $arguments value]
-        dict set options $key $value
-    }
+    set options [lindex [parse_options $options $arguments 0] 0]
     set out [dict get $options out]
     file delete -force $out
 

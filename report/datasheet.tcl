@@ -1219,25 +1219,8 @@ proc datasheet::bench_text {data} {
 
 proc datasheet::main {arguments} {
     variable options
-    set list_only 0
-    set cells {}
-    while {[llength $arguments]} {
-        set arguments [lassign $arguments word]
-        if {$word eq "-list"} {
-            set list_only 1
-            continue
-        }
-        if {![string match -* $word]} {
-            lappend cells $word
-            continue
-        }
-        set key [string range $word 1 end]
-        if {![dict exists $options $key] || ![llength $arguments]} {
-            error "unknown option or missing value: $word"
-        }
-        set arguments [lassign $arguments value]
-        dict set options $key $value
-    }
+    lassign [report::parse_options $options $arguments 1 list] options cells flags
+    set list_only [expr {"list" in $flags}]
     set config_path [dict get $options config]
     set config [read_toml $config_path]
     set library [library_cells $config $config_path]

@@ -21,16 +21,11 @@ proc fail {message} {
 }
 
 # options
-set arguments $argv
-while {[llength $arguments]} {
-    set arguments [lassign $arguments word]
-    set key [string range $word 1 end]
-    if {![string match -* $word] || ![dict exists $options $key] || ![llength $arguments]} {
-        fail "unknown option or missing value: $word"
-    }
-    set arguments [lassign $arguments value]
-    dict set options $key $value
+source [file join $synth_folder .. report options.tcl]
+if {[catch {report::parse_options $options $argv 0} parsed]} {
+    fail $parsed
 }
+set options [lindex $parsed 0]
 foreach key {rtl top} {
     if {[dict get $options $key] eq ""} {
         fail "-$key is required"
