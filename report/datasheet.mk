@@ -15,7 +15,7 @@ endif
 
 # one run writes every page, or none when an input is missing or cannot be read
 $(DATASHEETS) &: $(LIBERTY) $(DATASHEET_CELLS:%=build/lef/%.lef) $(DATASHEET_CELLS:%=build/extracted/%.spice) \
-		$(foreach cell,$(DATASHEET_CELLS),cells/$(cell)/$(cell).func) report/datasheet.tcl report/compare.tcl \
+		$(foreach cell,$(DATASHEET_CELLS),cells/$(cell)/$(cell).func) report/datasheet.tcl report/compare.tcl report/options.tcl report/second_sources.tcl \
 		$(CHAR_SOURCES) signoff/ivhalf.toml signoff/ivhalf.limits.toml measure/README.md
 	tclsh report/datasheet.tcl -out build/datasheets
 

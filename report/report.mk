@@ -20,7 +20,7 @@ SECOND_SOURCES := build/report/second_sources.txt
 FULL_ADDER_CELL := ivhalf__fa28_1
 FULL_ADDER_MODULE := ivhalf_fa38
 KIT_FULL_ADDER := sky130_fd_sc_hd__fa_1
-BENCH_SOURCES := measure/full_adder.tcl report/compare.tcl $(CHAR_SOURCES)
+BENCH_SOURCES := measure/full_adder.tcl report/compare.tcl report/options.tcl $(CHAR_SOURCES)
 ADDER_BENCH := $(foreach adder,$(FULL_ADDER_CELL) $(FULL_ADDER_MODULE),\
 	$(CHAR_CORNERS:%=build/report/full_adder/$(adder)__%.txt))
 KIT_ADDER_BENCH := $(KIT_CORNERS:%=build/report/full_adder/$(KIT_FULL_ADDER)__%.txt)
@@ -93,7 +93,7 @@ $(foreach mapping,$(INCREMENTER_MAPPINGS),$(eval $(call incrementer_rules,$(mapp
 $(REPORT): $(RIVALS:%=build/lef/%.lef) $(RIVALS:%=build/extracted/%.spice) $(LIBERTY) $(KIT_LIBERTY) \
 		$(KIT_EXTRACTED) $(LEFS) $(EXTRACTED) modules/$(FULL_ADDER_MODULE).v $(ADDER_BENCH) $(KIT_ADDER_BENCH) \
 		modules/$(COMPRESSOR).v $(COMPRESSOR_TIMING) $(INCREMENTER_NETLISTS) $(INCREMENTER_TIMING) \
-		report/compare.tcl $(CHAR_SOURCES) signoff/ivhalf.limits.toml report/kit_corners.toml
+		report/compare.tcl report/options.tcl $(CHAR_SOURCES) signoff/ivhalf.limits.toml report/kit_corners.toml
 	tclsh report/compare.tcl -out $@
 
 $(SECOND_SOURCES): $(REPORT) report/second_sources.tcl report/decks/half_adder_edge.sp \

@@ -1,7 +1,7 @@
 # synthesis onto the library with synth/synth.tcl
 # included after char/char.mk, and before report/report.mk, which synthesizes the incrementers with it
 
-SYNTH_SOURCES := synth/synth.tcl synth/increment.v
+SYNTH_SOURCES := synth/synth.tcl synth/increment.v report/options.tcl
 SYNTH_LIBERTY := build/lib/ivhalf__tt_025C_3v30.lib
 YOSYS := yosys -Q -T -q
 COUNTER := build/synth/counter.v
