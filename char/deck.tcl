@@ -138,7 +138,6 @@ proc char::deck {plan netlist models {part {}}} {
     variable max_step
     variable min_step
     variable lead
-    variable span_transitions
     variable span_margin
     variable first_span
     variable capacitance_slew
@@ -310,19 +309,7 @@ proc char::deck {plan netlist models {part {}}} {
         lappend lines "    let level_second = v($node)\[length(v($node)) - 1\]"
         lappend lines "    let reached = time\[length(time) - 1\]"
         lappend lines "    echo \"@arc $index \$&k \$&j \$&turn \$&finish \$&reached \$&tstep \$&delay_first \$&slew_first \$&charge_first \$&level_first \$&delay_second \$&slew_second \$&charge_second \$&level_second\""
-        lappend lines "    let span_first_new = abs(delay_first) + $span_transitions * slew_first"
-        lappend lines "    let span_second_new = abs(delay_second) + $span_transitions * slew_second"
-        lappend lines "    set span_first_last = \"\$&span_first_new\""
-        lappend lines "    set span_second_last = \"\$&span_second_new\""
-        lappend lines "    set slew_first_last = \"\$&slew_first\""
-        lappend lines "    set slew_second_last = \"\$&slew_second\""
-        lappend lines "    destroy all"
-        lappend lines "    if j = 0"
-        lappend lines "      set span_first_row = \"\$span_first_last\""
-        lappend lines "      set span_second_row = \"\$span_second_last\""
-        lappend lines "      set slew_first_row = \"\$slew_first_last\""
-        lappend lines "      set slew_second_row = \"\$slew_second_last\""
-        lappend lines "    end"
+        lappend lines {*}[span_update_lines]
         lappend lines "    let j = j + 1"
         lappend lines "  end"
         lappend lines "  let k = k + 1"
@@ -335,6 +322,26 @@ proc char::deck {plan netlist models {part {}}} {
     lappend lines ".endc"
     lappend lines ".end"
     return [join $lines \n]\n
+}
+
+# the spans and slews of a point, which the next point scales for its own
+proc char::span_update_lines {} {
+    variable span_transitions
+    set lines {}
+    lappend lines "    let span_first_new = abs(delay_first) + $span_transitions * slew_first"
+    lappend lines "    let span_second_new = abs(delay_second) + $span_transitions * slew_second"
+    lappend lines "    set span_first_last = \"\$&span_first_new\""
+    lappend lines "    set span_second_last = \"\$&span_second_new\""
+    lappend lines "    set slew_first_last = \"\$&slew_first\""
+    lappend lines "    set slew_second_last = \"\$&slew_second\""
+    lappend lines "    destroy all"
+    lappend lines "    if j = 0"
+    lappend lines "      set span_first_row = \"\$span_first_last\""
+    lappend lines "      set span_second_row = \"\$span_second_last\""
+    lappend lines "      set slew_first_row = \"\$slew_first_last\""
+    lappend lines "      set slew_second_row = \"\$slew_second_last\""
+    lappend lines "    end"
+    return $lines
 }
 
 proc char::transition_measure {name node direction delay low high} {

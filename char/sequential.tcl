@@ -430,7 +430,6 @@ proc char::clock_to_output_lines {plan tag group rows slews loads} {
     variable lead
     variable max_step
     variable min_step
-    variable span_transitions
     variable span_margin
     variable first_span
     variable delay_level
@@ -533,19 +532,7 @@ proc char::clock_to_output_lines {plan tag group rows slews loads} {
     lappend lines "    let reference_slew\[k\] = slew_first"
     lappend lines "    let reference_fall_delay\[k\] = delay_second"
     lappend lines "    let reference_fall_slew\[k\] = slew_second"
-    lappend lines "    let span_first_new = abs(delay_first) + $span_transitions * slew_first"
-    lappend lines "    let span_second_new = abs(delay_second) + $span_transitions * slew_second"
-    lappend lines "    set span_first_last = \"\$&span_first_new\""
-    lappend lines "    set span_second_last = \"\$&span_second_new\""
-    lappend lines "    set slew_first_last = \"\$&slew_first\""
-    lappend lines "    set slew_second_last = \"\$&slew_second\""
-    lappend lines "    destroy all"
-    lappend lines "    if j = 0"
-    lappend lines "      set span_first_row = \"\$span_first_last\""
-    lappend lines "      set span_second_row = \"\$span_second_last\""
-    lappend lines "      set slew_first_row = \"\$slew_first_last\""
-    lappend lines "      set slew_second_row = \"\$slew_second_last\""
-    lappend lines "    end"
+    lappend lines {*}[span_update_lines]
     lappend lines "    let j = j + 1"
     lappend lines "  end"
     lappend lines "  let previous_slew = point_slews\[k\]"
