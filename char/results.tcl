@@ -298,6 +298,38 @@ proc char::capacitance_summary {rise fall} {
     return $summary
 }
 
+# the summary of each pin from the charge of its runs, given as input, rise and fall
+proc char::pin_capacitances {where inputs charges vdd} {
+    set rises {}
+    set falls {}
+    foreach {input rise fall} $charges {
+        dict lappend rises $input [expr {-$rise / $vdd * 1e12}]
+        dict lappend falls $input [expr {$fall / $vdd * 1e12}]
+    }
+    set capacitance {}
+    foreach input $inputs {
+        if {[catch {capacitance_summary [dict get $rises $input] [dict get $falls $input]} summary]} {
+            error "$where: pin $input: $summary"
+        }
+        dict set summary states [dict create rise [dict get $rises $input] fall [dict get $falls $input]]
+        dict set capacitance $input $summary
+    }
+    return $capacitance
+}
+
+# leakage power from the supply current, where a current below the floor counts as none
+proc char::supply_leakage {where label current vdd} {
+    variable leakage_floor
+    set power [expr {-$current * $vdd}]
+    if {abs($power) < $leakage_floor} {
+        return 0.0
+    }
+    if {$power < 0} {
+        error "$where: $label: [format %.3g $power] W is negative"
+    }
+    return $power
+}
+
 # internal energy of one input edge: the supply's energy less leakage, and less the
 # energy that VPWR puts into the load of each output that rises
 
@@ -322,7 +354,6 @@ proc char::tables {plan records} {
     variable ramp_share
     variable lead
     variable max_step
-    variable leakage_floor
     set where [where $plan]
     set cell [dict get $plan cell]
     set vdd [dict get $plan corner vdd]
@@ -332,16 +363,12 @@ proc char::tables {plan records} {
     set leakage {}
     set index 0
     foreach state [dict get $plan leakage] {
-        set power [expr {-[lindex [dict get $records leak $index] 0] * $vdd}]
-        if {abs($power) < $leakage_floor} {
-            set power 0.0
-        } elseif {$power < 0} {
-            error "$where: [record_label $plan leak $index {}]: [format %.3g $power] W is negative"
-        }
+        set power [supply_leakage $where [record_label $plan leak $index {}] [lindex [dict get $records leak $index] 0] $vdd]
         lappend leakage [dict create state $state power $power]
         incr index
     }
 
+    set charges {}
     set index 0
     foreach entry [dict get $plan capacitance] {
         lassign [dict get $records cap $index] finish reached rise fall
@@ -356,18 +383,10 @@ proc char::tables {plan records} {
                 }
             }
         }
-        lappend rises($input) [expr {-$rise / $vdd * 1e12}]
-        lappend falls($input) [expr {$fall / $vdd * 1e12}]
+        lappend charges $input $rise $fall
         incr index
     }
-    set capacitance {}
-    foreach input [dict get $cell inputs] {
-        if {[catch {capacitance_summary $rises($input) $falls($input)} summary]} {
-            error "$where: pin $input: $summary"
-        }
-        dict set summary states [dict create rise $rises($input) fall $falls($input)]
-        dict set capacitance $input $summary
-    }
+    set capacitance [pin_capacitances $where [dict get $cell inputs] $charges $vdd]
 
     set blocks {}
     set index 0

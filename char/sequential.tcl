@@ -893,7 +893,6 @@ proc char::settled {where label pin level expected vdd} {
 }
 
 proc char::sequential_leakage {plan records} {
-    variable leakage_floor
     variable leakage_drift
     variable leakage_drift_floor
     set where [where $plan]
@@ -907,13 +906,7 @@ proc char::sequential_leakage {plan records} {
         if {abs($current - $early) > max($leakage_drift * abs($current), $leakage_drift_floor)} {
             error "$where: $label: the supply current moves from $early A to $current A, not settled"
         }
-        set power [expr {-$current * $vdd}]
-        if {abs($power) < $leakage_floor} {
-            set power 0.0
-        } elseif {$power < 0} {
-            error "$where: $label: [format %.3g $power] W is negative"
-        }
-        lappend leakage [dict create state $state power $power]
+        lappend leakage [dict create state $state power [supply_leakage $where $label $current $vdd]]
         incr index
     }
     return $leakage
@@ -943,6 +936,7 @@ proc char::sequential_tables {plan records} {
     set leakage [sequential_leakage $plan $records]
 
     # pin capacitance, in states that hold Q
+    set charges {}
     set index 0
     foreach entry [dict get $plan capacitance] {
         set label [sequential_label $plan cap $index {}]
@@ -954,18 +948,10 @@ proc char::sequential_tables {plan records} {
         set rising_first [expr {$input eq $clock || !$stored}]
         set rise [expr {$rising_first ? $first : $second}]
         set fall [expr {$rising_first ? $second : $first}]
-        lappend rises($input) [expr {-$rise / $vdd * 1e12}]
-        lappend falls($input) [expr {$fall / $vdd * 1e12}]
+        lappend charges $input $rise $fall
         incr index
     }
-    set capacitance {}
-    foreach input [list $clock $data] {
-        if {[catch {capacitance_summary $rises($input) $falls($input)} summary]} {
-            error "$where: pin $input: $summary"
-        }
-        dict set summary states [dict create rise $rises($input) fall $falls($input)]
-        dict set capacitance $input $summary
-    }
+    set capacitance [pin_capacitances $where [list $clock $data] $charges $vdd]
 
     # the clock's energy per edge, the greater of the two stored states
     set clock_power {}
