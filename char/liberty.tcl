@@ -36,6 +36,19 @@ proc char::table_values {table rows columns edge field} {
     return $values
 }
 
+proc char::pin_capacitance_lines {summary slowest} {
+    set out {}
+    lappend out "            capacitance : [number [dict get $summary capacitance]];"
+    lappend out "            rise_capacitance : [number [dict get $summary rise]];"
+    lappend out "            rise_capacitance_range ([join [lmap value [dict get $summary rise_range] {number $value}] {, }]);"
+    lappend out "            fall_capacitance : [number [dict get $summary fall]];"
+    lappend out "            fall_capacitance_range ([join [lmap value [dict get $summary fall_range] {number $value}] {, }]);"
+    lappend out "            max_transition : [number $slowest];"
+    lappend out "            related_ground_pin : \"VGND\";"
+    lappend out "            related_power_pin : \"VPWR\";"
+    return $out
+}
+
 proc char::liberty_text {library header corner slews loads cells} {
     variable delay_level
     variable slew_low
@@ -158,17 +171,9 @@ proc char::liberty_text {library header corner slews loads cells} {
             continue
         }
         foreach input [dict get $cell inputs] {
-            set summary [dict get $result capacitance $input]
             lappend out "        pin (\"$input\") \{"
             lappend out "            direction : \"input\";"
-            lappend out "            capacitance : [number [dict get $summary capacitance]];"
-            lappend out "            rise_capacitance : [number [dict get $summary rise]];"
-            lappend out "            rise_capacitance_range ([join [lmap value [dict get $summary rise_range] {number $value}] {, }]);"
-            lappend out "            fall_capacitance : [number [dict get $summary fall]];"
-            lappend out "            fall_capacitance_range ([join [lmap value [dict get $summary fall_range] {number $value}] {, }]);"
-            lappend out "            max_transition : [number $slowest];"
-            lappend out "            related_ground_pin : \"VGND\";"
-            lappend out "            related_power_pin : \"VPWR\";"
+            lappend out {*}[pin_capacitance_lines [dict get $result capacitance $input] $slowest]
             lappend out "        \}"
         }
 

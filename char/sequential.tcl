@@ -1153,19 +1153,6 @@ proc char::sequential_templates {slews} {
     return $out
 }
 
-proc char::pin_capacitance_lines {summary slowest} {
-    set out {}
-    lappend out "            capacitance : [number [dict get $summary capacitance]];"
-    lappend out "            rise_capacitance : [number [dict get $summary rise]];"
-    lappend out "            rise_capacitance_range ([join [lmap value [dict get $summary rise_range] {number $value}] {, }]);"
-    lappend out "            fall_capacitance : [number [dict get $summary fall]];"
-    lappend out "            fall_capacitance_range ([join [lmap value [dict get $summary fall_range] {number $value}] {, }]);"
-    lappend out "            max_transition : [number $slowest];"
-    lappend out "            related_ground_pin : \"VGND\";"
-    lappend out "            related_power_pin : \"VPWR\";"
-    return $out
-}
-
 proc char::sequential_pins {cell result slews loads} {
     set ff [dict get $cell ff]
     set clock [dict get $ff clocked_on]
