@@ -31,11 +31,11 @@ proc char::read_function {path} {
         if {[regexp {^ff(\s|$)} $line]} {
             set name {[A-Za-z_][A-Za-z0-9_]*}
             if {![regexp "^ff\\s+($name)\\s+($name)\\s+clocked_on\\s+($name)\\s+next_state\\s+($name)\$" \
-                $line -> state inverse clock data] || $state eq $inverse} {
+                $line -> state inverse clock data] || $state eq $inverse || $clock eq $data} {
                 error "$path:$number: cannot read the ff line '$line'"
             }
             if {[dict size $ff]} {
-                error "$path:$number: a second ff"
+                error "$path:$number: a second ff line"
             }
             set ff [dict create state $state inverse $inverse clocked_on $clock next_state $data]
             continue
@@ -49,7 +49,7 @@ proc char::read_function {path} {
         if {[catch {parse_expression $expression} tree]} {
             error "$path:$number: $tree"
         }
-        dict set outputs $pin [dict create text $expression tree $tree]
+        dict set outputs $pin [dict create text $expression tree $tree line $number]
     }
     if {$physical ne "" && ([dict size $outputs] > 0 || [dict size $ff] > 0)} {
         error "$path: a $physical cell has no logic"

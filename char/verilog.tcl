@@ -124,59 +124,27 @@ proc char::verilog_text {cell arcs point source} {
     return [join $lines \n]\n
 }
 
-# a flip-flop's function file holds the line 'ff STATE INVERSE clocked_on CLOCK next_state DATA'
-# and outputs that each give STATE or INVERSE; a file without an ff line returns nothing
+# a flip-flop's model gives each output straight from the state or its inverse; a function
+# file without an ff line returns nothing
 proc char::flip_flop_function {path} {
-    if {![file exists $path]} {
-        error "no function file $path"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-
-    set name {[A-Za-z_][A-Za-z0-9_]*}
-    set lines {}
-    set ff {}
-    set number 0
-    foreach line [split $text \n] {
-        incr number
-        set line [string trim [regsub {#.*} $line ""]]
-        if {$line eq ""} {
-            continue
-        }
-        if {[regexp {^ff(\s|$)} $line]} {
-            if {![regexp "^ff\\s+($name)\\s+($name)\\s+clocked_on\\s+($name)\\s+next_state\\s+($name)\$" \
-                    $line -> state inverse clock data] || $state eq $inverse || $clock eq $data} {
-                error "$path:$number: cannot read the ff line '$line'"
-            }
-            if {[dict size $ff]} {
-                error "$path:$number: a second ff line"
-            }
-            set ff [dict create state $state inverse $inverse clock $clock data $data]
-            continue
-        }
-        lappend lines $number $line
-    }
+    set function [read_function $path]
+    set ff [dict get $function ff]
     if {![dict size $ff]} {
         return {}
     }
 
+    set state [dict get $ff state]
+    set inverse [dict get $ff inverse]
     set outputs {}
-    foreach {number line} $lines {
-        if {![regexp "^($name)\\s*=\\s*($name)\$" $line -> output source]
-                || $source ni [list [dict get $ff state] [dict get $ff inverse]]} {
-            error "$path:$number: a flip-flop's output must be [dict get $ff state] or [dict get $ff inverse], not '$line'"
+    dict for {output entry} [dict get $function outputs] {
+        set source [dict get $entry text]
+        if {$source ni [list $state $inverse]} {
+            error "$path:[dict get $entry line]: a flip-flop's output must be $state or $inverse, not '$output = $source'"
         }
-        if {[dict exists $outputs $output]} {
-            error "$path:$number: $output is given twice"
-        }
-        dict set outputs $output [expr {$source eq [dict get $ff state] ? "positive" : "negative"}]
+        dict set outputs $output [expr {$source eq $state ? "positive" : "negative"}]
     }
-    if {![dict size $outputs]} {
-        error "$path: the ff drives no output"
-    }
-    dict set ff outputs $outputs
-    return $ff
+    return [dict create state $state inverse $inverse clock [dict get $ff clocked_on] \
+        data [dict get $ff next_state] outputs $outputs]
 }
 
 # ports of the netlist: the supplies, the ff's clock and data, and its outputs

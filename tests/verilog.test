@@ -210,9 +210,17 @@ test verilog-function-second-ff {a second ff line fails} -body {
     model second_ff {} [function_case second_ff "ff IQ IQ_N clocked_on CLK next_state D\nff IQ IQ_N clocked_on CLK next_state D\nQ = IQ\n"]
 } -returnCodes error -match glob -result {*:2: a second ff line}
 
+test verilog-function-clock-is-data {an ff line whose clock is its data fails} -body {
+    model clock_data {} [function_case clock_data "ff IQ IQ_N clocked_on D next_state D\nQ = IQ\n"]
+} -returnCodes error -match glob -result {*:1: cannot read the ff line 'ff IQ IQ_N clocked_on D next_state D'}
+
 test verilog-function-logic-output {an output of logic on the state fails} -body {
     model logic_output {} [function_case logic_output "ff IQ IQ_N clocked_on CLK next_state D\nQ = IQ & D\n"]
 } -returnCodes error -match glob -result {*:2: a flip-flop's output must be IQ or IQ_N, not 'Q = IQ & D'}
+
+test verilog-function-bracketed-output {an output of the state in brackets fails, as the model takes the bare name} -body {
+    model bracketed_output {} [function_case bracketed_output "ff IQ IQ_N clocked_on CLK next_state D\nQ = (IQ)\n"]
+} -returnCodes error -match glob -result {*:2: a flip-flop's output must be IQ or IQ_N, not 'Q = (IQ)'}
 
 test verilog-function-no-output {an ff that drives no output fails} -body {
     model no_output {} [function_case no_output "ff IQ IQ_N clocked_on CLK next_state D\n"]
@@ -221,6 +229,14 @@ test verilog-function-no-output {an ff that drives no output fails} -body {
 test verilog-function-clock-not-port {a clock that is no port of the netlist fails} -body {
     model clock_port {} [function_case clock_port "ff IQ IQ_N clocked_on CK next_state D\nQ = IQ\n"]
 } -returnCodes error -result {ivhalf__dfxtp_1: the netlist has no port CK}
+
+test verilog-function-port-not-ff {a netlist port that is neither a supply nor a pin of the ff fails} -body {
+    global cases work
+    write_text $work/inputs/extra_port/ivhalf__dfxtp_1.spice \
+        [string map {"VPWR Q" "VPWR Q RESET_B"} [read_text $cases/extracted/ivhalf__dfxtp_1.spice]]
+    set char::sources [dict create netlist $work/inputs/extra_port/{cell}.spice function $cases/func/{cell}.func]
+    char::write_verilog tests/cases/flip_flop/lib/ivhalf__tt_025C_3v30.lib $work/extra_port ivhalf__dfxtp_1
+} -returnCodes error -result {ivhalf__dfxtp_1: the port RESET_B is neither a supply nor a pin of the ff}
 
 # tools
 
