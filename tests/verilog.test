@@ -279,12 +279,12 @@ test verilog-yosys-reads {Yosys reads the model as a library cell, and as a desi
 
 # combinational cells keep the models of the first release
 
-test verilog-combinational-unchanged {inv_1, ha16_1, conb_1 and tap_1 come out as the first release wrote them} -body {
-    set char::sources [dict create netlist tests/cases/datasheet/extracted/{cell}.spice \
-        function tests/cases/datasheet/func/{cell}.func]
+test verilog-combinational-unchanged {inv_1, ha16_1, conb_1 and tap_1 come out of the committed library as the committed models} -body {
+    set char::sources $defaults
+    dict set char::sources netlist tests/cases/datasheet/extracted/{cell}.spice
     set names {ivhalf__inv_1 ivhalf__ha16_1 ivhalf__conb_1 ivhalf__tap_1}
-    char::write_verilog tests/cases/datasheet/lib/ivhalf__tt_025C_3v30.lib $work/combinational $names
-    lmap name $names {expr {[read_text $work/combinational/$name.v] eq [read_text tests/cases/verilog/main/$name.v]}}
+    char::write_verilog lib/ivhalf__tt_025C_3v30.lib $work/combinational $names
+    lmap name $names {expr {[read_text $work/combinational/$name.v] eq [read_text verilog/$name.v]}}
 } -result {1 1 1 1}
 
 cleanupTests
