@@ -136,7 +136,6 @@ proc char::deck {plan netlist models {part {}}} {
     variable slew_low
     variable slew_high
     variable max_step
-    variable min_step
     variable lead
     variable span_margin
     variable first_span
@@ -283,19 +282,7 @@ proc char::deck {plan netlist models {part {}}} {
         lappend lines "    let a2 = $lead + ramp"
         lappend lines "    let b1 = turn + $lead"
         lappend lines "    let b2 = turn + $lead + ramp"
-        lappend lines "    let tstep = $max_step"
-        lappend lines "    if tstep > ramp / 10"
-        lappend lines "      let tstep = ramp / 10"
-        lappend lines "    end"
-        lappend lines "    if tstep > expect_slew_first / 10"
-        lappend lines "      let tstep = expect_slew_first / 10"
-        lappend lines "    end"
-        lappend lines "    if tstep > expect_slew_second / 10"
-        lappend lines "      let tstep = expect_slew_second / 10"
-        lappend lines "    end"
-        lappend lines "    if tstep < $min_step"
-        lappend lines "      let tstep = $min_step"
-        lappend lines "    end"
+        lappend lines {*}[step_lines]
         lappend lines "    alter @$source\[pwl\] = \[ 0 0 \$&a1 0 \$&a2 $vdd \$&b1 $vdd \$&b2 0 \]"
         lappend lines "    alter @cload_$node\[capacitance\] = \$&c"
         lappend lines "    tran \$&tstep \$&finish 0 \$&tstep"
@@ -322,6 +309,27 @@ proc char::deck {plan netlist models {part {}}} {
     lappend lines ".endc"
     lappend lines ".end"
     return [join $lines \n]\n
+}
+
+# a point steps at a tenth of its ramp and of the slews it expects, within the limits
+proc char::step_lines {} {
+    variable max_step
+    variable min_step
+    set lines {}
+    lappend lines "    let tstep = $max_step"
+    lappend lines "    if tstep > ramp / 10"
+    lappend lines "      let tstep = ramp / 10"
+    lappend lines "    end"
+    lappend lines "    if tstep > expect_slew_first / 10"
+    lappend lines "      let tstep = expect_slew_first / 10"
+    lappend lines "    end"
+    lappend lines "    if tstep > expect_slew_second / 10"
+    lappend lines "      let tstep = expect_slew_second / 10"
+    lappend lines "    end"
+    lappend lines "    if tstep < $min_step"
+    lappend lines "      let tstep = $min_step"
+    lappend lines "    end"
+    return $lines
 }
 
 # the spans and slews of a point, which the next point scales for its own

@@ -428,8 +428,6 @@ proc char::clock_to_output_lines {plan tag group rows slews loads} {
     variable ramp_share
     variable settle_time
     variable lead
-    variable max_step
-    variable min_step
     variable span_margin
     variable first_span
     variable delay_level
@@ -498,19 +496,7 @@ proc char::clock_to_output_lines {plan tag group rows slews loads} {
     lappend lines "    let d2e = d2 + $fast"
     lappend lines "    let from_first = a2 - $lead"
     lappend lines "    let from_second = b0 - $lead"
-    lappend lines "    let tstep = $max_step"
-    lappend lines "    if tstep > ramp / 10"
-    lappend lines "      let tstep = ramp / 10"
-    lappend lines "    end"
-    lappend lines "    if tstep > expect_slew_first / 10"
-    lappend lines "      let tstep = expect_slew_first / 10"
-    lappend lines "    end"
-    lappend lines "    if tstep > expect_slew_second / 10"
-    lappend lines "      let tstep = expect_slew_second / 10"
-    lappend lines "    end"
-    lappend lines "    if tstep < $min_step"
-    lappend lines "      let tstep = $min_step"
-    lappend lines "    end"
+    lappend lines {*}[step_lines]
     lappend lines "    alter @vpin_$clock\[pwl\] = \[ 0 0 \$&a0 0 \$&a0e $vdd \$&a1 $vdd \$&a1e 0 \$&a2 0 \$&a3 $vdd \$&turn $vdd \$&turne 0 \$&b0 0 \$&b1 $vdd \]"
     lappend lines "    alter @vpin_$data\[pwl\] = \[ 0 0 \$&d1 0 \$&d1e $vdd \$&d2 $vdd \$&d2e 0 \]"
     lappend lines "    alter @cload_$output\[capacitance\] = \$&c"
