@@ -53,17 +53,21 @@ proc char::runs_record {plan part tag index} {
     return 0
 }
 
+proc char::state_run_label {plan tag index} {
+    if {$tag eq "leak"} {
+        return "leakage in state [state_label [lindex [dict get $plan leakage] $index]]"
+    }
+    set entry [lindex [dict get $plan capacitance] $index]
+    return "capacitance of [dict get $entry input] ([state_label [dict get $entry side]])"
+}
+
 proc char::record_label {plan tag index fields} {
     if {[sequential $plan]} {
         return [sequential_label $plan $tag $index $fields]
     }
     switch -- $tag {
-        leak {
-            return "leakage in state [state_label [lindex [dict get $plan leakage] $index]]"
-        }
-        cap {
-            set entry [lindex [dict get $plan capacitance] $index]
-            return "capacitance of [dict get $entry input] ([state_label [dict get $entry side]])"
+        leak - cap {
+            return [state_run_label $plan $tag $index]
         }
         arc {
             lassign $fields row column

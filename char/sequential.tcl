@@ -229,12 +229,8 @@ proc char::constraint_label {plan index} {
 
 proc char::sequential_label {plan tag index fields} {
     switch -- $tag {
-        leak {
-            return "leakage in state [state_label [lindex [dict get $plan leakage] $index]]"
-        }
-        cap {
-            set entry [lindex [dict get $plan capacitance] $index]
-            return "capacitance of [dict get $entry input] ([state_label [dict get $entry side]])"
+        leak - cap {
+            return [state_run_label $plan $tag $index]
         }
         clock {
             set entry [lindex [dict get $plan clock_power] $index]
