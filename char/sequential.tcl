@@ -229,12 +229,8 @@ proc char::constraint_label {plan index} {
 
 proc char::sequential_label {plan tag index fields} {
     switch -- $tag {
-        leak {
-            return "leakage in state [state_label [lindex [dict get $plan leakage] $index]]"
-        }
-        cap {
-            set entry [lindex [dict get $plan capacitance] $index]
-            return "capacitance of [dict get $entry input] ([state_label [dict get $entry side]])"
+        leak - cap {
+            return [state_run_label $plan $tag $index]
         }
         clock {
             set entry [lindex [dict get $plan clock_power] $index]
@@ -428,9 +424,6 @@ proc char::clock_to_output_lines {plan tag group rows slews loads} {
     variable ramp_share
     variable settle_time
     variable lead
-    variable max_step
-    variable min_step
-    variable span_transitions
     variable span_margin
     variable first_span
     variable delay_level
@@ -499,19 +492,7 @@ proc char::clock_to_output_lines {plan tag group rows slews loads} {
     lappend lines "    let d2e = d2 + $fast"
     lappend lines "    let from_first = a2 - $lead"
     lappend lines "    let from_second = b0 - $lead"
-    lappend lines "    let tstep = $max_step"
-    lappend lines "    if tstep > ramp / 10"
-    lappend lines "      let tstep = ramp / 10"
-    lappend lines "    end"
-    lappend lines "    if tstep > expect_slew_first / 10"
-    lappend lines "      let tstep = expect_slew_first / 10"
-    lappend lines "    end"
-    lappend lines "    if tstep > expect_slew_second / 10"
-    lappend lines "      let tstep = expect_slew_second / 10"
-    lappend lines "    end"
-    lappend lines "    if tstep < $min_step"
-    lappend lines "      let tstep = $min_step"
-    lappend lines "    end"
+    lappend lines {*}[step_lines]
     lappend lines "    alter @vpin_$clock\[pwl\] = \[ 0 0 \$&a0 0 \$&a0e $vdd \$&a1 $vdd \$&a1e 0 \$&a2 0 \$&a3 $vdd \$&turn $vdd \$&turne 0 \$&b0 0 \$&b1 $vdd \]"
     lappend lines "    alter @vpin_$data\[pwl\] = \[ 0 0 \$&d1 0 \$&d1e $vdd \$&d2 $vdd \$&d2e 0 \]"
     lappend lines "    alter @cload_$output\[capacitance\] = \$&c"
@@ -533,19 +514,7 @@ proc char::clock_to_output_lines {plan tag group rows slews loads} {
     lappend lines "    let reference_slew\[k\] = slew_first"
     lappend lines "    let reference_fall_delay\[k\] = delay_second"
     lappend lines "    let reference_fall_slew\[k\] = slew_second"
-    lappend lines "    let span_first_new = abs(delay_first) + $span_transitions * slew_first"
-    lappend lines "    let span_second_new = abs(delay_second) + $span_transitions * slew_second"
-    lappend lines "    set span_first_last = \"\$&span_first_new\""
-    lappend lines "    set span_second_last = \"\$&span_second_new\""
-    lappend lines "    set slew_first_last = \"\$&slew_first\""
-    lappend lines "    set slew_second_last = \"\$&slew_second\""
-    lappend lines "    destroy all"
-    lappend lines "    if j = 0"
-    lappend lines "      set span_first_row = \"\$span_first_last\""
-    lappend lines "      set span_second_row = \"\$span_second_last\""
-    lappend lines "      set slew_first_row = \"\$slew_first_last\""
-    lappend lines "      set slew_second_row = \"\$slew_second_last\""
-    lappend lines "    end"
+    lappend lines {*}[span_update_lines]
     lappend lines "    let j = j + 1"
     lappend lines "  end"
     lappend lines "  let previous_slew = point_slews\[k\]"
@@ -906,7 +875,6 @@ proc char::settled {where label pin level expected vdd} {
 }
 
 proc char::sequential_leakage {plan records} {
-    variable leakage_floor
     variable leakage_drift
     variable leakage_drift_floor
     set where [where $plan]
@@ -920,13 +888,7 @@ proc char::sequential_leakage {plan records} {
         if {abs($current - $early) > max($leakage_drift * abs($current), $leakage_drift_floor)} {
             error "$where: $label: the supply current moves from $early A to $current A, not settled"
         }
-        set power [expr {-$current * $vdd}]
-        if {abs($power) < $leakage_floor} {
-            set power 0.0
-        } elseif {$power < 0} {
-            error "$where: $label: [format %.3g $power] W is negative"
-        }
-        lappend leakage [dict create state $state power $power]
+        lappend leakage [dict create state $state power [supply_leakage $where $label $current $vdd]]
         incr index
     }
     return $leakage
@@ -956,6 +918,7 @@ proc char::sequential_tables {plan records} {
     set leakage [sequential_leakage $plan $records]
 
     # pin capacitance, in states that hold Q
+    set charges {}
     set index 0
     foreach entry [dict get $plan capacitance] {
         set label [sequential_label $plan cap $index {}]
@@ -967,18 +930,10 @@ proc char::sequential_tables {plan records} {
         set rising_first [expr {$input eq $clock || !$stored}]
         set rise [expr {$rising_first ? $first : $second}]
         set fall [expr {$rising_first ? $second : $first}]
-        lappend rises($input) [expr {-$rise / $vdd * 1e12}]
-        lappend falls($input) [expr {$fall / $vdd * 1e12}]
+        lappend charges $input $rise $fall
         incr index
     }
-    set capacitance {}
-    foreach input [list $clock $data] {
-        if {[catch {capacitance_summary $rises($input) $falls($input)} summary]} {
-            error "$where: pin $input: $summary"
-        }
-        dict set summary states [dict create rise $rises($input) fall $falls($input)]
-        dict set capacitance $input $summary
-    }
+    set capacitance [pin_capacitances $where [list $clock $data] $charges $vdd]
 
     # the clock's energy per edge, the greater of the two stored states
     set clock_power {}
@@ -1177,19 +1132,6 @@ proc char::sequential_templates {slews} {
     lappend out "        variable_1 : input_transition_time;"
     lappend out "        index_1 ([quoted_list $slews]);"
     lappend out "    \}"
-    return $out
-}
-
-proc char::pin_capacitance_lines {summary slowest} {
-    set out {}
-    lappend out "            capacitance : [number [dict get $summary capacitance]];"
-    lappend out "            rise_capacitance : [number [dict get $summary rise]];"
-    lappend out "            rise_capacitance_range ([join [lmap value [dict get $summary rise_range] {number $value}] {, }]);"
-    lappend out "            fall_capacitance : [number [dict get $summary fall]];"
-    lappend out "            fall_capacitance_range ([join [lmap value [dict get $summary fall_range] {number $value}] {, }]);"
-    lappend out "            max_transition : [number $slowest];"
-    lappend out "            related_ground_pin : \"VGND\";"
-    lappend out "            related_power_pin : \"VPWR\";"
     return $out
 }
 
