@@ -931,12 +931,12 @@ proc report::adder_row {adder part holders corner point bench_path} {
         [dict get $part size] $figures]
 }
 
-# compressors: OpenSTA's report_checks text as compressor_timing.tcl writes it,
-# a header of module, corner, load (F) and slew (s), then one path a pair
+# compressors and incrementers: OpenSTA's report_checks text as compressor_timing.tcl
+# writes it, a header of module, corner, load (F) and slew (s), then one path a pair
 
 proc report::read_timing {path} {
     if {![file exists $path]} {
-        error "no compressor timing $path"
+        error "no OpenSTA timing $path"
     }
     return [read_timing_text [read_file $path] $path]
 }
