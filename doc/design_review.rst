@@ -131,4 +131,4 @@ Findings R1 to R14 come from the design review of the plan, held before any layo
      - A 5 ps bisection step leaves a small hold undisturbed 30 % short of it.
      - minor
      - Bisection to 1 % of the value or 0.5 ps, whichever is larger.
-     - tests/char.test (bisection-positive-boundary and bisection-negative-boundary on a stub, and the converge cases just inside and just past 1 % and 0.5 ps); signoff arcs passes every setup, hold and pulse-width item of dfxtp_1 at both corners, among them the negative holds of D rising (-60.7 ps at tt_025C_3v30 and -79.7 ps at ss_100C_3v00 in the build of this revision).
+     - tests/char.test (bisection-positive-boundary and bisection-negative-boundary on a stub, and the converge cases just inside and just past 1 % and 0.5 ps); signoff arcs passes every setup, hold and pulse-width item of dfxtp_1 at both corners, among them the negative holds of D rising at the grid point that it tries (-98.17 ps at tt_025C_3v30 and -123.6 ps at ss_100C_3v00 in the build of this revision).
