@@ -40,7 +40,7 @@ checks/picks.py, run by tests/test_picks.py, fails when a module's adders are no
 
 ## Views
 
-Liberty for tt_025C_3v30 and ss_100C_3v00 (lib/) comes from the project's characteriser (char/), which simulates with ngspice the netlist that `signoff extract` writes from each layout, with wire resistance and capacitance (tap_1 and fill_1, which have no devices, with capacitance alone). Each arc block of a cell and corner, and the cell's leakage and capacitance runs, is a separate ngspice process, and the processes run longest first up to the core count. They load a model file that each run cuts down from the kit's combined models to the devices of the netlists, and solve with KLU, which signoff's [spice] options also name. The build prints the time of each cell and corner. Verilog models (verilog/) carry specify delays taken from the typical Liberty at the library's FO4 point, and doc/datasheets/ has one page a cell. dfxtp_1's model holds the flip-flop as a user-defined primitive with a notifier, with $setuphold and $width from the Liberty's constraint tables at the FO4 slew. Yosys cannot read a primitive, so under the SYNTHESIS macro the model gives it an always block instead. tests/test_datasheet_pages.py renders each page to A4 with rst2pdf and the style report/datasheet.yaml, and fails one that runs onto a second page.
+Liberty for tt_025C_3v30 and ss_100C_3v00 (lib/) comes from the project's characteriser (char/), which simulates with ngspice the netlist that `signoff extract` writes from each layout, with wire resistance and capacitance (tap_1 and fill_1, which have no devices, with capacitance alone). Each arc block of a cell and corner, and the cell's leakage and capacitance runs, is a separate ngspice process, and the processes run longest first up to the core count. They load a model file that each run cuts down from the kit's combined models to the devices of the netlists, and solve with KLU, which signoff's [spice] options also name. ngspice runs in its default compatibility mode, not with the kit's ngbehavior=hsa. The unit nfet's width lies on a bin edge of the kit's model and the two modes take different bins, so a re-simulation in hsa mode differs, most on slow input edges. The build prints the time of each cell and corner. Verilog models (verilog/) carry specify delays taken from the typical Liberty at the library's FO4 point, and doc/datasheets/ has one page a cell. dfxtp_1's model holds the flip-flop as a user-defined primitive with a notifier, with $setuphold and $width from the Liberty's constraint tables at the FO4 slew. Yosys cannot read a primitive, so under the SYNTHESIS macro the model gives it an always block instead. tests/test_datasheet_pages.py renders each page to A4 with rst2pdf and the style report/datasheet.yaml, and fails one that runs onto a second page.
 
 The flip-flop dfxtp_1 is characterised by the same program, from the ff line of its function file. Its CLK to Q arcs cover the delay grid, and Q's internal energy is that of the CLK edge that switches it. Setup and hold of D and the least CLK pulse, high and low, are found at the first, middle and last slew of the grid and at its least load, by bisection in one ngspice control loop to 1 % of the value or 0.5 ps, whichever is larger. A trial works when Q crosses its delay level no more than 10 % later than with D long settled and then stays within 10 % of its new rail, which is the criterion of the kit's Liberty (violation_delay_degrade_pct 10). The value written is that of the last trial that worked, so it lies on the working side of the boundary. The capacitance of CLK and D and the energy of the CLK pin come from edges that leave Q as it is, and the leakage of each of the eight levels of CLK, D and Q from the end of a 100 ms transient, because the nodes between the off devices of a clocked inverter settle over milliseconds.
 
